@@ -1,0 +1,50 @@
+# Leeward-Bias build
+
+PYTHON ?= python3
+XSCHEM ?= xschem
+XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD = build
+
+# top_is_subckt makes the netlist a .subckt, with the ports in the order of the leaf's .sym.
+# The undo buffer stays in memory and the kit's viewer TCP port is off, because parallel
+# runs would share them.
+XSCHEM_TCL = set undo_type memory; set top_is_subckt 1; set bespice_listen_port {}
+XSCHEM_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)'
+
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=$(BUILD)/%.spice)
+
+.PHONY: netlist schematics sim test clean
+.DELETE_ON_ERROR:
+
+netlist: $(NETLISTS)
+
+schematics:
+	$(PYTHON) xschem/draw.py
+
+# Without X, xschem writes undriven nets only to its --log file (and exits 10). It exits 0
+# when a symbol is missing, so the netlist is searched for that warning.
+$(BUILD)/%.spice: xschem/%.sch xschem/%.sym
+	@test -f $(XSCHEMRC) || { echo "no xschemrc at $(XSCHEMRC), is PDK_ROOT set?"; exit 1; }
+	@mkdir -p $(BUILD) "$$HOME/.xschem"
+	@echo "netlist $@"
+	@$(XSCHEM) $(XSCHEM_FLAGS) --log $(abspath $(BUILD))/$*.log -o $(abspath $(BUILD)) -N $*.spice $< \
+		> $(BUILD)/$*.out 2>&1 || { cat $(BUILD)/$*.out $(BUILD)/$*.log; exit 1; }
+	@! grep -H 'IS MISSING' $@
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+# eight output currents at tt after trim
+sim: netlist
+	$(PYTHON) -m leeward.bench accuracy --corner tt
+
+# unit tests, then every sign-off configuration, then what is still open
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,97 @@
+* Leeward-Bias output compliance
+.param code=19
+.param vdd=1.8
+.param vref=1.2
+.param bit0={floor(code/1)-2*floor(code/2)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)}
+.param bit3={floor(code/8)-2*floor(code/16)}
+.param bit4={floor(code/16)-2*floor(code/32)}
+.include spice/leeward_bias.spice
+
+xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 pd src0 src1 src2 src3 snk0 snk1 snk2 snk3 leeward_bias
+
+* supplies and pins
+vsupply vsupply 0 {vdd}
+rsupply vsupply vdd 0.5
+vground vss 0 0
+vrefsrc vrefsrc 0 {vref}
+rref vrefsrc vref 100
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+vtrim0 t0 0 {vdd*bit0}
+vtrim1 t1 0 {vdd*bit1}
+vtrim2 t2 0 {vdd*bit2}
+vtrim3 t3 0 {vdd*bit3}
+vtrim4 t4 0 {vdd*bit4}
+rtrim0 t0 trim0 1k
+rtrim1 t1 trim1 1k
+rtrim2 t2 trim2 1k
+rtrim3 t3 trim3 1k
+rtrim4 t4 trim4 1k
+
+* swept outputs, the other side at mid-rail
+vsrc0 src0 srcbus 0
+vsrc1 src1 srcbus 0
+vsrc2 src2 srcbus 0
+vsrc3 src3 srcbus 0
+vsnk0 snkbus snk0 0
+vsnk1 snkbus snk1 0
+vsnk2 snkbus snk2 0
+vsnk3 snkbus snk3 0
+* pin voltage as a fraction of vdd
+vsrcfrac srcfrac 0 0.5
+vsnkfrac snkfrac 0 0.5
+bsrcbus srcbus 0 v = {vdd}*v(srcfrac)
+bsnkbus snkbus 0 v = {vdd}*v(snkfrac)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* saturation margins at mid-rail
+op
+let mp0 = abs(@m.xdut.xbank.xmp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbank.xmp0.msky130_fd_pr__pfet_01v8[vdsat])
+let mpc0 = abs(@m.xdut.xbank.xmpc0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbank.xmpc0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mp1 = abs(@m.xdut.xbank.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbank.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
+let mpc1 = abs(@m.xdut.xbank.xmpc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbank.xmpc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mp2 = abs(@m.xdut.xbank.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbank.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
+let mpc2 = abs(@m.xdut.xbank.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbank.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mp3 = abs(@m.xdut.xbank.xmp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbank.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
+let mpc3 = abs(@m.xdut.xbank.xmpc3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbank.xmpc3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mp4 = abs(@m.xdut.xbank.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbank.xmp4.msky130_fd_pr__pfet_01v8[vdsat])
+let mpc4 = abs(@m.xdut.xbank.xmpc4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbank.xmpc4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mp5 = abs(@m.xdut.xbank.xmp5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbank.xmp5.msky130_fd_pr__pfet_01v8[vdsat])
+let mpc5 = abs(@m.xdut.xbank.xmpc5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbank.xmpc5.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mn0 = abs(@m.xdut.xbank.xmn0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbank.xmn0.msky130_fd_pr__nfet_01v8[vdsat])
+let mnc0 = abs(@m.xdut.xbank.xmnc0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbank.xmnc0.msky130_fd_pr__nfet_01v8[vdsat])
+let mn1 = abs(@m.xdut.xbank.xmn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbank.xmn1.msky130_fd_pr__nfet_01v8[vdsat])
+let mnc1 = abs(@m.xdut.xbank.xmnc1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbank.xmnc1.msky130_fd_pr__nfet_01v8[vdsat])
+let mn2 = abs(@m.xdut.xbank.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbank.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
+let mnc2 = abs(@m.xdut.xbank.xmnc2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbank.xmnc2.msky130_fd_pr__nfet_01v8[vdsat])
+let mn3 = abs(@m.xdut.xbank.xmn3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbank.xmn3.msky130_fd_pr__nfet_01v8[vdsat])
+let mnc3 = abs(@m.xdut.xbank.xmnc3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbank.xmnc3.msky130_fd_pr__nfet_01v8[vdsat])
+let mn4 = abs(@m.xdut.xbank.xmn4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbank.xmn4.msky130_fd_pr__nfet_01v8[vdsat])
+let mnc4 = abs(@m.xdut.xbank.xmnc4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbank.xmnc4.msky130_fd_pr__nfet_01v8[vdsat])
+wrdata margins.dat mp0 mpc0 mp1 mpc1 mp2 mpc2 mp3 mpc3 mp4 mpc4 mp5 mpc5 mn0 mnc0 mn1 mnc1 mn2 mnc2 mn3 mnc3 mn4 mnc4
+
+* sources from 0 to vdd
+dc vsrcfrac 0 1 0.005
+let v = v(srcbus)
+let src0 = i(vsrc0)
+let src1 = i(vsrc1)
+let src2 = i(vsrc2)
+let src3 = i(vsrc3)
+wrdata compliance_src.dat v src0 src1 src2 src3
+
+* sinks from 0 to vdd
+dc vsnkfrac 0 1 0.005
+let v = v(snkbus)
+let snk0 = i(vsnk0)
+let snk1 = i(vsnk1)
+let snk2 = i(vsnk2)
+let snk3 = i(vsnk3)
+wrdata compliance_snk.dat v snk0 snk1 snk2 snk3
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Leeward-Bias testbench tools."""

@@ -1,0 +1,283 @@
+"""Leeward-Bias command benches."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from leeward import measure
+from leeward.measure import MeasurementError
+from leeward.spice import (
+    CORNERS, PROJECT_ROOT, SimulationError, compose, note, parse_number, read_wrdata,
+    run_deck, signoff_setup, standalone_setup,
+)
+from leeward.trim import OUTPUTS, TrimError, run_trim
+
+SOURCES = OUTPUTS[:4]
+RAMP_START = 1e-6
+SETTLE_BAND = 0.01
+PROBE_DELAY = 20e-6
+WAKE_TIME = 10e-6
+OFF_PROBE = 9.5e-6
+PSRR_FREQUENCY = 100e3
+PSRR_PERIODS = 5
+COMPLIANCE_HEADROOM = 0.45
+POWER_FRACTION = 0.2
+FIGURE_NAME = re.compile(r"^[A-Za-z0-9_]+$")
+
+
+class BenchError(Exception):
+    """A bench result file does not hold what the bench expects."""
+
+
+def columns(data, names, path):
+    """Named columns of a result file, all of them present and real."""
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise BenchError(f"{path}: no column {', '.join(missing)} (found {' '.join(data)})")
+    for name in names:
+        if np.iscomplexobj(data[name]):
+            raise BenchError(f"{path}: column {name} is complex")
+    return [np.asarray(data[name], dtype=float) for name in names]
+
+
+def one_row(data, names, path):
+    """Values of a one-row result file."""
+    values = columns(data, names, path)
+    if any(value.size != 1 for value in values):
+        raise BenchError(f"{path}: expected exactly one row")
+    return np.array([value[0] for value in values])
+
+
+# Figures for each bench
+
+def accuracy_figures(currents):
+    """Figures from the eight mid-rail output currents."""
+    figures = [("error_pct", measure.worst_error_pct(currents))]
+    figures += [(f"{name}_ua", value * 1e6) for name, value in zip(OUTPUTS, currents)]
+    return figures
+
+
+def psrr_figures(time, outputs):
+    """Worst ripple over the outputs."""
+    ripples = [measure.ripple_pct(time, current, PSRR_FREQUENCY, PSRR_PERIODS) for current in outputs]
+    return [("ripple_pct", max(ripples))]
+
+
+def compliance_figures(source_sweep, sink_sweep, margins, vdd):
+    """Worst departure from the mid-rail current, and the saturation margins."""
+    deviations = []
+    voltage, *currents = source_sweep
+    for current in currents:
+        deviations.append(measure.compliance_deviation_pct(
+            voltage, current, vdd / 2, 0.0, vdd - COMPLIANCE_HEADROOM))
+    voltage, *currents = sink_sweep
+    for current in currents:
+        deviations.append(measure.compliance_deviation_pct(
+            voltage, current, vdd / 2, COMPLIANCE_HEADROOM, vdd))
+
+    if not margins:
+        raise BenchError("no saturation margins")
+    figures = [("deviation_pct", max(deviations)), ("min_margin_mv", min(margins.values()) * 1e3)]
+    figures += [(f"margin_{name}_mv", value * 1e3) for name, value in margins.items()]
+    return figures
+
+
+def stability_figures(frequency, loop_gain):
+    """Phase margin and unity-gain frequency."""
+    margin, unity = measure.phase_margin(frequency, loop_gain)
+    return [("phase_margin_deg", margin), ("ugf_mhz", unity / 1e6)]
+
+
+def settling_figures(finals, time, outputs, start, probe_time, start_devices):
+    """Settling, end state and start-up device figures after a supply ramp or wake-up."""
+    finals = np.asarray(finals, dtype=float)
+    if np.any(finals == 0):
+        raise MeasurementError("an operating-point output current is exactly zero")
+
+    # Settle each output to 1% of its operating point
+    settle = []
+    for name, final, current in zip(OUTPUTS, finals, outputs):
+        seconds, settled = measure.settle_time(time, current, final, SETTLE_BAND, start)
+        if not settled:
+            note(f"note: {name} is outside 1% of {final:.4g} A at the last sample")
+        settle.append(seconds)
+
+    ends = np.array([current[-1] for current in outputs])
+    figures = [
+        ("settle_us", max(settle) * 1e6),
+        ("final_min_ua", finals.min() * 1e6),
+        ("final_max_ua", finals.max() * 1e6),
+        ("end_error_pct", float(np.max(np.abs(ends - finals) / np.abs(finals)) * 100)),
+    ]
+    for name, current in start_devices.items():
+        figures.append((f"{name}_na", abs(measure.value_at(time, current, probe_time)) * 1e9))
+    return figures
+
+
+def power_figures(time, vdd_current, sources):
+    """Quiescent current, VDD current less the sourced outputs."""
+    quiescent = vdd_current - np.sum(sources, axis=0)
+    return [("quiescent_ua", measure.tail_mean(time, quiescent, POWER_FRACTION) * 1e6)]
+
+
+# Readers for each bench
+
+def read_accuracy(folder, setup, ramp):
+    path = folder / "accuracy.dat"
+    return accuracy_figures(one_row(read_wrdata(path), OUTPUTS, path))
+
+
+def read_psrr(folder, setup, ramp):
+    path = folder / "psrr.dat"
+    time, *outputs = columns(read_wrdata(path), ("time",) + OUTPUTS, path)
+    return psrr_figures(time, outputs)
+
+
+def read_compliance(folder, setup, ramp):
+    if setup.vdd is None:
+        raise BenchError("the compliance bench needs SIGNOFF_VDD")
+    source_path = folder / "compliance_src.dat"
+    sink_path = folder / "compliance_snk.dat"
+    margin_path = folder / "margins.dat"
+    source_sweep = columns(read_wrdata(source_path), ("v",) + OUTPUTS[:4], source_path)
+    sink_sweep = columns(read_wrdata(sink_path), ("v",) + OUTPUTS[4:], sink_path)
+
+    # Margins are every written vector, so the plot scale is left out
+    data = read_wrdata(margin_path, scale=False)
+    for name in data:
+        if not FIGURE_NAME.match(name):
+            raise BenchError(f"{margin_path}: column {name!r} cannot name a figure")
+    values = one_row(data, list(data), margin_path)
+    margins = dict(zip(data, values))
+    return compliance_figures(source_sweep, sink_sweep, margins, setup.vdd)
+
+
+def read_stability(folder, setup, ramp):
+    path = folder / "loop.dat"
+    data = read_wrdata(path)
+    (frequency,) = columns(data, ["frequency"], path)
+    complex_names = [name for name in data if np.iscomplexobj(data[name]) and name != "frequency"]
+    if len(complex_names) != 1:
+        raise BenchError(f"{path}: expected one complex loop gain, found {complex_names or 'none'}")
+    return stability_figures(frequency, data[complex_names[0]])
+
+
+def read_settling(folder, stem, start, probe_time, extra=()):
+    op_path = folder / f"{stem}_op.dat"
+    wave_path = folder / f"{stem}.dat"
+    finals = one_row(read_wrdata(op_path), OUTPUTS, op_path)
+    names = ("time",) + OUTPUTS + ("start_selfbias", "start_bank") + tuple(extra)
+    time, *rest = columns(read_wrdata(wave_path), names, wave_path)
+    outputs = rest[:len(OUTPUTS)]
+    start_devices = dict(zip(("start_selfbias", "start_bank"), rest[len(OUTPUTS):len(OUTPUTS) + 2]))
+    figures = settling_figures(finals, time, outputs, start, probe_time, start_devices)
+    return figures, time, outputs, rest[len(OUTPUTS) + 2:]
+
+
+def read_startup(folder, setup, ramp):
+    ramp_end = RAMP_START + ramp
+    figures, *_ = read_settling(folder, "startup", ramp_end, ramp_end + PROBE_DELAY)
+    return figures
+
+
+def read_wakeup(folder, setup, ramp):
+    figures, time, outputs, (vdd_current,) = read_settling(
+        folder, "wakeup", WAKE_TIME, WAKE_TIME + PROBE_DELAY, extra=["vdd_current"])
+    off = max(abs(measure.value_at(time, current, OFF_PROBE)) for current in outputs)
+    figures.append(("off_output_na", off * 1e9))
+    figures.append(("off_vdd_na", abs(measure.value_at(time, vdd_current, OFF_PROBE)) * 1e9))
+    return figures
+
+
+def read_power(folder, setup, ramp):
+    path = folder / "power.dat"
+    time, vdd_current, *sources = columns(
+        read_wrdata(path), ("time", "vdd_current") + SOURCES, path)
+    return power_figures(time, vdd_current, sources)
+
+
+BENCHES = {
+    "accuracy": (read_accuracy, ["accuracy.dat"]),
+    "psrr": (read_psrr, ["psrr.dat"]),
+    "compliance": (read_compliance, ["compliance_src.dat", "compliance_snk.dat", "margins.dat"]),
+    "stability": (read_stability, ["loop.dat"]),
+    "startup": (read_startup, ["startup_op.dat", "startup.dat"]),
+    "wakeup": (read_wakeup, ["wakeup_op.dat", "wakeup.dat"]),
+    "power": (read_power, ["power.dat"]),
+}
+
+
+# Command line
+
+def emit(name, value):
+    """Print one figure line."""
+    if isinstance(value, (int, np.integer)):
+        print(f"{name} = {int(value)}", flush=True)
+    else:
+        print(f"{name} = {float(value):.6g}", flush=True)
+
+
+def run(args):
+    root = Path(args.root).resolve()
+    reader, outputs = BENCHES[args.bench]
+
+    # Choose the setup
+    setup = signoff_setup(root=root)
+    if setup is not None:
+        if args.corner is not None or args.ramp is not None:
+            raise BenchError("--corner and --ramp are set by signoff, so leave them out")
+        ramp_text = setup.params.get("ramp")
+    else:
+        ramp_text = args.ramp if args.ramp is not None else "1e-6"
+        setup = standalone_setup(args.bench, args.corner or "tt", root, ramp=ramp_text)
+    ramp = None
+    if args.bench == "startup":
+        if ramp_text is None:
+            raise BenchError("the startup bench needs SIGNOFF_RAMP")
+        ramp = parse_number(ramp_text)
+
+    # Pick the trim code
+    if args.code is None:
+        folder = setup.run_dir / "trim"
+        note(f"leeward.bench: trim sweep in {folder}")
+        code, _ = run_trim(setup.header, setup.netlist, folder, root=root)
+    else:
+        code = args.code
+    emit("code", code)
+
+    # Run the bench
+    folder = setup.run_dir / args.bench
+    note(f"leeward.bench: {args.bench} at code {code} in {folder}")
+    text = compose(root / "benches" / f"{args.bench}.spice", setup.header, setup.netlist,
+                   code=code, params=setup.params, root=root)
+    run_deck(text, folder, outputs=outputs, name=f"{args.bench}.spice")
+
+    # Report figures
+    for name, value in reader(folder, setup, ramp):
+        emit(name, value)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m leeward.bench",
+                                     description="Run a Leeward-Bias command bench.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--corner", choices=sorted(CORNERS), help="standalone corner (default tt)")
+    parser.add_argument("--code", type=int, choices=range(32), metavar="N",
+                        help="trim code to use instead of running the trim sweep")
+    parser.add_argument("--ramp", help="standalone VDD ramp time in seconds (default 1e-6)")
+    parser.add_argument("--root", default=str(PROJECT_ROOT), help="project root")
+    args = parser.parse_args(argv)
+
+    try:
+        run(args)
+    except (SimulationError, TrimError, MeasurementError, BenchError, OSError) as error:
+        print(f"leeward.bench {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

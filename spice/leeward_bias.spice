@@ -1,0 +1,27 @@
+* Leeward-Bias top level
+
+.subckt leeward_bias vdd vss vref trim0 trim1 trim2 trim3 trim4 pd
++ src0 src1 src2 src3 snk0 snk1 snk2 snk3
+
+* reference and loop
+xdivider vref vss vhalf leeward_divider
+xselfbias vdd vss pd vbp vbn leeward_selfbias
+xota vdd vss pd rtop vhalf vbp gp leeward_ota
+xrref rtop vss trim0 trim1 trim2 trim3 trim4 leeward_rref
+
+* output bank
+xbank vdd vss pd gp rtop src0 src1 src2 src3 snk0 snk1 snk2 snk3 leeward_bank
+
+* wire loads, 0.1 fF per um of route
+cwire_vhalf vhalf vss 6f
+cwire_vbp vbp vss 12f
+cwire_gp gp vss 40f
+cwire_rtop rtop vss 15f
+cwire_trim0 trim0 vss 10f
+cwire_trim1 trim1 vss 10f
+cwire_trim2 trim2 vss 10f
+cwire_trim3 trim3 vss 10f
+cwire_trim4 trim4 vss 10f
+cwire_pd pd vss 30f
+
+.ends leeward_bias

@@ -1,0 +1,122 @@
+"""Bench figure tests."""
+
+import numpy as np
+import pytest
+
+from leeward.bench import (
+    BenchError, accuracy_figures, compliance_figures, emit, one_row, power_figures,
+    psrr_figures, settling_figures,
+)
+from leeward.measure import MeasurementError
+
+
+def figures_of(pairs):
+    return dict(pairs)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_accuracy_worst_output(order):
+    currents = (np.array([9.9, 10.0, 10.05, 10.1, 10.15, 10.2, 10.25, 10.4]) * 1e-6)[::order]
+    figures = figures_of(accuracy_figures(currents))
+    assert figures["error_pct"] == pytest.approx(4.0, rel=1e-9)
+    assert figures["src0_ua"] == pytest.approx(currents[0] * 1e6)
+    assert figures["snk3_ua"] == pytest.approx(currents[7] * 1e6)
+    assert len(figures) == 9
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_psrr_worst_output(order):
+    time = np.linspace(0, 60e-6, 6001)
+    amplitudes = np.array([0.001, 0.002, 0.003, 0.004, 0.005, 0.006, 0.007, 0.008])[::order]
+    outputs = [10e-6 * (1 + a * np.sin(2 * np.pi * 100e3 * time)) for a in amplitudes]
+    figures = figures_of(psrr_figures(time, outputs))
+    assert figures["ripple_pct"] == pytest.approx(0.8, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_compliance_worst_and_margins(order):
+    vdd = 1.8
+    voltage = np.round(np.arange(0, 1.85, 0.05), 10)
+    slopes = np.array([0.001, 0.002, 0.003, 0.004, 0.005, 0.006, 0.007, 0.008])[::order]
+    currents = [10e-6 * (1 + slope * (voltage - 0.9)) for slope in slopes]
+    margins = {"mirror_source": 0.21, "cascode_sink": 0.135, "cascode_source": 0.3}
+    figures = figures_of(compliance_figures([voltage] + currents[:4], [voltage] + currents[4:],
+                                            margins, vdd))
+
+    # Sources see 0.9 V below mid-rail, sinks 0.9 V above
+    expected = max(max(slopes[:4]) * 0.9, max(slopes[4:]) * 0.9) * 100
+    assert figures["deviation_pct"] == pytest.approx(expected, rel=1e-6)
+    assert figures["min_margin_mv"] == pytest.approx(135.0)
+    assert figures["margin_cascode_source_mv"] == pytest.approx(300.0)
+
+
+def test_compliance_without_margins():
+    voltage = np.linspace(0, 1.8, 19)
+    sweep = [voltage] + [1e-5 + 0 * voltage] * 4
+    with pytest.raises(BenchError):
+        compliance_figures(sweep, sweep, {}, 1.8)
+
+
+def wave(time, finals, delays, start):
+    """Outputs that rise from zero with their own time constants after start."""
+    return [np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / delay)))
+            for final, delay in zip(finals, delays)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settling_worst_output(order):
+    time = np.linspace(0, 40e-6, 40001)
+    finals = np.array([10.0, 10.1, 9.9, 10.2, 9.8, 10.05, 9.95, 10.3])[::order] * 1e-6
+    delays = np.array([0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2])[::order] * 1e-6
+    outputs = wave(time, finals, delays, 2e-6)
+    devices = {"start_selfbias": 50e-9 * np.exp(-time / 5e-6), "start_bank": -3e-9 + 0 * time}
+    figures = figures_of(settling_figures(finals, time, outputs, 2e-6, 22e-6, devices))
+    assert figures["settle_us"] == pytest.approx(1.2 * np.log(100), rel=1e-3)
+    assert figures["final_min_ua"] == pytest.approx(9.8)
+    assert figures["final_max_ua"] == pytest.approx(10.3)
+    assert figures["end_error_pct"] < 1e-6
+    assert figures["start_selfbias_na"] == pytest.approx(50 * np.exp(-22 / 5), rel=1e-3)
+    assert figures["start_bank_na"] == pytest.approx(3.0)
+
+
+def test_settling_unsettled_output_takes_whole_window():
+    time = np.linspace(0, 40e-6, 4001)
+    finals = np.full(8, 10e-6)
+    outputs = wave(time, finals, np.full(8, 0.5e-6), 2e-6)
+    outputs[5] = outputs[5] * 0.9
+    devices = {"start_selfbias": 0 * time, "start_bank": 0 * time}
+    figures = figures_of(settling_figures(finals, time, outputs, 2e-6, 22e-6, devices))
+    assert figures["settle_us"] == pytest.approx(38.0)
+    assert figures["end_error_pct"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_settling_probe_after_run_fails():
+    time = np.linspace(0, 15e-6, 1501)
+    finals = np.full(8, 10e-6)
+    outputs = wave(time, finals, np.full(8, 0.5e-6), 2e-6)
+    devices = {"start_selfbias": 0 * time, "start_bank": 0 * time}
+    with pytest.raises(MeasurementError, match="outside"):
+        settling_figures(finals, time, outputs, 2e-6, 22e-6, devices)
+
+
+def test_power_subtracts_sources():
+    time = np.linspace(0, 20e-6, 201)
+    sources = [np.full(time.size, 10e-6)] * 4
+    vdd_current = 95e-6 + np.where(time < 10e-6, 50e-6, 0.0)
+    figures = figures_of(power_figures(time, vdd_current, sources))
+    assert figures["quiescent_ua"] == pytest.approx(55.0, rel=1e-9)
+
+
+def test_one_row_rejects_several_rows():
+    data = {"src0": np.array([1.0, 2.0])}
+    with pytest.raises(BenchError, match="one row"):
+        one_row(data, ["src0"], "case.dat")
+    with pytest.raises(BenchError, match="no column"):
+        one_row(data, ["snk0"], "case.dat")
+
+
+def test_emit_format(capsys):
+    emit("code", 16)
+    emit("error_pct", 1.0023519)
+    emit("ugf_mhz", 1234567.0)
+    assert capsys.readouterr().out == "code = 16\nerror_pct = 1.00235\nugf_mhz = 1.23457e+06\n"

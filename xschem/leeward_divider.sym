@@ -1,0 +1,26 @@
+v {xschem version=3.4.7 file_version=1.2
+* Typed out by xschem/draw.py from xschem/leaves/leeward_divider.py. Do not edit by hand.
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 60 -20 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -20 {}
+L 4 80 0 60 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=vref dir=inout}
+T {vref} 55 -6 0 1 0.2 0.2 {}
+L 4 80 20 60 20 {}
+B 5 77.5 17.5 82.5 22.5 {name=vss dir=inout}
+T {vss} 55 14 0 1 0.2 0.2 {}
+L 4 80 40 60 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=vhalf dir=inout}
+T {vhalf} 55 34 0 1 0.2 0.2 {}
+T {@symname} -60 -50 0 0 0.3 0.3 {}
+T {@name} -60 65 0 0 0.2 0.2 {}

@@ -1,0 +1,32 @@
+v {xschem version=3.4.7 file_version=1.2
+* Typed out by xschem/draw.py from xschem/leaves/leeward_selfbias.py. Do not edit by hand.
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 60 -20 60 80 {}
+L 4 60 80 -60 80 {}
+L 4 -60 80 -60 -20 {}
+L 4 80 0 60 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=vdd dir=inout}
+T {vdd} 55 -6 0 1 0.2 0.2 {}
+L 4 80 20 60 20 {}
+B 5 77.5 17.5 82.5 22.5 {name=vss dir=inout}
+T {vss} 55 14 0 1 0.2 0.2 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=pd dir=in}
+T {pd} -55 -6 0 0 0.2 0.2 {}
+L 4 80 40 60 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=vbp dir=inout}
+T {vbp} 55 34 0 1 0.2 0.2 {}
+L 4 80 60 60 60 {}
+B 5 77.5 57.5 82.5 62.5 {name=vbn dir=inout}
+T {vbn} 55 54 0 1 0.2 0.2 {}
+T {@symname} -60 -50 0 0 0.3 0.3 {}
+T {@name} -60 85 0 0 0.2 0.2 {}
