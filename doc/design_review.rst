@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work started, and a second set of cases
 was worked through it later. Each finding below was checked against the
-circuit as built. The last column names the bench, goal or run that shows it
-now. Figures come from ``signoff run signoff/leeward_bias.toml`` on the
+circuit as built. The last column names the bench, row or run that shows it
+now. The start-up, margin and power-down bounds are rows of the project's own
+configuration rather than goals, because ``signoff`` bounds only the figures
+of rows. Figures come from ``signoff run signoff/leeward_bias.toml`` on the
 schematic netlists unless the row says otherwise.
 
 .. list-table::
@@ -25,9 +27,9 @@ schematic netlists unless the row says otherwise.
        replica of its cascode (same flavour, same L) running several times
        denser than the cascode, stacked on a triode replica of the mirror unit
        that is twice as wide as its 2.5 uA needs.
-     - ``compliance`` row at every corner, and the goal
-       ``compliance.min_margin_mv`` of at least 50 mV on every mirror unit
-       and cascode.
+     - ``compliance`` row at every corner, and the project row
+       ``saturation_margin`` of at least 50 mV on every mirror unit and
+       cascode.
    * - 2
      - pfet_01v8 cascodes leave no headroom at ss_cold and 1.62 V, because
        the cascode gate would have to sit near ground.
@@ -42,8 +44,8 @@ schematic netlists unless the row says otherwise.
      - The OTA gain at 100 kHz is sized with the loop gain in quadrature. The
        loop gain at 100 kHz is about 40 at tt, and the loop unity-gain
        frequency is printed beside the phase margin.
-     - ``psrr`` row at every corner, ``psrr_stretch`` printed, goal
-       ``stability.ugf_mhz`` recorded.
+     - ``psrr`` row at every corner, ``psrr_stretch`` printed, ``ugf_mhz``
+       printed by the ``stability`` bench.
    * - 4
      - A 15 uA second stage puts the ``gp`` pole too close to the loop
        unity-gain frequency with about 6.5 pF of mirror gates on ``gp``.
@@ -66,7 +68,8 @@ schematic netlists unless the row says otherwise.
      - The bank start-up senses a 0.5 uA replica of the PMOS output branch
        (gate on ``gp``, cascode on ``vcp``) into an NMOS diode. Both start-up
        devices' drain currents are printed 20 us after every event.
-     - goals ``startup.start_*_na`` and ``wakeup.start_*_na`` under 25 nA.
+     - project rows ``startup_selfbias_off``, ``startup_bank_off``,
+       ``wakeup_selfbias_off`` and ``wakeup_bank_off``, each under 25 nA.
    * - 7
      - The drawn bank's own analog configuration would fail the lock check.
      - none
@@ -82,8 +85,11 @@ schematic netlists unless the row says otherwise.
        and load. The benches print its smallest and largest output and the
        error of the last transient sample against it. An output still outside
        1 % at the last sample reports the whole window as its settling time.
-     - goals ``startup.final_min_ua``, ``startup.final_max_ua``,
-       ``startup.end_error_pct`` and the same three for ``wakeup``.
+     - project rows ``startup_live_low``, ``startup_live_high``,
+       ``startup_end`` and the same three for wake-up. A scratch copy with
+       the bank start-up gate tied to ground stays dead after pd falls and
+       after the ramp: both benches report 50 us and an end error of 100 %
+       at tt (``python3 -m leeward.bench wakeup --root``, schematic).
    * - 9
      - A mirror replica in saturation feeding a current sink sets no firm
        ``vcp``, and quarter-size units add mismatch that compliance without
@@ -102,5 +108,7 @@ schematic netlists unless the row says otherwise.
      - The OTA clamps its second-stage gate to ground in power-down. The
        wake-up bench reads every output and the VDD current 0.5 us before pd
        falls.
-     - goals ``wakeup.off_output_na`` (10 nA) and ``wakeup.off_vdd_na``
-       (500 nA) at every corner.
+     - project rows ``pd_outputs_off`` (10 nA) and ``pd_supply_off``
+       (500 nA) at every corner. A scratch copy with pd tied low inside the
+       top level settles in 0 us but reads 9984 nA on the outputs and
+       147 uA of VDD current before pd falls, at tt (schematic).
