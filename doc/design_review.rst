@@ -89,7 +89,8 @@ schematic netlists unless the row says otherwise.
        ``startup_end`` and the same three for wake-up. A scratch copy with
        the bank start-up gate tied to ground stays dead after pd falls and
        after the ramp: both benches report 50 us and an end error of 100 %
-       at tt (``python3 -m leeward.bench wakeup --root``, schematic).
+       at tt (``python3 -m leeward.bench`` with ``--root`` on the copy, for
+       ``wakeup`` and ``startup``, schematic).
    * - 9
      - A mirror replica in saturation feeding a current sink sets no firm
        ``vcp``, and quarter-size units add mismatch that compliance without
