@@ -19,8 +19,9 @@ NETLISTS := $(LEAVES:%=$(BUILD)/%.spice)
 
 netlist: $(NETLISTS)
 
+# the resistor string of leeward_rref is typed out, every other leaf is drawn
 schematics:
-	$(PYTHON) xschem/draw.py
+	$(PYTHON) xschem/rref_string.py
 
 # Without X, xschem writes undriven nets only to its --log file (and exits 10). It exits 0
 # when a symbol is missing, so the netlist is searched for that warning.

@@ -4,71 +4,59 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/draw.py from xschem/leaves/leeward_divider.py. Do not edit by hand.} 0 -240 0 0 0.4 0.4 {}
-C {iopin.sym} 0 0 0 0 {name=p1 lab=vref}
-C {iopin.sym} 0 40 0 0 {name=p2 lab=vss}
-C {iopin.sym} 0 80 0 0 {name=p3 lab=vhalf}
-T {upper leg, 4 x 30k} 415 35 0 0 0.25 0.25 {}
-N 400 30 400 70 {lab=vref}
-N 400 -30 400 -70 {lab=t1}
+T {reference divider} 160 -170 0 0 0.4 0.4 {}
+T {upper leg, 4 x 30k} 520 130 0 0 0.25 0.25 {}
+T {lower leg, same unit for ratio} 520 530 0 0 0.25 0.25 {}
+C {iopin.sym} 160 -80 0 1 {name=p1 lab=vref}
+C {iopin.sym} 160 780 0 1 {name=p2 lab=vss}
+C {iopin.sym} 640 350 0 0 {name=p3 lab=vhalf}
+N 160 -80 400 -80 {lab=vref}
+N 400 -80 400 -30 {lab=vref}
+C {sky130_fd_pr/res_high_po.sym} 400 0 2 1 {name=RT1 model=res_high_po W=1.41 L=128 mult=1 spiceprefix=X}
+N 400 30 400 50 {lab=t1}
+N 400 50 400 70 {lab=t1}
+C {lab_pin.sym} 400 50 0 1 {name=l1 lab=t1}
+C {sky130_fd_pr/res_high_po.sym} 400 100 2 1 {name=RT2 model=res_high_po W=1.41 L=128 mult=1 spiceprefix=X}
+N 400 130 400 150 {lab=t2}
+N 400 150 400 170 {lab=t2}
+C {lab_pin.sym} 400 150 0 1 {name=l2 lab=t2}
+C {sky130_fd_pr/res_high_po.sym} 400 200 2 1 {name=RT3 model=res_high_po W=1.41 L=128 mult=1 spiceprefix=X}
+N 400 230 400 250 {lab=t3}
+N 400 250 400 270 {lab=t3}
+C {lab_pin.sym} 400 250 0 1 {name=l3 lab=t3}
+C {sky130_fd_pr/res_high_po.sym} 400 300 2 1 {name=RT4 model=res_high_po W=1.41 L=128 mult=1 spiceprefix=X}
+N 400 330 400 350 {lab=vhalf}
+N 400 350 400 370 {lab=vhalf}
+N 400 350 640 350 {lab=vhalf}
+C {sky130_fd_pr/res_high_po.sym} 400 400 2 1 {name=RB1 model=res_high_po W=1.41 L=128 mult=1 spiceprefix=X}
+N 400 430 400 450 {lab=b1}
+N 400 450 400 470 {lab=b1}
+C {lab_pin.sym} 400 450 0 1 {name=l4 lab=b1}
+C {sky130_fd_pr/res_high_po.sym} 400 500 2 1 {name=RB2 model=res_high_po W=1.41 L=128 mult=1 spiceprefix=X}
+N 400 530 400 550 {lab=b2}
+N 400 550 400 570 {lab=b2}
+C {lab_pin.sym} 400 550 0 1 {name=l5 lab=b2}
+C {sky130_fd_pr/res_high_po.sym} 400 600 2 1 {name=RB3 model=res_high_po W=1.41 L=128 mult=1 spiceprefix=X}
+N 400 630 400 650 {lab=b3}
+N 400 650 400 670 {lab=b3}
+C {lab_pin.sym} 400 650 0 1 {name=l6 lab=b3}
+C {sky130_fd_pr/res_high_po.sym} 400 700 2 1 {name=RB4 model=res_high_po W=1.41 L=128 mult=1 spiceprefix=X}
+N 400 730 400 780 {lab=vss}
+N 160 780 340 780 {lab=vss}
+N 340 780 400 780 {lab=vss}
 N 380 0 340 0 {lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RT1 model=res_high_po W=1.41 L=128 mult=1 spiceprefix=X}
-C {lab_pin.sym} 400 70 0 0 {name=l1 lab=vref}
-C {lab_pin.sym} 400 -70 0 0 {name=l2 lab=t1}
-C {lab_pin.sym} 340 0 0 0 {name=l3 lab=vss}
-T {upper leg} 855 35 0 0 0.25 0.25 {}
-N 840 30 840 70 {lab=t1}
-N 840 -30 840 -70 {lab=t2}
-N 820 0 780 0 {lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 840 0 0 0 {name=RT2 model=res_high_po W=1.41 L=128 mult=1 spiceprefix=X}
-C {lab_pin.sym} 840 70 0 0 {name=l4 lab=t1}
-C {lab_pin.sym} 840 -70 0 0 {name=l5 lab=t2}
-C {lab_pin.sym} 780 0 0 0 {name=l6 lab=vss}
-T {upper leg} 1295 35 0 0 0.25 0.25 {}
-N 1280 30 1280 70 {lab=t2}
-N 1280 -30 1280 -70 {lab=t3}
-N 1260 0 1220 0 {lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1280 0 0 0 {name=RT3 model=res_high_po W=1.41 L=128 mult=1 spiceprefix=X}
-C {lab_pin.sym} 1280 70 0 0 {name=l7 lab=t2}
-C {lab_pin.sym} 1280 -70 0 0 {name=l8 lab=t3}
-C {lab_pin.sym} 1220 0 0 0 {name=l9 lab=vss}
-T {upper leg} 1735 35 0 0 0.25 0.25 {}
-N 1720 30 1720 70 {lab=t3}
-N 1720 -30 1720 -70 {lab=vhalf}
-N 1700 0 1660 0 {lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1720 0 0 0 {name=RT4 model=res_high_po W=1.41 L=128 mult=1 spiceprefix=X}
-C {lab_pin.sym} 1720 70 0 0 {name=l10 lab=t3}
-C {lab_pin.sym} 1720 -70 0 0 {name=l11 lab=vhalf}
-C {lab_pin.sym} 1660 0 0 0 {name=l12 lab=vss}
-T {lower leg, same unit for ratio} 415 355 0 0 0.25 0.25 {}
-N 400 350 400 390 {lab=vhalf}
-N 400 290 400 250 {lab=b1}
-N 380 320 340 320 {lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 320 0 0 {name=RB1 model=res_high_po W=1.41 L=128 mult=1 spiceprefix=X}
-C {lab_pin.sym} 400 390 0 0 {name=l13 lab=vhalf}
-C {lab_pin.sym} 400 250 0 0 {name=l14 lab=b1}
-C {lab_pin.sym} 340 320 0 0 {name=l15 lab=vss}
-T {lower leg} 855 355 0 0 0.25 0.25 {}
-N 840 350 840 390 {lab=b1}
-N 840 290 840 250 {lab=b2}
-N 820 320 780 320 {lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 840 320 0 0 {name=RB2 model=res_high_po W=1.41 L=128 mult=1 spiceprefix=X}
-C {lab_pin.sym} 840 390 0 0 {name=l16 lab=b1}
-C {lab_pin.sym} 840 250 0 0 {name=l17 lab=b2}
-C {lab_pin.sym} 780 320 0 0 {name=l18 lab=vss}
-T {lower leg} 1295 355 0 0 0.25 0.25 {}
-N 1280 350 1280 390 {lab=b2}
-N 1280 290 1280 250 {lab=b3}
-N 1260 320 1220 320 {lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1280 320 0 0 {name=RB3 model=res_high_po W=1.41 L=128 mult=1 spiceprefix=X}
-C {lab_pin.sym} 1280 390 0 0 {name=l19 lab=b2}
-C {lab_pin.sym} 1280 250 0 0 {name=l20 lab=b3}
-C {lab_pin.sym} 1220 320 0 0 {name=l21 lab=vss}
-T {lower leg} 1735 355 0 0 0.25 0.25 {}
-N 1720 350 1720 390 {lab=b3}
-N 1720 290 1720 250 {lab=vss}
-N 1700 320 1660 320 {lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1720 320 0 0 {name=RB4 model=res_high_po W=1.41 L=128 mult=1 spiceprefix=X}
-C {lab_pin.sym} 1720 390 0 0 {name=l22 lab=b3}
-C {lab_pin.sym} 1720 250 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 1660 320 0 0 {name=l24 lab=vss}
+N 380 100 340 100 {lab=vss}
+N 380 200 340 200 {lab=vss}
+N 380 300 340 300 {lab=vss}
+N 380 400 340 400 {lab=vss}
+N 380 500 340 500 {lab=vss}
+N 380 600 340 600 {lab=vss}
+N 380 700 340 700 {lab=vss}
+N 340 0 340 100 {lab=vss}
+N 340 100 340 200 {lab=vss}
+N 340 200 340 300 {lab=vss}
+N 340 300 340 400 {lab=vss}
+N 340 400 340 500 {lab=vss}
+N 340 500 340 600 {lab=vss}
+N 340 600 340 700 {lab=vss}
+N 340 700 340 780 {lab=vss}

@@ -1,6 +1,4 @@
-v {xschem version=3.4.7 file_version=1.2
-* Typed out by xschem/draw.py from xschem/leaves/leeward_divider.py. Do not edit by hand.
-}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"

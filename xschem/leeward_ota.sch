@@ -4,215 +4,240 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/draw.py from xschem/leaves/leeward_ota.py. Do not edit by hand.} 0 -240 0 0 0.4 0.4 {}
-C {iopin.sym} 0 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 0 40 0 0 {name=p2 lab=vss}
-C {ipin.sym} 0 80 0 0 {name=p3 lab=pd}
-C {ipin.sym} 0 120 0 0 {name=p4 lab=inp}
-C {ipin.sym} 0 160 0 0 {name=p5 lab=inn}
-C {ipin.sym} 0 200 0 0 {name=p6 lab=vbp}
-C {iopin.sym} 0 240 0 0 {name=p7 lab=out}
-T {tail, 2 bias units, 5 uA} 435 30 0 0 0.25 0.25 {}
-N 420 -30 420 -70 {lab=vdd}
-N 380 0 340 0 {lab=vbp}
-N 420 30 420 70 {lab=tail}
-N 420 0 550 0 {lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MT0 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 420 -70 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 340 0 0 0 {name=l2 lab=vbp}
-C {lab_pin.sym} 420 70 0 0 {name=l3 lab=tail}
-C {lab_pin.sym} 550 0 0 1 {name=l4 lab=vdd}
-N 860 -30 860 -70 {lab=vdd}
-N 820 0 780 0 {lab=vbp}
-N 860 30 860 70 {lab=tail}
-N 860 0 990 0 {lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 0 0 0 {name=MT1 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 860 -70 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 780 0 0 0 {name=l6 lab=vbp}
-C {lab_pin.sym} 860 70 0 0 {name=l7 lab=tail}
-C {lab_pin.sym} 990 0 0 1 {name=l8 lab=vdd}
-T {input, well on source, gm/I
-near 18} 1315 30 0 0 0.25 0.25 {}
-N 1300 -30 1300 -70 {lab=tail}
-N 1260 0 1220 0 {lab=inn}
-N 1300 30 1300 70 {lab=d1}
-N 1300 0 1430 0 {lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 0 0 0 {name=M1 model=pfet_01v8_lvt W=8 L=1 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 1300 -70 0 0 {name=l9 lab=tail}
-C {lab_pin.sym} 1220 0 0 0 {name=l10 lab=inn}
-C {lab_pin.sym} 1300 70 0 0 {name=l11 lab=d1}
-C {lab_pin.sym} 1430 0 0 1 {name=l12 lab=tail}
-T {input} 1755 30 0 0 0.25 0.25 {}
-N 1740 -30 1740 -70 {lab=tail}
-N 1700 0 1660 0 {lab=inp}
-N 1740 30 1740 70 {lab=x}
-N 1740 0 1870 0 {lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1720 0 0 0 {name=M2 model=pfet_01v8_lvt W=8 L=1 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 1740 -70 0 0 {name=l13 lab=tail}
-C {lab_pin.sym} 1660 0 0 0 {name=l14 lab=inp}
-C {lab_pin.sym} 1740 70 0 0 {name=l15 lab=x}
-C {lab_pin.sym} 1870 0 0 1 {name=l16 lab=tail}
-T {mirror diode} 2195 30 0 0 0.25 0.25 {}
-N 2180 -30 2180 -70 {lab=d1}
-N 2140 0 2100 0 {lab=d1}
-N 2180 30 2180 70 {lab=vss}
-N 2180 0 2310 0 {lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 0 0 0 {name=M3 model=nfet_01v8 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 2180 -70 0 0 {name=l17 lab=d1}
-C {lab_pin.sym} 2100 0 0 0 {name=l18 lab=d1}
-C {lab_pin.sym} 2180 70 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 2310 0 0 1 {name=l20 lab=vss}
-T {mirror} 435 350 0 0 0.25 0.25 {}
-N 420 290 420 250 {lab=x}
-N 380 320 340 320 {lab=d1}
-N 420 350 420 390 {lab=vss}
-N 420 320 550 320 {lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 320 0 0 {name=M4 model=nfet_01v8 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 420 250 0 0 {name=l21 lab=x}
-C {lab_pin.sym} 340 320 0 0 {name=l22 lab=d1}
-C {lab_pin.sym} 420 390 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 550 320 0 1 {name=l24 lab=vss}
-T {12 x M4 density, gm2 for the
-gp pole} 875 350 0 0 0.25 0.25 {}
-N 860 290 860 250 {lab=out}
-N 820 320 780 320 {lab=x}
-N 860 350 860 390 {lab=vss}
-N 860 320 990 320 {lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 840 320 0 0 {name=M5 model=nfet_01v8 W=24 L=1 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 860 250 0 0 {name=l25 lab=out}
-C {lab_pin.sym} 780 320 0 0 {name=l26 lab=x}
-C {lab_pin.sym} 860 390 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 990 320 0 1 {name=l28 lab=vss}
-T {load, 12 bias units, 30 uA} 1315 350 0 0 0.25 0.25 {}
-N 1300 290 1300 250 {lab=vdd}
-N 1260 320 1220 320 {lab=vbp}
-N 1300 350 1300 390 {lab=out}
-N 1300 320 1430 320 {lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 320 0 0 {name=ML0 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 1300 250 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} 1220 320 0 0 {name=l30 lab=vbp}
-C {lab_pin.sym} 1300 390 0 0 {name=l31 lab=out}
-C {lab_pin.sym} 1430 320 0 1 {name=l32 lab=vdd}
-N 1740 290 1740 250 {lab=vdd}
-N 1700 320 1660 320 {lab=vbp}
-N 1740 350 1740 390 {lab=out}
-N 1740 320 1870 320 {lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1720 320 0 0 {name=ML1 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 1740 250 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} 1660 320 0 0 {name=l34 lab=vbp}
-C {lab_pin.sym} 1740 390 0 0 {name=l35 lab=out}
-C {lab_pin.sym} 1870 320 0 1 {name=l36 lab=vdd}
-N 2180 290 2180 250 {lab=vdd}
-N 2140 320 2100 320 {lab=vbp}
-N 2180 350 2180 390 {lab=out}
-N 2180 320 2310 320 {lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 320 0 0 {name=ML2 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 2180 250 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 2100 320 0 0 {name=l38 lab=vbp}
-C {lab_pin.sym} 2180 390 0 0 {name=l39 lab=out}
-C {lab_pin.sym} 2310 320 0 1 {name=l40 lab=vdd}
-N 420 610 420 570 {lab=vdd}
-N 380 640 340 640 {lab=vbp}
-N 420 670 420 710 {lab=out}
-N 420 640 550 640 {lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 640 0 0 {name=ML3 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 420 570 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 340 640 0 0 {name=l42 lab=vbp}
-C {lab_pin.sym} 420 710 0 0 {name=l43 lab=out}
-C {lab_pin.sym} 550 640 0 1 {name=l44 lab=vdd}
-N 860 610 860 570 {lab=vdd}
-N 820 640 780 640 {lab=vbp}
-N 860 670 860 710 {lab=out}
-N 860 640 990 640 {lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 640 0 0 {name=ML4 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 860 570 0 0 {name=l45 lab=vdd}
-C {lab_pin.sym} 780 640 0 0 {name=l46 lab=vbp}
-C {lab_pin.sym} 860 710 0 0 {name=l47 lab=out}
-C {lab_pin.sym} 990 640 0 1 {name=l48 lab=vdd}
-N 1300 610 1300 570 {lab=vdd}
-N 1260 640 1220 640 {lab=vbp}
-N 1300 670 1300 710 {lab=out}
-N 1300 640 1430 640 {lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 640 0 0 {name=ML5 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 1300 570 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 1220 640 0 0 {name=l50 lab=vbp}
-C {lab_pin.sym} 1300 710 0 0 {name=l51 lab=out}
-C {lab_pin.sym} 1430 640 0 1 {name=l52 lab=vdd}
-N 1740 610 1740 570 {lab=vdd}
-N 1700 640 1660 640 {lab=vbp}
-N 1740 670 1740 710 {lab=out}
-N 1740 640 1870 640 {lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1720 640 0 0 {name=ML6 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 1740 570 0 0 {name=l53 lab=vdd}
-C {lab_pin.sym} 1660 640 0 0 {name=l54 lab=vbp}
-C {lab_pin.sym} 1740 710 0 0 {name=l55 lab=out}
-C {lab_pin.sym} 1870 640 0 1 {name=l56 lab=vdd}
-N 2180 610 2180 570 {lab=vdd}
-N 2140 640 2100 640 {lab=vbp}
-N 2180 670 2180 710 {lab=out}
-N 2180 640 2310 640 {lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2160 640 0 0 {name=ML7 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 2180 570 0 0 {name=l57 lab=vdd}
-C {lab_pin.sym} 2100 640 0 0 {name=l58 lab=vbp}
-C {lab_pin.sym} 2180 710 0 0 {name=l59 lab=out}
-C {lab_pin.sym} 2310 640 0 1 {name=l60 lab=vdd}
-N 420 930 420 890 {lab=vdd}
-N 380 960 340 960 {lab=vbp}
-N 420 990 420 1030 {lab=out}
-N 420 960 550 960 {lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 960 0 0 {name=ML8 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 420 890 0 0 {name=l61 lab=vdd}
-C {lab_pin.sym} 340 960 0 0 {name=l62 lab=vbp}
-C {lab_pin.sym} 420 1030 0 0 {name=l63 lab=out}
-C {lab_pin.sym} 550 960 0 1 {name=l64 lab=vdd}
-N 860 930 860 890 {lab=vdd}
-N 820 960 780 960 {lab=vbp}
-N 860 990 860 1030 {lab=out}
-N 860 960 990 960 {lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 960 0 0 {name=ML9 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 860 890 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 780 960 0 0 {name=l66 lab=vbp}
-C {lab_pin.sym} 860 1030 0 0 {name=l67 lab=out}
-C {lab_pin.sym} 990 960 0 1 {name=l68 lab=vdd}
-N 1300 930 1300 890 {lab=vdd}
-N 1260 960 1220 960 {lab=vbp}
-N 1300 990 1300 1030 {lab=out}
-N 1300 960 1430 960 {lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 960 0 0 {name=ML10 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 1300 890 0 0 {name=l69 lab=vdd}
-C {lab_pin.sym} 1220 960 0 0 {name=l70 lab=vbp}
-C {lab_pin.sym} 1300 1030 0 0 {name=l71 lab=out}
-C {lab_pin.sym} 1430 960 0 1 {name=l72 lab=vdd}
-N 1740 930 1740 890 {lab=vdd}
-N 1700 960 1660 960 {lab=vbp}
-N 1740 990 1740 1030 {lab=out}
-N 1740 960 1870 960 {lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1720 960 0 0 {name=ML11 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 1740 890 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 1660 960 0 0 {name=l74 lab=vbp}
-C {lab_pin.sym} 1740 1030 0 0 {name=l75 lab=out}
-C {lab_pin.sym} 1870 960 0 1 {name=l76 lab=vdd}
-T {sets GBW near 500 kHz} 2175 1000 0 0 0.25 0.25 {}
-N 2160 930 2160 890 {lab=out}
-N 2160 990 2160 1030 {lab=z}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 960 0 0 {name=CC model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2160 890 0 0 {name=l77 lab=out}
-C {lab_pin.sym} 2160 1030 0 0 {name=l78 lab=z}
-T {nulling, about 3.5k} 415 1315 0 0 0.25 0.25 {}
-N 400 1310 400 1350 {lab=z}
-N 400 1250 400 1210 {lab=x}
-N 380 1280 340 1280 {lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 1280 0 0 {name=RZ model=res_high_po W=1.41 L=14 mult=1 spiceprefix=X}
-C {lab_pin.sym} 400 1350 0 0 {name=l79 lab=z}
-C {lab_pin.sym} 400 1210 0 0 {name=l80 lab=x}
-C {lab_pin.sym} 340 1280 0 0 {name=l81 lab=vss}
-T {holds the second stage off} 875 1310 0 0 0.25 0.25 {}
-N 860 1250 860 1210 {lab=x}
-N 820 1280 780 1280 {lab=pd}
-N 860 1310 860 1350 {lab=vss}
-N 860 1280 990 1280 {lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1280 0 0 {name=MPD model=nfet_01v8 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 860 1210 0 0 {name=l82 lab=x}
-C {lab_pin.sym} 780 1280 0 0 {name=l83 lab=pd}
-C {lab_pin.sym} 860 1350 0 0 {name=l84 lab=vss}
-C {lab_pin.sym} 990 1280 0 1 {name=l85 lab=vss}
+T {input stage} 160 -520 0 0 0.4 0.4 {}
+T {Miller compensation} 880 -250 0 0 0.3 0.3 {}
+T {power-down clamp} 680 180 0 0 0.3 0.3 {}
+T {second stage} 1400 -520 0 0 0.4 0.4 {}
+C {iopin.sym} 0 -420 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 0 300 0 1 {name=p2 lab=vss}
+C {ipin.sym} 0 -320 0 0 {name=p6 lab=vbp}
+C {ipin.sym} 0 -120 0 0 {name=p5 lab=inn}
+C {ipin.sym} 0 -60 0 0 {name=p4 lab=inp}
+C {ipin.sym} 0 160 0 0 {name=p3 lab=pd}
+C {iopin.sym} 3780 -240 0 0 {name=p7 lab=out}
+
+N 0 -420 320 -420 {lab=vdd}
+N 320 -420 420 -420 {lab=vdd}
+N 420 -420 520 -420 {lab=vdd}
+N 520 -420 1400 -420 {lab=vdd}
+N 1400 -420 1500 -420 {lab=vdd}
+N 1500 -420 1600 -420 {lab=vdd}
+N 1600 -420 1700 -420 {lab=vdd}
+N 1700 -420 1800 -420 {lab=vdd}
+N 1800 -420 1900 -420 {lab=vdd}
+N 1900 -420 2000 -420 {lab=vdd}
+N 2000 -420 2100 -420 {lab=vdd}
+N 2100 -420 2200 -420 {lab=vdd}
+N 2200 -420 2300 -420 {lab=vdd}
+N 2300 -420 2400 -420 {lab=vdd}
+N 2400 -420 2500 -420 {lab=vdd}
+N 2500 -420 2600 -420 {lab=vdd}
+N 2600 -420 2700 -420 {lab=vdd}
+N 2700 -420 2800 -420 {lab=vdd}
+N 2800 -420 2900 -420 {lab=vdd}
+N 2900 -420 3000 -420 {lab=vdd}
+N 3000 -420 3100 -420 {lab=vdd}
+N 3100 -420 3200 -420 {lab=vdd}
+N 3200 -420 3300 -420 {lab=vdd}
+N 3300 -420 3400 -420 {lab=vdd}
+N 3400 -420 3500 -420 {lab=vdd}
+N 3500 -420 3600 -420 {lab=vdd}
+N 3600 -420 3700 -420 {lab=vdd}
+N 0 300 220 300 {lab=vss}
+N 220 300 320 300 {lab=vss}
+N 320 300 520 300 {lab=vss}
+N 520 300 620 300 {lab=vss}
+N 620 300 760 300 {lab=vss}
+N 760 300 860 300 {lab=vss}
+N 860 300 1400 300 {lab=vss}
+N 1400 300 1500 300 {lab=vss}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -320 0 0 {name=MT0 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 -320 0 1 {name=MT1 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
+T {tail, 2 bias units, 5 uA} 575 -295 0 0 0.25 0.25 {}
+N 0 -320 280 -320 {lab=vbp}
+N 560 -320 600 -320 {lab=vbp}
+C {lab_pin.sym} 600 -320 0 1 {name=l1 lab=vbp}
+N 320 -420 320 -350 {lab=vdd}
+N 520 -420 520 -350 {lab=vdd}
+N 320 -320 420 -320 {lab=vdd}
+N 520 -320 420 -320 {lab=vdd}
+N 420 -320 420 -420 {lab=vdd}
+N 320 -290 320 -180 {lab=tail}
+N 320 -180 320 -150 {lab=tail}
+N 520 -290 520 -180 {lab=tail}
+N 520 -180 520 -150 {lab=tail}
+N 320 -180 370 -180 {lab=tail}
+N 370 -180 420 -180 {lab=tail}
+N 420 -180 520 -180 {lab=tail}
+C {lab_wire.sym} 370 -180 0 0 {name=l2 lab=tail}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -120 0 0 {name=M1 model=pfet_01v8_lvt W=8 L=1 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 -120 0 1 {name=M2 model=pfet_01v8_lvt W=8 L=1 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 spiceprefix=X}
+T {input, well on source,
+gm/I near 18} 305 -85 0 1 0.25 0.25 {}
+T {input} 535 -85 0 0 0.25 0.25 {}
+N 0 -120 280 -120 {lab=inn}
+N 560 -120 600 -120 {lab=inp}
+C {lab_pin.sym} 600 -120 0 1 {name=l3 lab=inp}
+N 320 -120 420 -120 {lab=tail}
+N 520 -120 420 -120 {lab=tail}
+N 420 -120 420 -180 {lab=tail}
+
+C {sky130_fd_pr/nfet_01v8.sym} 340 40 0 1 {name=M3 model=nfet_01v8 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 40 0 0 {name=M4 model=nfet_01v8 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 spiceprefix=X}
+T {mirror diode} 305 75 0 1 0.25 0.25 {}
+T {mirror} 535 75 0 0 0.25 0.25 {}
+N 320 -90 320 -20 {lab=d1}
+N 320 -20 320 10 {lab=d1}
+N 320 -20 380 -20 {lab=d1}
+N 380 -20 420 -20 {lab=d1}
+C {lab_wire.sym} 380 -20 0 0 {name=l4 lab=d1}
+N 420 -20 420 40 {lab=d1}
+N 360 40 420 40 {lab=d1}
+N 420 40 480 40 {lab=d1}
+N 520 -90 520 -20 {lab=x}
+N 520 -20 520 10 {lab=x}
+N 320 70 320 300 {lab=vss}
+N 520 70 520 300 {lab=vss}
+N 320 40 220 40 {lab=vss}
+N 220 40 220 300 {lab=vss}
+N 520 40 620 40 {lab=vss}
+N 620 40 620 300 {lab=vss}
+
+N 520 -20 700 -20 {lab=x}
+N 700 -20 760 -20 {lab=x}
+C {lab_wire.sym} 700 -20 0 0 {name=l5 lab=x}
+N 760 -20 940 -20 {lab=x}
+N 940 -20 1340 -20 {lab=x}
+N 1340 -20 1340 40 {lab=x}
+N 1340 40 1360 40 {lab=x}
+
+C {sky130_fd_pr/nfet_01v8.sym} 740 100 0 0 {name=MPD model=nfet_01v8 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 spiceprefix=X}
+T {holds the second
+stage off} 775 10 0 0 0.25 0.25 {}
+N 760 -20 760 70 {lab=x}
+N 720 100 700 100 {lab=pd}
+C {lab_pin.sym} 700 100 0 0 {name=l6 lab=pd}
+N 760 130 760 300 {lab=vss}
+N 760 100 860 100 {lab=vss}
+N 860 100 860 300 {lab=vss}
+
+C {sky130_fd_pr/res_high_po.sym} 970 -120 3 1 {name=RZ model=res_high_po W=1.41 L=14 mult=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -120 1 0 {name=CC model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+T {nulling, about 3.5k} 1000 -200 0 0 0.25 0.25 {}
+T {sets GBW near 500 kHz} 1245 -100 0 0 0.25 0.25 {}
+N 940 -20 940 -120 {lab=x}
+N 1000 -120 1080 -120 {lab=z}
+N 1080 -120 1170 -120 {lab=z}
+C {lab_wire.sym} 1080 -120 0 0 {name=l7 lab=z}
+N 970 -140 970 -170 {lab=vss}
+C {lab_pin.sym} 970 -170 0 0 {name=l8 lab=vss}
+N 1230 -120 1400 -120 {lab=out}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1380 40 0 0 {name=M5 model=nfet_01v8 W=24 L=1 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 spiceprefix=X}
+T {12 x M4 density,
+gm2 for the gp pole} 1515 30 0 0 0.25 0.25 {}
+N 1400 10 1400 -120 {lab=out}
+N 1400 -120 1400 -240 {lab=out}
+N 1400 70 1400 300 {lab=vss}
+N 1400 40 1500 40 {lab=vss}
+N 1500 40 1500 300 {lab=vss}
+
+T {load, 12 bias units, 30 uA} 1420 -220 0 0 0.25 0.25 {}
+N 1400 -240 1600 -240 {lab=out}
+N 1600 -240 1800 -240 {lab=out}
+N 1800 -240 2000 -240 {lab=out}
+N 2000 -240 2200 -240 {lab=out}
+N 2200 -240 2400 -240 {lab=out}
+N 2400 -240 2600 -240 {lab=out}
+N 2600 -240 2800 -240 {lab=out}
+N 2800 -240 3000 -240 {lab=out}
+N 3000 -240 3200 -240 {lab=out}
+N 3200 -240 3400 -240 {lab=out}
+N 3400 -240 3600 -240 {lab=out}
+N 3600 -240 3780 -240 {lab=out}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 -320 0 0 {name=ML0 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1360 -320 0 0 {name=l10 lab=vbp}
+N 1400 -420 1400 -350 {lab=vdd}
+N 1400 -290 1400 -240 {lab=out}
+N 1400 -320 1500 -320 {lab=vdd}
+N 1500 -320 1500 -420 {lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 -320 0 0 {name=ML1 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1560 -320 0 0 {name=l11 lab=vbp}
+N 1600 -420 1600 -350 {lab=vdd}
+N 1600 -290 1600 -240 {lab=out}
+N 1600 -320 1700 -320 {lab=vdd}
+N 1700 -320 1700 -420 {lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 -320 0 0 {name=ML2 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1760 -320 0 0 {name=l12 lab=vbp}
+N 1800 -420 1800 -350 {lab=vdd}
+N 1800 -290 1800 -240 {lab=out}
+N 1800 -320 1900 -320 {lab=vdd}
+N 1900 -320 1900 -420 {lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 -320 0 0 {name=ML3 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1960 -320 0 0 {name=l13 lab=vbp}
+N 2000 -420 2000 -350 {lab=vdd}
+N 2000 -290 2000 -240 {lab=out}
+N 2000 -320 2100 -320 {lab=vdd}
+N 2100 -320 2100 -420 {lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2180 -320 0 0 {name=ML4 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2160 -320 0 0 {name=l14 lab=vbp}
+N 2200 -420 2200 -350 {lab=vdd}
+N 2200 -290 2200 -240 {lab=out}
+N 2200 -320 2300 -320 {lab=vdd}
+N 2300 -320 2300 -420 {lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 -320 0 0 {name=ML5 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2360 -320 0 0 {name=l15 lab=vbp}
+N 2400 -420 2400 -350 {lab=vdd}
+N 2400 -290 2400 -240 {lab=out}
+N 2400 -320 2500 -320 {lab=vdd}
+N 2500 -320 2500 -420 {lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2580 -320 0 0 {name=ML6 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2560 -320 0 0 {name=l16 lab=vbp}
+N 2600 -420 2600 -350 {lab=vdd}
+N 2600 -290 2600 -240 {lab=out}
+N 2600 -320 2700 -320 {lab=vdd}
+N 2700 -320 2700 -420 {lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2780 -320 0 0 {name=ML7 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2760 -320 0 0 {name=l17 lab=vbp}
+N 2800 -420 2800 -350 {lab=vdd}
+N 2800 -290 2800 -240 {lab=out}
+N 2800 -320 2900 -320 {lab=vdd}
+N 2900 -320 2900 -420 {lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2980 -320 0 0 {name=ML8 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2960 -320 0 0 {name=l18 lab=vbp}
+N 3000 -420 3000 -350 {lab=vdd}
+N 3000 -290 3000 -240 {lab=out}
+N 3000 -320 3100 -320 {lab=vdd}
+N 3100 -320 3100 -420 {lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3180 -320 0 0 {name=ML9 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3160 -320 0 0 {name=l19 lab=vbp}
+N 3200 -420 3200 -350 {lab=vdd}
+N 3200 -290 3200 -240 {lab=out}
+N 3200 -320 3300 -320 {lab=vdd}
+N 3300 -320 3300 -420 {lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3380 -320 0 0 {name=ML10 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3360 -320 0 0 {name=l20 lab=vbp}
+N 3400 -420 3400 -350 {lab=vdd}
+N 3400 -290 3400 -240 {lab=out}
+N 3400 -320 3500 -320 {lab=vdd}
+N 3500 -320 3500 -420 {lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3580 -320 0 0 {name=ML11 model=pfet_01v8_lvt W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3560 -320 0 0 {name=l21 lab=vbp}
+N 3600 -420 3600 -350 {lab=vdd}
+N 3600 -290 3600 -240 {lab=out}
+N 3600 -320 3700 -320 {lab=vdd}
+N 3700 -320 3700 -420 {lab=vdd}

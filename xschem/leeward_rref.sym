@@ -1,5 +1,4 @@
 v {xschem version=3.4.7 file_version=1.2
-* Typed out by xschem/draw.py from xschem/leaves/leeward_rref.py. Do not edit by hand.
 }
 G {}
 K {type=subcircuit
