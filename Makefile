@@ -41,7 +41,7 @@ sim: netlist
 # unit tests, then every sign-off configuration, then what is still open
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlist
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
@@ -49,3 +49,16 @@ test: netlist
 
 clean:
 	rm -rf $(BUILD)
+
+# Bank layout, drawn by a Magic script from the kit's own devices
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: $(BUILD)/layout/leeward_bank.gds
+
+$(BUILD)/layout/leeward_bank.gds: layout/leeward_bank.tcl
+	@mkdir -p $(BUILD)/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/leeward_bank.tcl < /dev/null > $(BUILD)/layout/leeward_bank.log 2>&1
+	@test -f $@ || { tail -20 $(BUILD)/layout/leeward_bank.log; exit 1; }
+	@grep -E '^(placing|drawing|writing|magic drc: [0-9])' $(BUILD)/layout/leeward_bank.log

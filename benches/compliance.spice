@@ -52,32 +52,10 @@ set wr_vecnames
 
 * saturation margins at mid-rail
 op
-let mp0 = abs(@m.xdut.xbank.xmp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbank.xmp0.msky130_fd_pr__pfet_01v8[vdsat])
-let mpc0 = abs(@m.xdut.xbank.xmpc0.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbank.xmpc0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mp1 = abs(@m.xdut.xbank.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbank.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
-let mpc1 = abs(@m.xdut.xbank.xmpc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbank.xmpc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mp2 = abs(@m.xdut.xbank.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbank.xmp2.msky130_fd_pr__pfet_01v8[vdsat])
-let mpc2 = abs(@m.xdut.xbank.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbank.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mp3 = abs(@m.xdut.xbank.xmp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbank.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
-let mpc3 = abs(@m.xdut.xbank.xmpc3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbank.xmpc3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mp4 = abs(@m.xdut.xbank.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbank.xmp4.msky130_fd_pr__pfet_01v8[vdsat])
-let mpc4 = abs(@m.xdut.xbank.xmpc4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbank.xmpc4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mp5 = abs(@m.xdut.xbank.xmp5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbank.xmp5.msky130_fd_pr__pfet_01v8[vdsat])
-let mpc5 = abs(@m.xdut.xbank.xmpc5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbank.xmpc5.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mn0 = abs(@m.xdut.xbank.xmn0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbank.xmn0.msky130_fd_pr__nfet_01v8[vdsat])
-let mnc0 = abs(@m.xdut.xbank.xmnc0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbank.xmnc0.msky130_fd_pr__nfet_01v8[vdsat])
-let mn1 = abs(@m.xdut.xbank.xmn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbank.xmn1.msky130_fd_pr__nfet_01v8[vdsat])
-let mnc1 = abs(@m.xdut.xbank.xmnc1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbank.xmnc1.msky130_fd_pr__nfet_01v8[vdsat])
-let mn2 = abs(@m.xdut.xbank.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbank.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
-let mnc2 = abs(@m.xdut.xbank.xmnc2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbank.xmnc2.msky130_fd_pr__nfet_01v8[vdsat])
-let mn3 = abs(@m.xdut.xbank.xmn3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbank.xmn3.msky130_fd_pr__nfet_01v8[vdsat])
-let mnc3 = abs(@m.xdut.xbank.xmnc3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbank.xmnc3.msky130_fd_pr__nfet_01v8[vdsat])
-let mn4 = abs(@m.xdut.xbank.xmn4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbank.xmn4.msky130_fd_pr__nfet_01v8[vdsat])
-let mnc4 = abs(@m.xdut.xbank.xmnc4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbank.xmnc4.msky130_fd_pr__nfet_01v8[vdsat])
-wrdata margins.dat mp0 mpc0 mp1 mpc1 mp2 mpc2 mp3 mpc3 mp4 mpc4 mp5 mpc5 mn0 mnc0 mn1 mnc1 mn2 mnc2 mn3 mnc3 mn4 mnc4
+* probes: margins
 
 * sources from 0 to vdd
-dc vsrcfrac 0 1 0.005
+dc vsrcfrac 0 1 0.01
 let v = v(srcbus)
 let src0 = i(vsrc0)
 let src1 = i(vsrc1)
@@ -86,7 +64,7 @@ let src3 = i(vsrc3)
 wrdata compliance_src.dat v src0 src1 src2 src3
 
 * sinks from 0 to vdd
-dc vsnkfrac 0 1 0.005
+dc vsnkfrac 0 1 0.01
 let v = v(snkbus)
 let snk0 = i(vsnk0)
 let snk1 = i(vsnk1)

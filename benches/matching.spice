@@ -54,7 +54,8 @@ let snk2 = i(vsnk2)
 let snk3 = i(vsnk3)
 compose outputs values $&src0 $&src1 $&src2 $&src3 $&snk0 $&snk1 $&snk2 $&snk3
 let average = mean(outputs)
-let spread_pct = sqrt(mean((outputs - average)^2))/average*100
+* sample standard deviation of the eight outputs, n - 1 = 7
+let spread_pct = sqrt(mean((outputs - average)^2)*8/7)/average*100
 let mean_ua = average*1e6
 echo "mean_ua = $&mean_ua"
 echo "spread_pct = $&spread_pct"

@@ -14,19 +14,20 @@ xota vdd vss pd rtop vhalf vbp gpo leeward_ota
 vprobe gp gpo dc 0 ac 1
 iprobe 0 gp dc 0 ac 0
 xrref rtop vss trim0 trim1 trim2 trim3 trim4 leeward_rref
-xbank vdd vss pd gp rtop src0 src1 src2 src3 snk0 snk1 snk2 snk3 leeward_bank
+xbank vdd vss pd vbn gp rtop src0 src1 src2 src3 snk0 snk1 snk2 snk3 leeward_bank
 
 * wire loads as in the top level
 cwire_vhalf vhalf vss 6f
 cwire_vbp vbp vss 12f
-cwire_gp gp vss 40f
-cwire_rtop rtop vss 15f
+cwire_vbn vbn vss 8f
+cwire_gp gp vss 10f
+cwire_rtop rtop vss 5f
 cwire_trim0 trim0 vss 10f
 cwire_trim1 trim1 vss 10f
 cwire_trim2 trim2 vss 10f
 cwire_trim3 trim3 vss 10f
 cwire_trim4 trim4 vss 10f
-cwire_pd pd vss 30f
+cwire_pd pd vss 15f
 
 * supplies and pins
 vsupply vsupply 0 {vdd}

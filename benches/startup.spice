@@ -75,7 +75,8 @@ wrdata startup_op.dat src0 src1 src2 src3 snk0 snk1 snk2 snk3
 
 * ramp and 50 us after it
 set tstop = "$&v(stop)"
-save i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) @m.xdut.xselfbias.xmnstart.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbank.xmsu.msky130_fd_pr__nfet_01v8[id]
+save i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3)
+* probes: start_save
 tran 10n $tstop 0 50n
 let src0 = i(vsrc0)
 let src1 = i(vsrc1)
@@ -85,8 +86,7 @@ let snk0 = i(vsnk0)
 let snk1 = i(vsnk1)
 let snk2 = i(vsnk2)
 let snk3 = i(vsnk3)
-let start_selfbias = @m.xdut.xselfbias.xmnstart.msky130_fd_pr__nfet_01v8_lvt[id]
-let start_bank = @m.xdut.xbank.xmsu.msky130_fd_pr__nfet_01v8[id]
+* probes: start_read
 linearize src0 src1 src2 src3 snk0 snk1 snk2 snk3 start_selfbias start_bank
 wrdata startup.dat src0 src1 src2 src3 snk0 snk1 snk2 snk3 start_selfbias start_bank
 .endc

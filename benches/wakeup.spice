@@ -69,7 +69,8 @@ let snk3 = i(vsnk3)
 wrdata wakeup_op.dat src0 src1 src2 src3 snk0 snk1 snk2 snk3
 
 * power-down, then wake-up
-save i(vsupply) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) @m.xdut.xselfbias.xmnstart.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xbank.xmsu.msky130_fd_pr__nfet_01v8[id]
+save i(vsupply) i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3)
+* probes: start_save
 tran 10n 60u 0 20n
 let src0 = i(vsrc0)
 let src1 = i(vsrc1)
@@ -79,8 +80,7 @@ let snk0 = i(vsnk0)
 let snk1 = i(vsnk1)
 let snk2 = i(vsnk2)
 let snk3 = i(vsnk3)
-let start_selfbias = @m.xdut.xselfbias.xmnstart.msky130_fd_pr__nfet_01v8_lvt[id]
-let start_bank = @m.xdut.xbank.xmsu.msky130_fd_pr__nfet_01v8[id]
+* probes: start_read
 let vdd_current = -i(vsupply)
 linearize src0 src1 src2 src3 snk0 snk1 snk2 snk3 start_selfbias start_bank vdd_current
 wrdata wakeup.dat src0 src1 src2 src3 snk0 snk1 snk2 snk3 start_selfbias start_bank vdd_current

@@ -7,10 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from leeward import measure
+from leeward import measure, probes
 from leeward.measure import MeasurementError
+from leeward.probes import ProbeError
 from leeward.spice import (
-    CORNERS, PROJECT_ROOT, SimulationError, compose, note, parse_number, read_wrdata,
+    ALL_CORNERS, PROJECT_ROOT, SimulationError, compose, note, parse_number, read_wrdata,
     run_deck, signoff_setup, standalone_setup,
 )
 from leeward.trim import OUTPUTS, TrimError, run_trim
@@ -25,6 +26,11 @@ PSRR_FREQUENCY = 100e3
 PSRR_PERIODS = 5
 COMPLIANCE_HEADROOM = 0.45
 POWER_FRACTION = 0.2
+RIPPLE_BAND_TOP = 10e6
+RIPPLE_POINTS = (("100k", 100e3), ("100meg", 100e6))
+EDGES = (10e-6, 20e-6)
+EDGE_DELAYS = (1e-6, 5e-6)
+QUIET_OUTPUTS = ("src1", "src2", "src3", "snk1", "snk2", "snk3")
 FIGURE_NAME = re.compile(r"^[A-Za-z0-9_]+$")
 
 
@@ -80,8 +86,14 @@ def compliance_figures(source_sweep, sink_sweep, margins, vdd):
 
     if not margins:
         raise BenchError("no saturation margins")
-    figures = [("deviation_pct", max(deviations)), ("min_margin_mv", min(margins.values()) * 1e3)]
-    figures += [(f"margin_{name}_mv", value * 1e3) for name, value in margins.items()]
+
+    # A unit drawn as several fingers counts its worst finger.
+    worst = {}
+    for name, value in margins.items():
+        unit = name.split("_f")[0]
+        worst[unit] = min(value, worst.get(unit, value))
+    figures = [("deviation_pct", max(deviations)), ("min_margin_mv", min(worst.values()) * 1e3)]
+    figures += [(f"margin_{name}_mv", value * 1e3) for name, value in worst.items()]
     return figures
 
 
@@ -114,6 +126,34 @@ def settling_figures(finals, time, outputs, start, probe_time, start_devices):
     ]
     for name, current in start_devices.items():
         figures.append((f"{name}_na", abs(measure.value_at(time, current, probe_time)) * 1e9))
+    return figures
+
+
+def ripple_ac_figures(frequency, magnitudes, finals):
+    """Worst ripple over the outputs below the band top, and at fixed frequencies."""
+    worst = [measure.ac_ripple_pct(frequency, magnitude, final, RIPPLE_BAND_TOP)
+             for magnitude, final in zip(magnitudes, finals)]
+    percent, where = max(worst)
+    figures = [("worst_pct", percent), ("worst_khz", where / 1e3)]
+    for label, at in RIPPLE_POINTS:
+        figures.append((f"at_{label}_pct", max(measure.ripple_at_pct(frequency, magnitude, final, at)
+                                               for magnitude, final in zip(magnitudes, finals))))
+    return figures
+
+
+def isolation_figures(time, outputs):
+    """Worst deviation of the quiet outputs after the edges: peak, then at each delay."""
+    peaks = []
+    later = []
+    for edge in EDGES:
+        for current in outputs:
+            peak, values = measure.edge_deviation_pct(time, current, edge, EDGE_DELAYS)
+            peaks.append(peak)
+            later.append(values)
+    later = np.array(later)
+    figures = [("peak_pct", max(peaks))]
+    figures += [(f"at_{delay * 1e6:g}us_pct", float(later[:, index].max()))
+                for index, delay in enumerate(EDGE_DELAYS)]
     return figures
 
 
@@ -199,6 +239,20 @@ def read_power(folder, setup, ramp):
     return power_figures(time, vdd_current, sources)
 
 
+def read_ripple_ac(folder, setup, ramp):
+    op_path = folder / "ripple_ac_op.dat"
+    path = folder / "ripple_ac.dat"
+    finals = one_row(read_wrdata(op_path), OUTPUTS, op_path)
+    frequency, *magnitudes = columns(read_wrdata(path), ("frequency",) + OUTPUTS, path)
+    return ripple_ac_figures(frequency, magnitudes, finals)
+
+
+def read_isolation(folder, setup, ramp):
+    path = folder / "isolation.dat"
+    time, *outputs = columns(read_wrdata(path), ("time",) + QUIET_OUTPUTS, path)
+    return isolation_figures(time, outputs)
+
+
 BENCHES = {
     "accuracy": (read_accuracy, ["accuracy.dat"]),
     "psrr": (read_psrr, ["psrr.dat"]),
@@ -207,6 +261,8 @@ BENCHES = {
     "startup": (read_startup, ["startup_op.dat", "startup.dat"]),
     "wakeup": (read_wakeup, ["wakeup_op.dat", "wakeup.dat"]),
     "power": (read_power, ["power.dat"]),
+    "ripple_ac": (read_ripple_ac, ["ripple_ac_op.dat", "ripple_ac.dat"]),
+    "isolation": (read_isolation, ["isolation.dat"]),
 }
 
 
@@ -227,12 +283,14 @@ def run(args):
     # Choose the setup
     setup = signoff_setup(root=root)
     if setup is not None:
-        if args.corner is not None or args.ramp is not None:
-            raise BenchError("--corner and --ramp are set by signoff, so leave them out")
+        if args.corner is not None or args.ramp is not None or args.extracted or args.temp is not None:
+            raise BenchError("--corner, --ramp, --extracted and --temp are set by signoff, "
+                             "so leave them out")
         ramp_text = setup.params.get("ramp")
     else:
         ramp_text = args.ramp if args.ramp is not None else "1e-6"
-        setup = standalone_setup(args.bench, args.corner or "tt", root, ramp=ramp_text)
+        setup = standalone_setup(args.bench, args.corner or "tt", root, ramp=ramp_text,
+                                 extracted=args.extracted, temp=args.temp)
     ramp = None
     if args.bench == "startup":
         if ramp_text is None:
@@ -253,6 +311,7 @@ def run(args):
     note(f"leeward.bench: {args.bench} at code {code} in {folder}")
     text = compose(root / "benches" / f"{args.bench}.spice", setup.header, setup.netlist,
                    code=code, params=setup.params, root=root)
+    text = probes.fill(text, setup.netlist)
     run_deck(text, folder, outputs=outputs, name=f"{args.bench}.spice")
 
     # Report figures
@@ -264,7 +323,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m leeward.bench",
                                      description="Run a Leeward-Bias command bench.")
     parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--corner", choices=sorted(CORNERS), help="standalone corner (default tt)")
+    parser.add_argument("--corner", choices=sorted(ALL_CORNERS),
+                        help="standalone corner or crossing (default tt)")
+    parser.add_argument("--extracted", action="store_true",
+                        help="standalone run on the extracted netlists in build/extracted")
+    parser.add_argument("--temp", type=float, help="standalone temperature instead of the corner's")
     parser.add_argument("--code", type=int, choices=range(32), metavar="N",
                         help="trim code to use instead of running the trim sweep")
     parser.add_argument("--ramp", help="standalone VDD ramp time in seconds (default 1e-6)")
@@ -273,7 +336,8 @@ def main(argv=None):
 
     try:
         run(args)
-    except (SimulationError, TrimError, MeasurementError, BenchError, OSError) as error:
+    except (SimulationError, TrimError, MeasurementError, BenchError, ProbeError,
+            OSError) as error:
         print(f"leeward.bench {args.bench}: {error}", file=sys.stderr)
         return 1
     return 0

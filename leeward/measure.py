@@ -219,3 +219,54 @@ def tail_mean(time, value, fraction):
     grid = np.concatenate([[start], time[inside]])
     samples = np.concatenate([[np.interp(start, time, value)], value[inside]])
     return float(np.trapezoid(samples, grid) / (time[-1] - start))
+
+
+def ac_ripple_pct(frequency, magnitude, dc, band_top):
+    """Worst |ripple| / |DC| below band_top, in percent, with its frequency."""
+    frequency = _real(frequency, "frequency")
+    magnitude = _real(magnitude, "magnitude", frequency.size)
+    dc = _scalar(dc, "dc")
+    if dc == 0:
+        raise MeasurementError("dc must not be zero")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency must rise")
+    inside = frequency <= band_top
+    if not np.any(inside):
+        raise MeasurementError(f"no frequency at or below {band_top:g} Hz")
+    index = int(np.argmax(np.abs(magnitude[inside])))
+    return float(np.abs(magnitude[inside][index]) / abs(dc) * 100), float(frequency[inside][index])
+
+
+def ripple_at_pct(frequency, magnitude, dc, at):
+    """|ripple| / |DC| at one frequency, interpolated on a log axis, in percent."""
+    frequency = _real(frequency, "frequency")
+    magnitude = _real(magnitude, "magnitude", frequency.size)
+    dc = _scalar(dc, "dc")
+    if dc == 0:
+        raise MeasurementError("dc must not be zero")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency must be positive and rise")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasurementError(f"{at:g} Hz is outside the sweep")
+    value = np.interp(np.log(at), np.log(frequency), np.abs(magnitude))
+    return float(value / abs(dc) * 100)
+
+
+def edge_deviation_pct(time, value, edge, delays, before=0.1e-6):
+    """Deviation from the value just before an edge: its peak up to the last delay, then at each delay, in percent."""
+    time = _time(time)
+    value = _real(value, "value", time.size)
+    edge = _scalar(edge, "edge")
+    delays = [_scalar(delay, "delay") for delay in delays]
+    if not delays or min(delays) <= 0:
+        raise MeasurementError("delays must be positive")
+    last = edge + max(delays)
+    if edge - before < time[0] or last > time[-1]:
+        raise MeasurementError("the run does not cover the edge and its delays")
+    base = value_at(time, value, edge - before)
+    if base == 0:
+        raise MeasurementError("the value before the edge is zero")
+    window = (time >= edge) & (time <= last)
+    peak = float(np.max(np.abs(value[window] - base)) / abs(base) * 100)
+    later = [abs(value_at(time, value, edge + delay) - base) / abs(base) * 100 for delay in delays]
+    return peak, later

@@ -54,6 +54,20 @@ CORNERS = {
     "ff_hot": Corner("ff", "low", 85, 1.98),
 }
 
+# Crossings of the ranges, run outside sign-off by make crossings
+CROSSINGS = {
+    "ss_cold_high_vdd": Corner("ss", "high", -40, 1.98),
+    "ff_hot_low_vdd": Corner("ff", "low", 85, 1.62),
+    "ss_cold_low_rc": Corner("ss", "low", -40, 1.62),
+    "ff_hot_high_rc": Corner("ff", "high", 85, 1.98),
+    "sf_cold": Corner("sf", "nom", -40, 1.8),
+    "sf_hot": Corner("sf", "nom", 85, 1.8),
+    "fs_cold": Corner("fs", "nom", -40, 1.8),
+    "fs_hot": Corner("fs", "nom", 85, 1.8),
+    "ss_hot_high_rc": Corner("ss", "high", 85, 1.62),
+}
+ALL_CORNERS = {**CORNERS, **CROSSINGS}
+
 
 @dataclass
 class Setup:
@@ -90,9 +104,9 @@ def note(message):
 
 def corner_header(name, pdk_root=None, extra_params=None):
     """Text of a header for one of the standalone corners."""
-    if name not in CORNERS:
-        raise SimulationError(f"unknown corner {name!r}, expected one of {', '.join(CORNERS)}")
-    corner = CORNERS[name]
+    if name not in ALL_CORNERS:
+        raise SimulationError(f"unknown corner {name!r}, expected one of {', '.join(ALL_CORNERS)}")
+    corner = ALL_CORNERS[name]
 
     if pdk_root is None:
         pdk_root = os.environ.get("PDK_ROOT")
@@ -166,15 +180,25 @@ def signoff_setup(environ=None, root=PROJECT_ROOT):
     )
 
 
-def standalone_setup(bench, corner="tt", root=PROJECT_ROOT, ramp=None, pdk_root=None):
+def standalone_setup(bench, corner="tt", root=PROJECT_ROOT, ramp=None, pdk_root=None,
+                     extracted=False, temp=None):
     """Setup with a generated header and the leaf netlists from build/."""
     root = Path(root).resolve()
     extra = {"ramp": ramp} if ramp is not None else {}
     header_text = corner_header(corner, pdk_root, extra)
+    if temp is not None:
+        header_text = re.sub(r"^\.temp .*$", f".temp {temp:g}", header_text, flags=re.MULTILINE)
 
     leaves = sorted((root / "build").glob("leeward_*.spice"))
     if not leaves:
         raise SimulationError(f"no leaf netlists match {root / 'build' / 'leeward_*.spice'}")
+
+    # Drawn leaves take their extracted netlist in place of the schematic.
+    if extracted:
+        drawn = {path.name: path for path in (root / "build" / "extracted").glob("leeward_*.spice")}
+        if not drawn:
+            raise SimulationError(f"no extracted netlists in {root / 'build' / 'extracted'}")
+        leaves = [drawn.get(leaf.name, leaf) for leaf in leaves]
 
     run_dir = root / "build" / "run" / bench / corner
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -183,9 +207,9 @@ def standalone_setup(bench, corner="tt", root=PROJECT_ROOT, ramp=None, pdk_root=
     header.write_text(header_text)
     netlist.write_text("".join(f"* from {leaf}\n" + leaf.read_text() + "\n" for leaf in leaves))
 
-    params = {"vdd": f"{CORNERS[corner].vdd:g}", "vref": f"{VREF:g}"}
+    params = {"vdd": f"{ALL_CORNERS[corner].vdd:g}", "vref": f"{VREF:g}"}
     params.update(extra)
-    return Setup(header, netlist, run_dir, corner, CORNERS[corner].vdd, params, root)
+    return Setup(header, netlist, run_dir, corner, ALL_CORNERS[corner].vdd, params, root)
 
 
 # Composition

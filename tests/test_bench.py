@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from leeward.bench import (
-    BenchError, accuracy_figures, compliance_figures, emit, one_row, power_figures,
-    psrr_figures, settling_figures,
+    BenchError, accuracy_figures, compliance_figures, emit, isolation_figures, one_row,
+    power_figures, psrr_figures, ripple_ac_figures, settling_figures,
 )
 from leeward.measure import MeasurementError
 
@@ -120,3 +120,43 @@ def test_emit_format(capsys):
     emit("error_pct", 1.0023519)
     emit("ugf_mhz", 1234567.0)
     assert capsys.readouterr().out == "code = 16\nerror_pct = 1.00235\nugf_mhz = 1.23457e+06\n"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_compliance_worst_finger_per_unit(order):
+    voltage = np.linspace(0, 1.8, 37)
+    sweep = [voltage] + [1e-5 + 0 * voltage] * 4
+    values = [("mp0_f0", 0.20), ("mp0_f1", 0.12), ("mp0_f2", 0.18), ("mpc0_f0", 0.30)][::order]
+    figures = figures_of(compliance_figures(sweep, sweep, dict(values), 1.8))
+    assert figures["margin_mp0_mv"] == pytest.approx(120.0)
+    assert figures["margin_mpc0_mv"] == pytest.approx(300.0)
+    assert figures["min_margin_mv"] == pytest.approx(120.0)
+    assert "margin_mp0_f1_mv" not in figures
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ripple_ac_worst_output(order):
+    frequency = np.logspace(3, 8, 101)
+    peaks = np.array([0.2, 0.3, 0.9, 0.4, 0.1, 0.5, 0.6, 0.7])[::order]
+    magnitudes = [peak / 100 * 10e-6 * np.exp(-((np.log10(frequency) - 6) ** 2)) for peak in peaks]
+    figures = figures_of(ripple_ac_figures(frequency, magnitudes, [10e-6] * 8))
+    assert figures["worst_pct"] == pytest.approx(0.9)
+    assert figures["worst_khz"] == pytest.approx(1000.0)
+    assert figures["at_100meg_pct"] == pytest.approx(0.9 * np.exp(-4), rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_isolation_worst_output_and_edge(order):
+    time = np.linspace(0, 26e-6, 26001)
+    steps = np.array([1e-8, 2e-8, 5e-8, 3e-8, 1e-8, 4e-8])[::order]
+    outputs = []
+    for step in steps:
+        wave = np.full(time.size, 10e-6)
+        for edge, sign in ((10e-6, 1), (20e-6, -1)):
+            after = time >= edge
+            wave[after] += sign * step * np.exp(-(time[after] - edge) / 1e-6)
+        outputs.append(wave)
+    figures = figures_of(isolation_figures(time, outputs))
+    assert figures["peak_pct"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["at_1us_pct"] == pytest.approx(0.5 * np.exp(-1), rel=1e-2)
+    assert figures["at_5us_pct"] < 0.01

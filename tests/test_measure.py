@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from leeward.measure import (
-    MeasurementError, compliance_deviation_pct, phase_margin, ripple_pct, settle_time,
-    spread_pct, tail_mean, value_at, worst_error_pct,
+    MeasurementError, ac_ripple_pct, compliance_deviation_pct, edge_deviation_pct, phase_margin,
+    ripple_at_pct, ripple_pct, settle_time, spread_pct, tail_mean, value_at, worst_error_pct,
 )
 
 BAD_ARRAYS = [None, [], [1e-5, np.nan], [1e-5, np.inf], ["a", "b"], [[1e-5, 1e-5]]]
@@ -364,3 +364,79 @@ def test_tail_mean_weights_by_time():
 def test_tail_mean_bad_input(value):
     with pytest.raises(MeasurementError):
         tail_mean([0.0, 1.0], value, 0.2)
+
+
+# AC ripple
+
+def test_ac_ripple_known_peak():
+    frequency = np.logspace(3, 8, 51)
+    magnitude = 1e-7 * np.exp(-((np.log10(frequency) - 6) ** 2))
+    worst, where = ac_ripple_pct(frequency, magnitude, 10e-6, 10e6)
+    assert worst == pytest.approx(1.0)
+    assert where == pytest.approx(1e6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ac_ripple_ignores_above_band(order):
+    frequency = np.array([1e3, 1e5, 1e7, 1e8])
+    magnitude = np.array([1e-9, 5e-8, 2e-8, 9e-7])
+    worst, where = ac_ripple_pct(frequency, magnitude, 10e-6 * order, 10e6)
+    assert worst == pytest.approx(0.5)
+    assert where == 1e5
+
+
+def test_ac_ripple_negative_dc_and_sign():
+    frequency = np.array([1e3, 1e6])
+    worst, _ = ac_ripple_pct(frequency, [-2e-8, 1e-8], -10e-6, 1e7)
+    assert worst == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("frequency", [[1e3, 1e3], [1e8, 1e3], [2e7, 3e7]])
+def test_ac_ripple_bad_axis(frequency):
+    with pytest.raises(MeasurementError):
+        ac_ripple_pct(frequency, [1e-9, 1e-9], 1e-5, 1e7)
+
+
+def test_ripple_at_interpolates_on_log_axis():
+    frequency = np.array([1e4, 1e6])
+    assert ripple_at_pct(frequency, [1e-8, 3e-8], 1e-5, 1e5) == pytest.approx(0.2)
+    with pytest.raises(MeasurementError):
+        ripple_at_pct(frequency, [1e-8, 3e-8], 1e-5, 1e7)
+
+
+# Edge deviation
+
+def edge_wave(time, edge, step, tau):
+    after = time >= edge
+    return 10e-6 + np.where(after, step * np.exp(-(time - edge) / tau), 0.0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_edge_deviation_known(sign):
+    time = np.linspace(0, 20e-6, 20001)
+    value = edge_wave(time, 5e-6, sign * 1e-7, 1e-6)
+    peak, (at1, at5) = edge_deviation_pct(time, value, 5e-6, [1e-6, 5e-6])
+    assert peak == pytest.approx(1.0, rel=1e-3)
+    assert at1 == pytest.approx(np.exp(-1), rel=1e-3)
+    assert at5 == pytest.approx(np.exp(-5), rel=1e-2)
+
+
+def test_edge_deviation_takes_peak_after_edge_only():
+    time = np.linspace(0, 20e-6, 2001)
+    value = edge_wave(time, 5e-6, 2e-8, 1e-6)
+    value[100] += 5e-7
+    peak, _ = edge_deviation_pct(time, value, 5e-6, [1e-6])
+    assert peak == pytest.approx(0.2, rel=1e-3)
+
+
+def test_edge_deviation_run_too_short():
+    time = np.linspace(0, 8e-6, 801)
+    with pytest.raises(MeasurementError):
+        edge_deviation_pct(time, 1e-5 + 0 * time, 5e-6, [1e-6, 5e-6])
+
+
+@pytest.mark.parametrize("delays", [[], [0.0], [-1e-6]])
+def test_edge_deviation_bad_delays(delays):
+    time = np.linspace(0, 20e-6, 201)
+    with pytest.raises(MeasurementError):
+        edge_deviation_pct(time, 1e-5 + 0 * time, 5e-6, delays)

@@ -4,8 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {Output mirror bank} 160 -700 0 0 0.6 0.6 {}
+T {Output mirror bank} -3860 -700 0 0 0.6 0.6 {}
 
+T {filter bypass} -3620 -580 0 0 0.4 0.4 {}
+T {gp filter} -2460 -580 0 0 0.4 0.4 {}
+T {vgn filter} -1260 -580 0 0 0.4 0.4 {}
+T {cascode line decoupling} -380 -580 0 0 0.4 0.4 {}
 T {vcp generator} 330 -580 0 0 0.4 0.4 {}
 T {vcn generator} 730 -580 0 0 0.4 0.4 {}
 T {start-up} 1130 -580 0 0 0.4 0.4 {}
@@ -16,10 +20,11 @@ T {PMOS outputs} 4490 -580 0 0 0.4 0.4 {}
 T {NMOS reference} 4170 340 0 0 0.4 0.4 {}
 T {NMOS outputs} 4490 340 0 0 0.4 0.4 {}
 
-C {iopin.sym} 160 -480 0 1 {name=p1 lab=vdd}
-C {iopin.sym} 160 300 0 1 {name=p2 lab=vss}
-C {ipin.sym} 160 -60 0 0 {name=p3 lab=pd}
-C {iopin.sym} 160 -120 0 1 {name=p4 lab=gp}
+C {iopin.sym} -3860 -480 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -3860 300 0 1 {name=p2 lab=vss}
+C {ipin.sym} -3860 -60 0 0 {name=p3 lab=pd}
+C {ipin.sym} -3860 0 0 0 {name=p14 lab=vbn}
+C {iopin.sym} -3860 -120 0 1 {name=p4 lab=gp}
 C {iopin.sym} 6060 -200 0 0 {name=p5 lab=rtop}
 C {iopin.sym} 6060 -160 0 0 {name=p6 lab=src0}
 C {iopin.sym} 6060 -120 0 0 {name=p7 lab=src1}
@@ -30,8 +35,8 @@ C {iopin.sym} 6060 40 0 0 {name=p11 lab=snk1}
 C {iopin.sym} 6060 80 0 0 {name=p12 lab=snk2}
 C {iopin.sym} 6060 120 0 0 {name=p13 lab=snk3}
 
-N 160 -480 5900 -480 {lab=vdd}
-N 160 300 5900 300 {lab=vss}
+N -3860 -480 5900 -480 {lab=vdd}
+N -3860 300 5900 300 {lab=vss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 400 -380 0 0 {name=MPR model=pfet_01v8 W=40 L=4 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 spiceprefix=X}
 N 420 -410 420 -480 {lab=vdd}
@@ -288,13 +293,14 @@ C {lab_pin.sym} 4300 60 0 1 {name=l66 lab=vss}
 N 4260 90 4260 170 {lab=n0}
 C {lab_wire.sym} 4260 130 0 0 {name=l67 lab=n0}
 T {cascode} 4280 92 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4240 200 0 0 {name=MN0 model=nfet_01v8 W=30 L=7 nf=3 mult=1 ad=5.8 as=5.8 pd=41.16 ps=41.16 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4240 200 0 0 {name=MN0 model=nfet_01v8 W=30 L=7 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
 N 4260 200 4300 200 {lab=vss}
 C {lab_pin.sym} 4300 200 0 1 {name=l68 lab=vss}
 N 4260 230 4260 300 {lab=vss}
-T {unit, 210 um2 for 0.3% sigma} 4280 232 0 0 0.25 0.25 {}
+T {unit, 210 um2 for 0.3% sigma,
+4 fingers to interleave in pairs} 4280 232 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 3920 200 0 0 {name=MND0 model=nfet_01v8 W=30 L=7 nf=3 mult=1 ad=5.8 as=5.8 pd=41.16 ps=41.16 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3920 200 0 0 {name=MND0 model=nfet_01v8 W=30 L=7 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
 N 3940 230 3940 300 {lab=vss}
 N 3940 200 3980 200 {lab=vss}
 C {lab_pin.sym} 3980 200 0 1 {name=l69 lab=vss}
@@ -306,8 +312,8 @@ T {dummy} 3960 232 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 4560 -380 0 0 {name=MP1 model=pfet_01v8 W=80 L=4 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 spiceprefix=X}
 N 4580 -410 4580 -480 {lab=vdd}
-N 4540 -380 4500 -380 {lab=gp}
-C {lab_pin.sym} 4500 -380 0 0 {name=l70 lab=gp}
+N 4540 -380 4500 -380 {lab=gpf}
+C {lab_pin.sym} 4500 -380 0 0 {name=l70 lab=gpf}
 N 4580 -380 4620 -380 {lab=vdd}
 C {lab_pin.sym} 4620 -380 0 1 {name=l71 lab=vdd}
 N 4580 -350 4580 -270 {lab=p1}
@@ -328,17 +334,17 @@ N 4580 30 4580 -20 {lab=snk0}
 C {lab_pin.sym} 4580 -20 0 1 {name=l78 lab=snk0}
 N 4580 90 4580 170 {lab=n1}
 C {lab_wire.sym} 4580 130 0 0 {name=l79 lab=n1}
-C {sky130_fd_pr/nfet_01v8.sym} 4560 200 0 0 {name=MN1 model=nfet_01v8 W=30 L=7 nf=3 mult=1 ad=5.8 as=5.8 pd=41.16 ps=41.16 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
-N 4540 200 4500 200 {lab=vgn}
-C {lab_pin.sym} 4500 200 0 0 {name=l80 lab=vgn}
+C {sky130_fd_pr/nfet_01v8.sym} 4560 200 0 0 {name=MN1 model=nfet_01v8 W=30 L=7 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
+N 4540 200 4500 200 {lab=vgnf}
+C {lab_pin.sym} 4500 200 0 0 {name=l80 lab=vgnf}
 N 4580 200 4620 200 {lab=vss}
 C {lab_pin.sym} 4620 200 0 1 {name=l81 lab=vss}
 N 4580 230 4580 300 {lab=vss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 4880 -380 0 0 {name=MP2 model=pfet_01v8 W=80 L=4 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 spiceprefix=X}
 N 4900 -410 4900 -480 {lab=vdd}
-N 4860 -380 4820 -380 {lab=gp}
-C {lab_pin.sym} 4820 -380 0 0 {name=l82 lab=gp}
+N 4860 -380 4820 -380 {lab=gpf}
+C {lab_pin.sym} 4820 -380 0 0 {name=l82 lab=gpf}
 N 4900 -380 4940 -380 {lab=vdd}
 C {lab_pin.sym} 4940 -380 0 1 {name=l83 lab=vdd}
 N 4900 -350 4900 -270 {lab=p2}
@@ -359,17 +365,17 @@ N 4900 30 4900 -20 {lab=snk1}
 C {lab_pin.sym} 4900 -20 0 1 {name=l90 lab=snk1}
 N 4900 90 4900 170 {lab=n2}
 C {lab_wire.sym} 4900 130 0 0 {name=l91 lab=n2}
-C {sky130_fd_pr/nfet_01v8.sym} 4880 200 0 0 {name=MN2 model=nfet_01v8 W=30 L=7 nf=3 mult=1 ad=5.8 as=5.8 pd=41.16 ps=41.16 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
-N 4860 200 4820 200 {lab=vgn}
-C {lab_pin.sym} 4820 200 0 0 {name=l92 lab=vgn}
+C {sky130_fd_pr/nfet_01v8.sym} 4880 200 0 0 {name=MN2 model=nfet_01v8 W=30 L=7 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
+N 4860 200 4820 200 {lab=vgnf}
+C {lab_pin.sym} 4820 200 0 0 {name=l92 lab=vgnf}
 N 4900 200 4940 200 {lab=vss}
 C {lab_pin.sym} 4940 200 0 1 {name=l93 lab=vss}
 N 4900 230 4900 300 {lab=vss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 5200 -380 0 0 {name=MP3 model=pfet_01v8 W=80 L=4 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 spiceprefix=X}
 N 5220 -410 5220 -480 {lab=vdd}
-N 5180 -380 5140 -380 {lab=gp}
-C {lab_pin.sym} 5140 -380 0 0 {name=l94 lab=gp}
+N 5180 -380 5140 -380 {lab=gpf}
+C {lab_pin.sym} 5140 -380 0 0 {name=l94 lab=gpf}
 N 5220 -380 5260 -380 {lab=vdd}
 C {lab_pin.sym} 5260 -380 0 1 {name=l95 lab=vdd}
 N 5220 -350 5220 -270 {lab=p3}
@@ -390,17 +396,17 @@ N 5220 30 5220 -20 {lab=snk2}
 C {lab_pin.sym} 5220 -20 0 1 {name=l102 lab=snk2}
 N 5220 90 5220 170 {lab=n3}
 C {lab_wire.sym} 5220 130 0 0 {name=l103 lab=n3}
-C {sky130_fd_pr/nfet_01v8.sym} 5200 200 0 0 {name=MN3 model=nfet_01v8 W=30 L=7 nf=3 mult=1 ad=5.8 as=5.8 pd=41.16 ps=41.16 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
-N 5180 200 5140 200 {lab=vgn}
-C {lab_pin.sym} 5140 200 0 0 {name=l104 lab=vgn}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 200 0 0 {name=MN3 model=nfet_01v8 W=30 L=7 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
+N 5180 200 5140 200 {lab=vgnf}
+C {lab_pin.sym} 5140 200 0 0 {name=l104 lab=vgnf}
 N 5220 200 5260 200 {lab=vss}
 C {lab_pin.sym} 5260 200 0 1 {name=l105 lab=vss}
 N 5220 230 5220 300 {lab=vss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 5520 -380 0 0 {name=MP4 model=pfet_01v8 W=80 L=4 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 spiceprefix=X}
 N 5540 -410 5540 -480 {lab=vdd}
-N 5500 -380 5460 -380 {lab=gp}
-C {lab_pin.sym} 5460 -380 0 0 {name=l106 lab=gp}
+N 5500 -380 5460 -380 {lab=gpf}
+C {lab_pin.sym} 5460 -380 0 0 {name=l106 lab=gpf}
 N 5540 -380 5580 -380 {lab=vdd}
 C {lab_pin.sym} 5580 -380 0 1 {name=l107 lab=vdd}
 N 5540 -350 5540 -270 {lab=p4}
@@ -421,9 +427,9 @@ N 5540 30 5540 -20 {lab=snk3}
 C {lab_pin.sym} 5540 -20 0 1 {name=l114 lab=snk3}
 N 5540 90 5540 170 {lab=n4}
 C {lab_wire.sym} 5540 130 0 0 {name=l115 lab=n4}
-C {sky130_fd_pr/nfet_01v8.sym} 5520 200 0 0 {name=MN4 model=nfet_01v8 W=30 L=7 nf=3 mult=1 ad=5.8 as=5.8 pd=41.16 ps=41.16 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
-N 5500 200 5460 200 {lab=vgn}
-C {lab_pin.sym} 5460 200 0 0 {name=l116 lab=vgn}
+C {sky130_fd_pr/nfet_01v8.sym} 5520 200 0 0 {name=MN4 model=nfet_01v8 W=30 L=7 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
+N 5500 200 5460 200 {lab=vgnf}
+C {lab_pin.sym} 5460 200 0 0 {name=l116 lab=vgnf}
 N 5540 200 5580 200 {lab=vss}
 C {lab_pin.sym} 5580 200 0 1 {name=l117 lab=vss}
 N 5540 230 5540 300 {lab=vss}
@@ -437,7 +443,7 @@ N 5860 -330 5780 -330 {lab=vdd}
 N 5780 -330 5780 -480 {lab=vdd}
 N 5820 -380 5780 -380 {lab=vdd}
 T {dummy} 5880 -348 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5840 200 0 0 {name=MND1 model=nfet_01v8 W=30 L=7 nf=3 mult=1 ad=5.8 as=5.8 pd=41.16 ps=41.16 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5840 200 0 0 {name=MND1 model=nfet_01v8 W=30 L=7 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
 N 5860 230 5860 300 {lab=vss}
 N 5860 200 5900 200 {lab=vss}
 C {lab_pin.sym} 5900 200 0 1 {name=l119 lab=vss}
@@ -446,3 +452,339 @@ N 5860 150 5780 150 {lab=vss}
 N 5780 150 5780 300 {lab=vss}
 N 5820 200 5780 200 {lab=vss}
 T {dummy} 5880 232 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} -3620 -380 0 0 {name=MSTP model=pfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+N -3600 -410 -3600 -480 {lab=vdd}
+N -3600 -380 -3560 -380 {lab=vdd}
+C {lab_pin.sym} -3560 -380 0 1 {name=l152 lab=vdd}
+N -3600 -350 -3600 -300 {lab=stb}
+N -3600 -300 -3600 170 {lab=stb}
+C {lab_wire.sym} -3600 -100 0 0 {name=l153 lab=stb}
+C {sky130_fd_pr/nfet_01v8.sym} -3620 200 0 0 {name=MSTN model=nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+N -3600 200 -3560 200 {lab=vss}
+C {lab_pin.sym} -3560 200 0 1 {name=l154 lab=vss}
+N -3600 230 -3600 300 {lab=vss}
+N -3640 -380 -3680 -380 {lab=st}
+N -3680 -380 -3680 -240 {lab=st}
+N -3680 -240 -3680 200 {lab=st}
+N -3680 200 -3640 200 {lab=st}
+N -3680 -240 -3720 -240 {lab=st}
+C {lab_pin.sym} -3720 -240 0 0 {name=l155 lab=st}
+T {st inverter,
+minimum size} -3580 232 0 0 0.25 0.25 {}
+N -3600 -300 -3480 -300 {lab=stb}
+N -3480 -300 -3480 -380 {lab=stb}
+N -3480 -380 -3440 -380 {lab=stb}
+
+C {sky130_fd_pr/pfet_01v8.sym} -3420 -380 0 0 {name=MBYS model=pfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+N -3400 -410 -3400 -480 {lab=vdd}
+N -3400 -380 -3360 -380 {lab=vdd}
+C {lab_pin.sym} -3360 -380 0 1 {name=l156 lab=vdd}
+N -3400 -350 -3400 -280 {lab=hold}
+N -3400 -280 -3180 -280 {lab=hold}
+T {minimum, sets hold
+while start-up runs} -3380 -348 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -3200 -380 0 0 {name=MBYD model=pfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+N -3180 -410 -3180 -480 {lab=vdd}
+N -3220 -380 -3260 -380 {lab=pdb}
+C {lab_pin.sym} -3260 -380 0 0 {name=l157 lab=pdb}
+N -3180 -380 -3140 -380 {lab=vdd}
+C {lab_pin.sym} -3140 -380 0 1 {name=l158 lab=vdd}
+N -3180 -350 -3180 -280 {lab=hold}
+N -3180 -280 -3180 -110 {lab=hold}
+T {minimum, sets hold
+in power-down} -3160 -348 0 0 0.25 0.25 {}
+N -3180 -280 -2980 -280 {lab=hold}
+N -2980 -280 -2800 -280 {lab=hold}
+C {lab_wire.sym} -3080 -280 0 0 {name=l159 lab=hold}
+
+C {sky130_fd_pr/nfet_01v8.sym} -3200 -80 0 0 {name=MBYR0 model=nfet_01v8 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+N -3180 -80 -3140 -80 {lab=vss}
+C {lab_pin.sym} -3140 -80 0 1 {name=l160 lab=vss}
+N -3220 -80 -3300 -80 {lab=vgn}
+C {lab_pin.sym} -3300 -80 0 0 {name=l177 lab=vgn}
+T {release starts once
+loop current flows} -3160 -48 0 0 0.25 0.25 {}
+N -3180 -50 -3180 30 {lab=by1}
+C {lab_wire.sym} -3180 -10 0 0 {name=l161 lab=by1}
+C {sky130_fd_pr/nfet_01v8.sym} -3200 60 0 0 {name=MBYR1 model=nfet_01v8 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+N -3180 60 -3140 60 {lab=vss}
+C {lab_pin.sym} -3140 60 0 1 {name=l162 lab=vss}
+N -3180 90 -3180 170 {lab=by2}
+C {lab_wire.sym} -3180 130 0 0 {name=l163 lab=by2}
+T {L=8 on vbn, sets a
+release near 0.1 uA} -3160 92 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -3200 200 0 0 {name=MBYR2 model=nfet_01v8 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+N -3180 200 -3140 200 {lab=vss}
+C {lab_pin.sym} -3140 200 0 1 {name=l164 lab=vss}
+N -3180 230 -3180 300 {lab=vss}
+N -3220 60 -3260 60 {lab=vbn}
+N -3220 200 -3260 200 {lab=vbn}
+N -3260 60 -3260 200 {lab=vbn}
+N -3260 60 -3300 60 {lab=vbn}
+C {lab_pin.sym} -3300 60 0 0 {name=l165 lab=vbn}
+
+C {sky130_fd_pr/pfet_01v8.sym} -2960 -380 0 0 {name=MCBY model=pfet_01v8 W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 spiceprefix=X}
+N -2940 -410 -2940 -480 {lab=vdd}
+N -2940 -350 -2940 -330 {lab=vdd}
+N -2940 -330 -2850 -330 {lab=vdd}
+N -2850 -330 -2850 -380 {lab=vdd}
+N -2850 -380 -2850 -480 {lab=vdd}
+N -2940 -380 -2850 -380 {lab=vdd}
+N -2980 -380 -2980 -280 {lab=hold}
+T {about 0.5 pF to vdd,
+closes the bypass
+on a supply ramp} -2970 -262 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} -2780 -380 0 0 {name=MBIP model=pfet_01v8 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+N -2760 -410 -2760 -480 {lab=vdd}
+N -2760 -380 -2720 -380 {lab=vdd}
+C {lab_pin.sym} -2720 -380 0 1 {name=l166 lab=vdd}
+N -2760 -350 -2760 -60 {lab=bypb}
+N -2760 -60 -2760 170 {lab=bypb}
+N -2760 -60 -2620 -60 {lab=bypb}
+C {lab_wire.sym} -2690 -60 0 0 {name=l167 lab=bypb}
+C {sky130_fd_pr/nfet_01v8.sym} -2780 200 0 0 {name=MBIN model=nfet_01v8 W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+N -2760 200 -2720 200 {lab=vss}
+C {lab_pin.sym} -2720 200 0 1 {name=l168 lab=vss}
+N -2760 230 -2760 300 {lab=vss}
+N -2800 -380 -2800 -280 {lab=hold}
+N -2800 -280 -2800 200 {lab=hold}
+T {long L, limits
+crowbar while
+hold moves} -2740 232 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} -2600 -380 0 0 {name=MBOP model=pfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+N -2580 -410 -2580 -480 {lab=vdd}
+N -2580 -380 -2540 -380 {lab=vdd}
+C {lab_pin.sym} -2540 -380 0 1 {name=l178 lab=vdd}
+N -2580 -350 -2580 -60 {lab=byp}
+N -2580 -60 -2580 170 {lab=byp}
+N -2580 -60 -2520 -60 {lab=byp}
+C {lab_pin.sym} -2520 -60 0 1 {name=l179 lab=byp}
+C {sky130_fd_pr/nfet_01v8.sym} -2600 200 0 0 {name=MBON model=nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+N -2580 200 -2540 200 {lab=vss}
+C {lab_pin.sym} -2540 200 0 1 {name=l180 lab=vss}
+N -2580 230 -2580 300 {lab=vss}
+N -2620 -380 -2620 -60 {lab=bypb}
+N -2620 -60 -2620 200 {lab=bypb}
+T {minimum, drives
+the NMOS halves
+rail to rail} -2570 -300 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/res_high_po.sym} -2040 140 0 0 {name=RF0 model=res_high_po W=0.35 L=25 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -2040 80 0 0 {name=RF1 model=res_high_po W=0.35 L=25 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -2040 20 0 0 {name=RF2 model=res_high_po W=0.35 L=25 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -2040 -40 0 0 {name=RF3 model=res_high_po W=0.35 L=25 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -2200 -40 2 0 {name=RF4 model=res_high_po W=0.35 L=25 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -2200 20 2 0 {name=RF5 model=res_high_po W=0.35 L=25 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -2200 80 2 0 {name=RF6 model=res_high_po W=0.35 L=25 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -2200 140 2 0 {name=RF7 model=res_high_po W=0.35 L=25 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -2400 140 0 0 {name=RF8 model=res_high_po W=0.35 L=25 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -2400 80 0 0 {name=RF9 model=res_high_po W=0.35 L=25 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -2400 20 0 0 {name=RF10 model=res_high_po W=0.35 L=25 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -2400 -40 0 0 {name=RF11 model=res_high_po W=0.35 L=25 mult=1 spiceprefix=X}
+C {lab_wire.sym} -2040 110 0 0 {name=l120 lab=rf1}
+C {lab_wire.sym} -2040 50 0 0 {name=l121 lab=rf2}
+C {lab_wire.sym} -2040 -10 0 0 {name=l122 lab=rf3}
+N -2040 -70 -2200 -70 {lab=rf4}
+C {lab_wire.sym} -2120 -70 0 0 {name=l123 lab=rf4}
+C {lab_wire.sym} -2200 -10 0 1 {name=l124 lab=rf5}
+C {lab_wire.sym} -2200 50 0 1 {name=l125 lab=rf6}
+C {lab_wire.sym} -2200 110 0 1 {name=l126 lab=rf7}
+N -2200 170 -2200 200 {lab=rf8}
+N -2200 200 -2400 200 {lab=rf8}
+N -2400 200 -2400 170 {lab=rf8}
+C {lab_wire.sym} -2300 200 0 0 {name=l169 lab=rf8}
+C {lab_wire.sym} -2400 110 0 0 {name=l170 lab=rf9}
+C {lab_wire.sym} -2400 50 0 0 {name=l171 lab=rf10}
+C {lab_wire.sym} -2400 -10 0 0 {name=l172 lab=rf11}
+N -2060 140 -2120 140 {lab=vss}
+N -2060 80 -2120 80 {lab=vss}
+N -2060 20 -2120 20 {lab=vss}
+N -2060 -40 -2120 -40 {lab=vss}
+N -2180 140 -2120 140 {lab=vss}
+N -2180 80 -2120 80 {lab=vss}
+N -2180 20 -2120 20 {lab=vss}
+N -2180 -40 -2120 -40 {lab=vss}
+N -2120 -40 -2120 20 {lab=vss}
+N -2120 20 -2120 80 {lab=vss}
+N -2120 80 -2120 140 {lab=vss}
+N -2120 140 -2120 300 {lab=vss}
+N -2420 140 -2460 140 {lab=vss}
+N -2420 80 -2460 80 {lab=vss}
+N -2420 20 -2460 20 {lab=vss}
+N -2420 -40 -2460 -40 {lab=vss}
+N -2460 -40 -2460 20 {lab=vss}
+N -2460 20 -2460 80 {lab=vss}
+N -2460 80 -2460 140 {lab=vss}
+N -2460 140 -2460 300 {lab=vss}
+N -2040 170 -2040 210 {lab=gp}
+N -2040 210 -1820 210 {lab=gp}
+N -1820 210 -1580 210 {lab=gp}
+N -1580 210 -1520 210 {lab=gp}
+C {lab_pin.sym} -1520 210 0 1 {name=l127 lab=gp}
+N -2400 -70 -2400 -330 {lab=gpf}
+N -2400 -330 -1920 -330 {lab=gpf}
+N -1920 -330 -1820 -330 {lab=gpf}
+N -1820 -330 -1580 -330 {lab=gpf}
+N -1580 -330 -1440 -330 {lab=gpf}
+N -1440 -330 -1340 -330 {lab=gpf}
+C {lab_pin.sym} -1340 -330 0 1 {name=l128 lab=gpf}
+T {about 300 kohm, filter near
+55 kHz with MCF} -2380 236 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1840 -60 2 1 {name=MBP model=nfet_01v8_lvt W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 spiceprefix=X}
+N -1820 -90 -1820 -330 {lab=gpf}
+N -1820 -30 -1820 210 {lab=gp}
+N -1860 -60 -1900 -60 {lab=byp}
+C {lab_pin.sym} -1900 -60 0 0 {name=l129 lab=byp}
+N -1820 -60 -1780 -60 {lab=vss}
+C {lab_pin.sym} -1780 -60 0 1 {name=l130 lab=vss}
+T {LVT NMOS half, W=2,
+passes gp near 0.37 V} -1800 0 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1600 -60 0 0 {name=MBPP model=pfet_01v8 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 spiceprefix=X}
+N -1580 -90 -1580 -330 {lab=gpf}
+N -1580 -30 -1580 210 {lab=gp}
+N -1620 -60 -1660 -60 {lab=bypb}
+C {lab_pin.sym} -1660 -60 0 0 {name=l131 lab=bypb}
+N -1580 -60 -1540 -60 {lab=vdd}
+C {lab_pin.sym} -1540 -60 0 1 {name=l132 lab=vdd}
+T {PMOS half, W=2,
+passes gp near 0.94 V} -1560 0 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} -1860 -410 0 0 {name=MCF model=pfet_01v8 W=60 L=10 nf=6 mult=1 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 spiceprefix=X}
+N -1840 -440 -1840 -480 {lab=vdd}
+N -1840 -380 -1840 -360 {lab=vdd}
+N -1840 -360 -1720 -360 {lab=vdd}
+N -1720 -360 -1720 -480 {lab=vdd}
+N -1840 -410 -1720 -410 {lab=vdd}
+N -1880 -410 -1920 -410 {lab=gpf}
+N -1920 -410 -1920 -330 {lab=gpf}
+T {about 5 pF to vdd} -1700 -440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -1460 -410 0 0 {name=MKF model=pfet_01v8_hvt W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+N -1440 -440 -1440 -480 {lab=vdd}
+N -1440 -380 -1440 -330 {lab=gpf}
+N -1480 -410 -1520 -410 {lab=pdb}
+C {lab_pin.sym} -1520 -410 0 0 {name=l133 lab=pdb}
+N -1440 -410 -1400 -410 {lab=vdd}
+C {lab_pin.sym} -1400 -410 0 1 {name=l134 lab=vdd}
+T {gpf to vdd, HVT and L=1
+for low leakage at 85 C} -1420 -378 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/res_high_po.sym} -1200 -280 2 1 {name=RFN0 model=res_high_po W=0.35 L=25 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -1200 -220 2 1 {name=RFN1 model=res_high_po W=0.35 L=25 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -1200 -160 2 1 {name=RFN2 model=res_high_po W=0.35 L=25 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -1200 -100 2 1 {name=RFN3 model=res_high_po W=0.35 L=25 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -1000 -100 0 1 {name=RFN4 model=res_high_po W=0.35 L=25 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -1000 -160 0 1 {name=RFN5 model=res_high_po W=0.35 L=25 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -1000 -220 0 1 {name=RFN6 model=res_high_po W=0.35 L=25 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -1000 -280 0 1 {name=RFN7 model=res_high_po W=0.35 L=25 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -840 -280 2 1 {name=RFN8 model=res_high_po W=0.35 L=25 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -840 -220 2 1 {name=RFN9 model=res_high_po W=0.35 L=25 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -840 -160 2 1 {name=RFN10 model=res_high_po W=0.35 L=25 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -840 -100 2 1 {name=RFN11 model=res_high_po W=0.35 L=25 mult=1 spiceprefix=X}
+C {lab_wire.sym} -1200 -250 0 0 {name=l135 lab=rfn1}
+C {lab_wire.sym} -1200 -190 0 0 {name=l136 lab=rfn2}
+C {lab_wire.sym} -1200 -130 0 0 {name=l137 lab=rfn3}
+N -1200 -70 -1200 -40 {lab=rfn4}
+N -1200 -40 -1000 -40 {lab=rfn4}
+N -1000 -40 -1000 -70 {lab=rfn4}
+C {lab_wire.sym} -1100 -40 0 0 {name=l138 lab=rfn4}
+C {lab_wire.sym} -1000 -130 0 1 {name=l139 lab=rfn5}
+C {lab_wire.sym} -1000 -190 0 1 {name=l140 lab=rfn6}
+C {lab_wire.sym} -1000 -250 0 1 {name=l141 lab=rfn7}
+N -1000 -310 -840 -310 {lab=rfn8}
+C {lab_wire.sym} -880 -310 0 0 {name=l173 lab=rfn8}
+C {lab_wire.sym} -840 -250 0 0 {name=l174 lab=rfn9}
+C {lab_wire.sym} -840 -190 0 0 {name=l175 lab=rfn10}
+C {lab_wire.sym} -840 -130 0 0 {name=l176 lab=rfn11}
+N -1220 -280 -1260 -280 {lab=vss}
+N -1220 -220 -1260 -220 {lab=vss}
+N -1220 -160 -1260 -160 {lab=vss}
+N -1220 -100 -1260 -100 {lab=vss}
+N -1260 -280 -1260 -220 {lab=vss}
+N -1260 -220 -1260 -160 {lab=vss}
+N -1260 -160 -1260 -100 {lab=vss}
+N -1260 -100 -1260 300 {lab=vss}
+N -980 -280 -920 -280 {lab=vss}
+N -980 -220 -920 -220 {lab=vss}
+N -980 -160 -920 -160 {lab=vss}
+N -980 -100 -920 -100 {lab=vss}
+N -860 -280 -920 -280 {lab=vss}
+N -860 -220 -920 -220 {lab=vss}
+N -860 -160 -920 -160 {lab=vss}
+N -860 -100 -920 -100 {lab=vss}
+N -920 -280 -920 -220 {lab=vss}
+N -920 -220 -920 -160 {lab=vss}
+N -920 -160 -920 -100 {lab=vss}
+N -920 -100 -920 300 {lab=vss}
+N -1200 -310 -1200 -400 {lab=vgn}
+N -1200 -400 -680 -400 {lab=vgn}
+N -680 -400 -460 -400 {lab=vgn}
+N -460 -400 -420 -400 {lab=vgn}
+C {lab_pin.sym} -420 -400 0 1 {name=l142 lab=vgn}
+N -840 -70 -840 130 {lab=vgnf}
+N -840 130 -680 130 {lab=vgnf}
+N -680 130 -460 130 {lab=vgnf}
+N -460 130 -420 130 {lab=vgnf}
+N -420 130 -340 130 {lab=vgnf}
+C {lab_pin.sym} -340 130 0 1 {name=l143 lab=vgnf}
+T {about 300 kohm, filter near 55 kHz with MCFN} -1180 -460 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 0 0 0 {name=MBN model=nfet_01v8_lvt W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 spiceprefix=X}
+N -680 -30 -680 -400 {lab=vgn}
+N -680 30 -680 130 {lab=vgnf}
+N -720 0 -760 0 {lab=byp}
+C {lab_pin.sym} -760 0 0 0 {name=l144 lab=byp}
+N -680 0 -640 0 {lab=vss}
+C {lab_pin.sym} -640 0 0 1 {name=l145 lab=vss}
+T {LVT NMOS half, W=2} -660 32 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -480 0 2 1 {name=MBNP model=pfet_01v8 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 spiceprefix=X}
+N -460 -30 -460 -400 {lab=vgn}
+N -460 30 -460 130 {lab=vgnf}
+N -500 0 -540 0 {lab=bypb}
+C {lab_pin.sym} -540 0 0 0 {name=l146 lab=bypb}
+N -460 0 -420 0 {lab=vdd}
+C {lab_pin.sym} -420 0 0 1 {name=l147 lab=vdd}
+T {PMOS half, W=2} -440 32 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} -780 210 0 0 {name=MCFN model=nfet_01v8 W=60 L=10 nf=6 mult=1 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 spiceprefix=X}
+N -840 130 -840 210 {lab=vgnf}
+N -840 210 -800 210 {lab=vgnf}
+N -760 240 -760 300 {lab=vss}
+N -760 180 -760 160 {lab=vss}
+N -760 160 -640 160 {lab=vss}
+N -640 160 -640 210 {lab=vss}
+N -640 210 -640 300 {lab=vss}
+N -760 210 -640 210 {lab=vss}
+T {about 5 pF to vss} -620 240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -440 210 0 0 {name=MKNF model=nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+N -420 180 -420 130 {lab=vgnf}
+N -420 240 -420 300 {lab=vss}
+N -460 210 -500 210 {lab=pd}
+C {lab_pin.sym} -500 210 0 0 {name=l148 lab=pd}
+N -420 210 -380 210 {lab=vss}
+C {lab_pin.sym} -380 210 0 1 {name=l149 lab=vss}
+T {vgnf to vss} -400 242 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} -200 -410 0 0 {name=MCCP model=pfet_01v8 W=60 L=10 nf=6 mult=1 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 spiceprefix=X}
+N -180 -440 -180 -480 {lab=vdd}
+N -180 -380 -180 -360 {lab=vdd}
+N -180 -360 -60 -360 {lab=vdd}
+N -60 -360 -60 -480 {lab=vdd}
+N -180 -410 -60 -410 {lab=vdd}
+N -220 -410 -260 -410 {lab=vcp}
+C {lab_pin.sym} -260 -410 0 0 {name=l150 lab=vcp}
+T {decouples vcp against
+cascode Cgd} -160 -340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 210 0 0 {name=MCCN model=nfet_01v8 W=60 L=10 nf=6 mult=1 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 spiceprefix=X}
+N -180 240 -180 300 {lab=vss}
+N -180 180 -180 160 {lab=vss}
+N -180 160 -60 160 {lab=vss}
+N -60 160 -60 300 {lab=vss}
+N -180 210 -60 210 {lab=vss}
+N -220 210 -260 210 {lab=vcn}
+C {lab_pin.sym} -260 210 0 0 {name=l151 lab=vcn}
+T {decouples vcn against
+cascode Cgd} -160 110 0 0 0.25 0.25 {}

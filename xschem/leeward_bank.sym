@@ -20,6 +20,9 @@ T {vss} 55 14 0 1 0.2 0.2 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=pd dir=in}
 T {pd} -55 -6 0 0 0.2 0.2 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=vbn dir=in}
+T {vbn} -55 14 0 0 0.2 0.2 {}
 L 4 80 40 60 40 {}
 B 5 77.5 37.5 82.5 42.5 {name=gp dir=inout}
 T {gp} 55 34 0 1 0.2 0.2 {}

@@ -1,0 +1,66 @@
+* Leeward-Bias output isolation, 0.6 V edges on src0 and snk0
+.param code=19
+.param vdd=1.8
+.param vref=1.2
+.param bit0={floor(code/1)-2*floor(code/2)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)}
+.param bit3={floor(code/8)-2*floor(code/16)}
+.param bit4={floor(code/16)-2*floor(code/32)}
+.include spice/leeward_bias.spice
+
+xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 pd src0 src1 src2 src3 snk0 snk1 snk2 snk3 leeward_bias
+
+* supplies and pins
+vsupply vsupply 0 {vdd}
+rsupply vsupply vdd 0.5
+vground vss 0 0
+vrefsrc vrefsrc 0 {vref}
+rref vrefsrc vref 100
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+vtrim0 t0 0 {vdd*bit0}
+vtrim1 t1 0 {vdd*bit1}
+vtrim2 t2 0 {vdd*bit2}
+vtrim3 t3 0 {vdd*bit3}
+vtrim4 t4 0 {vdd*bit4}
+rtrim0 t0 trim0 1k
+rtrim1 t1 trim1 1k
+rtrim2 t2 trim2 1k
+rtrim3 t3 trim3 1k
+rtrim4 t4 trim4 1k
+
+* Edges of 1 ns, 0.3 V either side of mid-rail, through 100 ohm, as a comparator's kickback
+* would give. src0 rises while snk0 falls, at 10 us, and back at 20 us.
+vedgesrc edgesrc 0 pulse({vdd/2-0.3} {vdd/2+0.3} 10u 1n 1n 10u 40u)
+redgesrc edgesrc src0 100
+vedgesnk edgesnk 0 pulse({vdd/2+0.3} {vdd/2-0.3} 10u 1n 1n 10u 40u)
+redgesnk edgesnk snk0 100
+
+* other outputs held at mid-rail
+vsrc1 src1 mid 0
+vsrc2 src2 mid 0
+vsrc3 src3 mid 0
+vsnk1 mid snk1 0
+vsnk2 mid snk2 0
+vsnk3 mid snk3 0
+vmid mid 0 {vdd/2}
+
+* gear integration, trapezoidal rings on the edges
+.options method=gear
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vsrc1) i(vsrc2) i(vsrc3) i(vsnk1) i(vsnk2) i(vsnk3) v(src0) v(snk0)
+tran 1n 26u 0 20n
+let src1 = i(vsrc1)
+let src2 = i(vsrc2)
+let src3 = i(vsrc3)
+let snk1 = i(vsnk1)
+let snk2 = i(vsnk2)
+let snk3 = i(vsnk3)
+wrdata isolation.dat src1 src2 src3 snk1 snk2 snk3
+.endc
+.end

@@ -1,0 +1,806 @@
+# Leeward bank layout
+
+# Peripheral device sizes, w per finger
+array set size {
+    XRF   {w 0.35 l 25}
+    XRFN  {w 0.35 l 25}
+    MCF   {w 15 l 10 nf 4}
+    MCFN  {w 10 l 10 nf 6}
+    MCCP  {w 15 l 10 nf 4}
+    MCCN0 {w 10 l 10 nf 2}
+    MCCN1 {w 20 l 10 nf 2}
+    MKG   {w 1 l 0.15}
+    MKC   {w 1 l 0.15}
+    MKF   {w 0.42 l 1}
+    MKN   {w 0.42 l 0.15}
+    MKM   {w 0.42 l 0.15}
+    MKNF  {w 0.42 l 0.15}
+    MIP   {w 1 l 0.15}
+    MIN   {w 0.42 l 0.15}
+    MPR   {w 10 l 4 nf 4}
+    MPCR  {w 0.8 l 1}
+    MPB   {w 10 l 4 nf 2}
+    MPCB  {w 10 l 0.5}
+    MPS   {w 4 l 4}
+    MPCS  {w 2 l 0.5}
+    MPI   {w 0.42 l 4}
+    MNCB  {w 5 l 0.5}
+    MNB   {w 7.5 l 7}
+    MNCR  {w 0.5 l 2}
+    MNR   {w 7.5 l 7 nf 2}
+    MNS   {w 1 l 1}
+    MNI   {w 1 l 0.5}
+    MNP   {w 0.42 l 0.15}
+    MSU   {w 0.42 l 1}
+    MBYR  {w 0.42 l 8 nf 3}
+    MCBY  {w 8 l 8}
+    MSTN  {w 0.42 l 0.15}
+    MBIN  {w 0.42 l 2}
+    MBON  {w 0.42 l 0.15}
+    MBP   {w 2 l 0.15}
+    MBN   {w 2 l 0.15}
+    MSTP  {w 0.42 l 0.15}
+    MBYS  {w 0.42 l 0.15}
+    MBYD  {w 0.42 l 0.15}
+    MBIP  {w 0.42 l 2}
+    MBOP  {w 0.42 l 0.15}
+    MBPP  {w 2 l 0.15}
+    MBNP  {w 2 l 0.15}
+}
+set filter_segments 12
+
+# Mirror banks
+set pmos_bank {
+    prefix_m mp prefix_c mpc tap n rail vdd bias vcp
+    mirror_type sky130_fd_pr__pfet_01v8 mirror_w 10 mirror_l 4
+    cascode_type sky130_fd_pr__pfet_01v8_lvt cascode_w 10 cascode_l 1
+    order_a {D 0 1 2 3 4 5 5 4 3 2 1 0 D}
+    order_b {D 0 1 2 3 4 5 5 4 3 2 1 0 D}
+    pitch 10.0 join_inner 0.65 join_out 0.65
+    gate_plain gp gate_filtered gpf gates {gp gpf gpf gpf gpf gp}
+    inner {p0 p1 p2 p3 p4 p5}
+    drains {rtop src0 src1 src2 src3 vgn}
+}
+
+set nmos_bank {
+    prefix_m mn prefix_c mnc tap p rail vss bias vcn
+    mirror_type sky130_fd_pr__nfet_01v8 mirror_w 7.5 mirror_l 7
+    cascode_type sky130_fd_pr__nfet_01v8 cascode_w 5 cascode_l 0.5
+    order_a {D 0 1 2 3 4 D}
+    order_b {D 4 3 2 1 0 D}
+    pitch 16.0 join_inner -3.0 join_out 3.0
+    gate_plain vgn gate_filtered vgnf gates {vgn vgnf vgnf vgnf vgnf}
+    inner {n0 n1 n2 n3 n4}
+    drains {vgn snk0 snk1 snk2 snk3}
+}
+
+# Periphery rows: name, device, gate net, source and drain nets
+# (fingers alternate between the two)
+set row_ncap {
+    MCFN nfet_01v8 vgnf {vss vss}
+    MCCN0 nfet_01v8 vcn {vss vss}
+}
+
+# MCCN is drawn in two parallel parts, the second one beside the filters
+set row_filter_cap {
+    MCCN1 nfet_01v8 vcn {vss vss}
+}
+set row_nbias {
+    MNCB nfet_01v8 vcn {vcp nb}
+    MNB  nfet_01v8 vgn {nb vss}
+    MNCR nfet_01v8 vcn {vcn nr}
+    MNR  nfet_01v8 vgn {vss nr}
+    MNS  nfet_01v8 sense {sense vss}
+    MNI  nfet_01v8 sense {st vss}
+    MNP  nfet_01v8 pd {st vss}
+    MSU  nfet_01v8 st {vcp vss}
+    MIN  nfet_01v8 pd {pdb vss}
+    MKN  nfet_01v8 pd {vgn vss}
+    MKM  nfet_01v8 pd {vcn vss}
+    MKNF nfet_01v8 pd {vgnf vss}
+}
+set row_pbias {
+    MPR  pfet_01v8 gp {vdd pr}
+    MPCR pfet_01v8_lvt vcp {pr vcp}
+    MPB  pfet_01v8 gp {vdd pb}
+    MPCB pfet_01v8_lvt vcp {pb vcn}
+    MPS  pfet_01v8 gp {vdd ps}
+    MPCS pfet_01v8_lvt vcp {ps sense}
+    MPI  pfet_01v8 gp {vdd st}
+    MIP  pfet_01v8 pd {vdd pdb}
+    MKG  pfet_01v8 pdb {vdd gp}
+    MKC  pfet_01v8 pdb {vdd vcp}
+    MKF  pfet_01v8_hvt pdb {vdd gpf}
+}
+set row_pcap {
+    MCCP pfet_01v8 vcp {vdd vdd}
+    MCF  pfet_01v8 gpf {vdd vdd}
+}
+
+# Bypass block rows; the release stack is one three-finger device whose
+# strips are hold, by1, by2 and vss in turn. Its top finger (MBYR0) has a
+# gate of its own on vgn, so the release waits for the loop current.
+set row_release {
+    MBYR nfet_01v8 {vgn vbn vbn} {hold by1 by2 vss}
+}
+set row_nswitch {
+    MSTN nfet_01v8 st {stb vss}
+    MBIN nfet_01v8 hold {bypb vss}
+    MBON nfet_01v8 bypb {byp vss}
+    MBP  nfet_01v8_lvt byp {gp gpf}
+    MBN  nfet_01v8_lvt byp {vgn vgnf}
+}
+set row_pswitch {
+    MCBY pfet_01v8 hold {vdd vdd}
+    MSTP pfet_01v8 st {stb vdd}
+    MBYS pfet_01v8 stb {hold vdd}
+    MBYD pfet_01v8 pdb {hold vdd}
+    MBIP pfet_01v8 hold {bypb vdd}
+    MBOP pfet_01v8 bypb {byp vdd}
+    MBPP pfet_01v8 bypb {gp gpf}
+    MBNP pfet_01v8 bypb {vgn vgnf}
+}
+
+# Channel tracks, bottom up; filtered gate lines sit between supply tracks
+set ncap_tracks {vss vgnf vss vcn}
+set nbias_gate_tracks {vcn vgn sense pd st}
+set nbias_tracks {nb nr vcp vcn sense st pdb vgn vss vgnf vss}
+set filter_tracks {gp vgn vss gpf vss vgnf vss vcn}
+set pbias_gate_tracks {pdb pd vcp gp}
+set pbias_tracks {pr pb ps vcn sense st pdb vcp gp vdd gpf}
+set pcap_tracks {vdd gpf vdd vcp}
+set release_tracks {vbn vgn}
+set nswitch_gate_tracks {hold st bypb byp}
+set nswitch_tracks {stb bypb byp vss gp vgn vss gpf vss vgnf vss}
+set pswitch_gate_tracks {hold pdb stb st bypb}
+set pswitch_tracks {hold stb bypb byp vdd gp vgn vdd gpf vdd vgnf vdd}
+
+# Spine column
+set spine_nets {vdd gp gpf vcp pd pdb st sense vcn vgn vgnf vss}
+set spine_order {vdd gpf vdd gp vcp pdb pd st sense vcn vgn vss vgnf vss}
+
+# Drawing rules
+set ring_width 1.0
+set track_pitch 0.7
+set track_width 0.3
+set device_gap 1.5
+set spine_pitch 1.0
+
+set build build/layout
+file mkdir $build
+cellname create leeward_bank
+load leeward_bank
+drc off
+units microns
+snap internal
+
+proc grid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 width} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+proc pad {layers cut x y half cut_half} {
+    foreach layer $layers {
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    rect $cut [expr {$x - $cut_half}] [expr {$y - $cut_half}] [expr {$x + $cut_half}] [expr {$y + $cut_half}]
+}
+
+proc via1 {x y} {pad {m1 m2} via1 $x $y 0.16 0.13}
+proc via2 {x y} {pad {m2 m3} via2 $x $y 0.19 0.14}
+proc via3 {x y} {pad {m3 m4} via3 $x $y 0.19 0.16}
+
+# Record every m2 track so that the spines can find it
+set tracks {}
+proc track {net y x1 x2 {width 0}} {
+    if {$width == 0} {set width $::track_width}
+    hwire m2 $y $x1 $x2 $width
+    lappend ::tracks [list $net $y [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]]
+}
+
+proc label_net {net layer x y} {
+    box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
+    label $net c $layer
+}
+
+# Place a kit device with the centre of its contacts at x, y
+proc device {name type x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$type $name {*}$args guard 0
+    pushstack [instance list celldef $name]
+    select top cell
+    set outline [box values]
+    select area ndiffc,pdiffc,xpolycontact
+    set core [select bbox]
+    popstack
+    set cx [expr {([lindex $core 0] + [lindex $core 2]) / 2.0}]
+    set cy [expr {([lindex $core 1] + [lindex $core 3]) / 2.0}]
+    select cell $name
+    move to [grid [expr {$x - $cx + [lindex $outline 0]}]]um [grid [expr {$y - $cy + [lindex $outline 1]}]]um
+    select clear
+    return $core
+}
+
+# Source or drain strip k of a MOS device, counted from the left
+proc strip_x {xc l nf k} {
+    return [expr {$xc + ($k - $nf / 2.0) * ($l + 0.29)}]
+}
+
+# Join the gate contacts of a MOS device; side +1 is above, -1 below
+proc gate_bar {xc yc w l nf side} {
+    set half [expr {$nf / 2.0 * ($l + 0.29) - 0.165}]
+    set y1 [expr {$yc + $side * ($w / 2.0 + 0.205)}]
+    set y2 [expr {$yc + $side * ($w / 2.0 + 0.435)}]
+    rect m1 [expr {$xc - $half}] $y1 [expr {$xc + $half}] $y2
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
+# Draw a tap ring from its outer corners
+proc ring {kind x1 y1 x2 y2} {
+    set w $::ring_width
+    if {$kind eq "n"} {set diff nsd; set cont nsc} else {set diff psd; set cont psc}
+    foreach {layer inset} [list $diff 0 li 0.17 $cont 0.25 mcon 0.35 m1 0.1] {
+        set b [expr {$w - $inset}]
+        rect $layer [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y1 + $b}]
+        rect $layer [expr {$x1 + $inset}] [expr {$y2 - $b}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+        rect $layer [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x1 + $b}] [expr {$y2 - $inset}]
+        rect $layer [expr {$x2 - $b}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+    if {$kind eq "n"} {
+        rect nwell [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
+    }
+}
+
+# Draw a tap strip with no metal, tied to its ring through the li
+proc tap_strip {kind x1 x2 y} {
+    if {$kind eq "n"} {set diff nsd; set cont nsc} else {set diff psd; set cont psc}
+    hwire $diff $y $x1 $x2 0.5
+    hwire li $y $x1 $x2 0.33
+    hwire $cont $y [expr {$x1 + 0.3}] [expr {$x2 - 0.3}] 0.17
+}
+
+# Draw a mirror bank as two halves mirrored about the cascode bias track.
+# From its ring inwards, each half holds the gate channel, the mirror row
+# (gates toward the ring), the channel of inner nodes and outputs, and the
+# cascode row (gates toward the middle).
+proc bank {spec x0 y0 spine_end} {
+    dict with spec {}
+    set ncol [llength $order_a]
+    set nunit [llength $inner]
+    set rw $::ring_width
+
+    # Plan the rows, in distance from the ring's inner edge
+    set u_gate [list 0.9 1.7 2.5 3.3]
+    set u_mirror [expr {3.3 + 0.2 + 0.6 + 0.435}]
+    set u_strap [expr {$u_mirror + $mirror_w / 2.0}]
+    set u_channel [expr {$u_mirror + $mirror_w}]
+    for {set k 0} {$k < 2 * $nunit} {incr k} {
+        lappend u_track [expr {$u_channel + 1.6 + $::track_pitch * $k}]
+    }
+    set u_cascode [expr {[lindex $u_track end] + 0.75}]
+    set u_bias [expr {$u_cascode + $cascode_w + 0.435 + 0.8}]
+    set x2 [expr {$x0 + 2 * $rw + 4.0 + $ncol * $pitch}]
+    set y2 [expr {$y0 + 2 * $rw + 2 * $u_bias}]
+    set in_left [expr {$x0 + $rw}]
+    for {set c 0} {$c < $ncol} {incr c} {
+        lappend xc [expr {$in_left + 2.0 + $pitch * ($c + 0.5)}]
+    }
+    set units_left [expr {[lindex $xc 1] - $pitch / 2.0}]
+    set units_right [expr {[lindex $xc end-1] + $pitch / 2.0}]
+
+    ring $tap $x0 $y0 $x2 $y2
+
+    # Run the cascode bias track over a tap strip in the middle
+    set y_mid [expr {$y0 + $rw + $u_bias}]
+    track $bias $y_mid $in_left $spine_end 0.4
+    tap_strip $tap [expr {$x0 + 0.2}] [expr {$x2 - 0.2}] $y_mid
+
+    foreach half {a b} base [list [expr {$y0 + $rw}] [expr {$y2 - $rw}]] dir {1 -1} {
+        set order [set order_$half]
+        set y_strap [expr {$base + $dir * $u_strap}]
+        set y_cc [expr {$base + $dir * ($u_cascode + $cascode_w / 2.0)}]
+
+        # Add a tap strip beyond the mirror row to keep it in latch-up reach
+        tap_strip $tap [expr {$x0 + 0.2}] [expr {$x2 - 0.2}] [expr {$base + $dir * ($u_channel + 0.7)}]
+
+        # Lay the gate channel: plain gate, rail, filtered gate, rail
+        foreach u $u_gate net [list $gate_plain $rail $gate_filtered $rail] {
+            set y [expr {$base + $dir * $u}]
+            set y_gate($net) $y
+            if {$net eq $rail} {
+                track $net $y $in_left $spine_end 0.4
+                via1 [expr {$x0 + $rw / 2.0}] $y
+                via1 [expr {$x2 - $rw / 2.0}] $y
+            } else {
+                track $net $y [lindex $xc 1] $spine_end 0.4
+            }
+        }
+
+        # Strap the rail over the mirror row to the ring
+        hwire m2 $y_strap [expr {$x0 + 0.1}] [expr {$x2 - 0.1}] 1.0
+        via1 [expr {$x0 + $rw / 2.0}] $y_strap
+        via1 [expr {$x2 - $rw / 2.0}] $y_strap
+
+        # Lay the inner-node and output tracks; outputs leave on the left
+        for {set i 0} {$i < $nunit} {incr i} {
+            set y_inner($i) [expr {$base + $dir * [lindex $u_track $i]}]
+            set y_out($i) [expr {$base + $dir * [lindex $u_track [expr {$nunit + $i}]]}]
+            track [lindex $inner $i] $y_inner($i) $units_left $units_right
+            set net [lindex $drains $i]
+            if {$half eq "b"} {
+                track $net $y_out($i) $units_left $units_right
+            } elseif {$net eq $gate_plain} {
+                # Join the diode-connected drain to its gate line inside the
+                # ring, so no bank track crosses the bypass block beside it
+                set x_join [expr {$x2 - $rw - 0.7}]
+                track $net $y_out($i) $units_left [expr {$x_join + 0.2}]
+                vwire m3 $x_join $y_gate($net) $y_out($i) 0.4
+                via2 $x_join $y_gate($net)
+                via2 $x_join $y_out($i)
+            } elseif {$net in $::spine_nets} {
+                track $net $y_out($i) $units_left $spine_end
+            } else {
+                track $net $y_out($i) [expr {$x0 - 3.0}] $units_right
+                lappend ::port_ends [list $net [expr {$x0 - 2.5}] $y_out($i)]
+            }
+        }
+
+        for {set c 0} {$c < $ncol} {incr c} {
+            set unit [lindex $order $c]
+            set x [lindex $xc $c]
+            set tag [expr {$unit eq "D" ? "d" : $unit}]_$half$c
+            device $prefix_m$tag $mirror_type $x $y_strap w $mirror_w l $mirror_l nf 2 \
+                topc [expr {$dir < 0}] botc [expr {$dir > 0}]
+            device $prefix_c$tag $cascode_type $x $y_cc w $cascode_w l $cascode_l nf 2 \
+                topc [expr {$dir > 0}] botc [expr {$dir < 0}]
+            set y_mgate [gate_bar $x $y_strap $mirror_w $mirror_l 2 [expr {-$dir}]]
+            set y_cgate [gate_bar $x $y_cc $cascode_w $cascode_l 2 $dir]
+            set y_mtop [expr {$y_strap + $dir * $mirror_w / 2.0}]
+            set y_cbot [expr {$y_cc - $dir * $cascode_w / 2.0}]
+
+            # Tie every terminal of a dummy to the rail
+            if {$unit eq "D"} {
+                set side [expr {$c == 0 ? $x0 + 0.5 : $x2 - 0.5}]
+                foreach k {0 1 2} {via1 [strip_x $x $mirror_l 2 $k] $y_strap}
+                rect m1 $side [expr {$y_mgate - 0.115}] $x [expr {$y_mgate + 0.115}]
+                rect m1 $side [expr {$y_cgate - 0.115}] $x [expr {$y_cgate + 0.115}]
+                set y_bar [expr {$y_cbot - $dir * 0.5}]
+                foreach k {0 1 2} {vwire m1 [strip_x $x $cascode_l 2 $k] $y_cbot $y_bar 0.23}
+                rect m1 $side [expr {$y_bar - 0.15}] [strip_x $x $cascode_l 2 0] [expr {$y_bar + 0.15}]
+                rect m1 $side [expr {$y_bar - 0.15}] [strip_x $x $cascode_l 2 2] [expr {$y_bar + 0.15}]
+                continue
+            }
+
+            # Connect the mirror gate to its gate line and the sources to the strap
+            set gate_net [lindex $gates $unit]
+            vwire m1 $x $y_mgate $y_gate($gate_net) 0.3
+            via1 $x $y_gate($gate_net)
+            via1 [strip_x $x $mirror_l 2 0] $y_strap
+            via1 [strip_x $x $mirror_l 2 2] $y_strap
+
+            # Link the mirror drain straight to the cascode source
+            vwire m1 $x $y_mtop $y_cbot 0.3
+            via1 $x $y_inner($unit)
+
+            # Tie the cascode drains to the unit's own output track
+            set y_drain $y_out($unit)
+            foreach k {0 2} {
+                vwire m1 [strip_x $x $cascode_l 2 $k] $y_cbot $y_drain 0.23
+                via1 [strip_x $x $cascode_l 2 $k] $y_drain
+            }
+
+            # Connect the cascode gate to the bias track
+            vwire m1 $x $y_cgate $y_mid 0.3
+            via1 $x $y_mid
+        }
+        set y_inner_$half [array get y_inner]
+        set y_out_$half [array get y_out]
+    }
+
+    # Join both halves of every unit over its own columns
+    array set inner_a $y_inner_a
+    array set inner_b $y_inner_b
+    array set out_a $y_out_a
+    array set out_b $y_out_b
+    for {set i 0} {$i < $nunit} {incr i} {
+        set columns [lsearch -all $order_a $i]
+        set x [expr {[lindex $xc [lindex $columns 0]] + $join_inner}]
+        vwire m3 $x $inner_a($i) $inner_b($i) 0.4
+        via2 $x $inner_a($i)
+        via2 $x $inner_b($i)
+        set x [expr {[lindex $xc [lindex $columns end]] + $join_out}]
+        vwire m3 $x $out_a($i) $out_b($i) 0.4
+        via2 $x $out_a($i)
+        via2 $x $out_b($i)
+    }
+    return [list $x0 $y0 $x2 $y2 $y_mid]
+}
+
+# Place a row of MOS devices left to right with their diffusions starting
+# at y_edge; facing -1 puts the gate contacts below, +1 above. Returns the
+# gate terminals and the strip terminals, each as {net x y}. Two strip nets
+# alternate over the fingers; a longer list names every strip. A list of
+# gate nets gives every finger a gate bar of its own.
+proc mos_row {devices x_start y_edge facing {gap 0}} {
+    if {$gap == 0} {set gap $::device_gap}
+    set gates {}
+    set strips {}
+    set x $x_start
+    set top $y_edge
+    foreach {name type gate nets} $devices {
+        set params $::size($name)
+        set w [dict get $params w]
+        set l [dict get $params l]
+        set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
+        set half [expr {$nf / 2.0 * ($l + 0.29) + 0.145}]
+        set xc [expr {$x + $half}]
+        set yc [expr {$y_edge + $w / 2.0}]
+        device [string tolower $name] sky130_fd_pr__$type $xc $yc {*}$params \
+            topc [expr {$facing > 0}] botc [expr {$facing < 0}]
+        if {[llength $gate] > 1} {
+            for {set k 0} {$k < $nf} {incr k} {
+                set xg [strip_x $xc $l $nf [expr {$k + 0.5}]]
+                lappend gates [list [lindex $gate $k] $xg [gate_bar $xg $yc $w $l 1 $facing]]
+            }
+        } else {
+            lappend gates [list $gate $xc [gate_bar $xc $yc $w $l $nf $facing]]
+        }
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [lindex $nets [expr {[llength $nets] > 2 ? $k : $k % 2}]]
+            lappend strips [list $net [strip_x $xc $l $nf $k] \
+                [expr {$yc - $facing * $w / 2.0}]]
+        }
+        set x [expr {$xc + $half + $gap}]
+        set top [expr {max($top, $y_edge + $w)}]
+    }
+    set ::row_end $x
+    set ::row_top $top
+    return [list $gates $strips]
+}
+
+# Place a filter string of resistors in series; both ends come out below
+proc resistor_string {prefix x_start y_bottom first last} {
+    set count $::filter_segments
+    set w [dict get $::size($prefix) w]
+    set type sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    for {set k 0} {$k < $count} {incr k} {
+        set x($k) [expr {$x_start + $k * ($w + 1.65)}]
+        set name [string tolower $prefix]$k
+        set core [device $name $type $x($k) 0 {*}$::size($prefix)]
+        set height [expr {[lindex $core 3] - [lindex $core 1]}]
+        select cell $name
+        move n [grid [expr {$y_bottom + $height / 2.0}]]um
+        select clear
+    }
+
+    # Join neighbours at the top and bottom heads in turn
+    set y_low [expr {$y_bottom + 1.08}]
+    set y_high [expr {$y_bottom + $height - 1.08}]
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set y [expr {$k % 2 ? $y_low : $y_high}]
+        hwire m1 $y [expr {$x($k) - 0.125}] [expr {$x([expr {$k + 1}]) + 0.125}] 0.5
+    }
+    set end [expr {$count - 1}]
+    set ::row_end [expr {$x($end) + 2.0}]
+    set ::row_top [expr {$y_bottom + $height}]
+    return [list [list $first $x(0) $y_low] [list $last $x($end) $y_low]]
+}
+
+# Bring a periphery track to the spines on m4, clear of the bank tracks
+# that enter the spine column on m2 from the other side
+set feeders {}
+proc feeder {net y} {
+    set x [expr {$::spine_right + 0.7}]
+    via2 [expr {$x + 0.5}] $y
+    hwire m3 $y $x [expr {$x + 0.5}] 0.38
+    via3 $x $y
+    lappend ::feeders [list $net $y]
+}
+
+proc channel_height {lower upper} {
+    set n [expr {[llength $lower] + [llength $upper]}]
+    set gap [expr {[llength $lower] && [llength $upper] ? 1.0 : 0.0}]
+    return [expr {1.5 + $::track_pitch * ($n - 1) + $gap}]
+}
+
+# Draw a channel of m2 tracks. Terminals from the row below land on the
+# lower tracks, terminals from the row above on the upper ones, so their
+# m1 stubs never cross. The region's rail spans the whole region. Spine
+# nets reach the spines on m4 from a region on the right and on m2 from
+# one on the left; local nets of a left region run to their riser.
+proc channel {y_bottom lower upper below above region} {
+    dict with region {}
+    set nets [concat $lower $upper]
+    set n [llength $nets]
+    set split [llength $lower]
+    for {set k 0} {$k < $n} {incr k} {
+        set y_of($k) [expr {$y_bottom + 0.75 + $::track_pitch * $k + ($k >= $split && $split ? 1.0 : 0.0)}]
+    }
+
+    # Add a tap strip between the groups to keep both rows in latch-up reach
+    if {$split && [llength $upper]} {
+        tap_strip $tap [expr {$left + 0.2}] [expr {$right - 0.2}] [expr {$y_of($split) - 0.85}]
+    }
+
+    # Drop a stub from every terminal to its track
+    foreach group {lower upper} terms [list $below $above] offset [list 0 $split] {
+        foreach term $terms {
+            lassign $term net x y
+            set k [lsearch -exact [set $group] $net]
+            if {$k < 0} {error "no $group track for $net"}
+            set k [expr {$offset + $k}]
+            vwire m1 $x $y $y_of($k) 0.23
+            via1 $x $y_of($k)
+            if {![info exists span($k)]} {set span($k) [list $x $x]}
+            set span($k) [list [expr {min([lindex $span($k) 0], $x)}] [expr {max([lindex $span($k) 1], $x)}]]
+        }
+    }
+
+    # Draw the tracks
+    for {set k 0} {$k < $n} {incr k} {
+        set net [lindex $nets $k]
+        set y $y_of($k)
+        if {$net eq $rail} {
+            via1 [expr {$left + 0.5}] $y
+            via1 [expr {$right - 0.5}] $y
+            set a [expr {$left + 0.1}]
+            set b [expr {$right - 0.1}]
+        } elseif {[info exists span($k)]} {
+            lassign $span($k) a b
+            set a [expr {$a - 0.5}]
+            set b [expr {$b + 0.5}]
+        } else {
+            error "track $net has no terminal"
+        }
+        if {$net in $::spine_nets && $side eq "right"} {
+            feeder $net $y
+            set a [expr {$::spine_right + 1.2}]
+        } elseif {$net in $::spine_nets} {
+            set b [expr {[dict get $::spine_x $net] + 0.5}]
+        } elseif {[dict exists $::riser_x $net]} {
+            set a [expr {min($a, [dict get $::riser_x $net] - 0.3)}]
+            set b [expr {max($b, [dict get $::riser_x $net] + 0.3)}]
+        }
+        track $net $y $a $b
+    }
+}
+
+# Join every track of a local net that covers x with an m3 riser
+proc riser {net x} {
+    set ys {}
+    foreach entry $::tracks {
+        lassign $entry track_net y a b
+        if {$track_net eq $net && $a <= $x && $x <= $b} {
+            via2 $x $y
+            lappend ys $y
+        }
+    }
+    vwire m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
+}
+
+# Run strips straight into a ring band
+proc to_ring {terms y_ring} {
+    foreach term $terms {
+        lassign $term net x y
+        vwire m1 $x $y $y_ring 0.23
+    }
+}
+
+# Place the banks
+set spine_left [expr {2 * $ring_width + 4.0 + [llength [dict get $pmos_bank order_a]] * [dict get $pmos_bank pitch] + 2.0}]
+set spine_right [expr {$spine_left + [llength $spine_order] * $spine_pitch + 0.5}]
+
+# Find the first spine of every net
+set spine_x [dict create]
+set k 0
+foreach net $spine_order {
+    if {![dict exists $spine_x $net]} {
+        dict set spine_x $net [expr {$spine_left + 0.5 + $spine_pitch * $k}]
+    }
+    incr k
+}
+set riser_x [dict create]
+set port_ends {}
+
+puts "placing the NMOS bank"
+set nbox [bank $nmos_bank 0 0 $spine_right]
+puts "placing the PMOS bank"
+set pbox [bank $pmos_bank 0 [expr {[lindex $nbox 3] + 3.0}] $spine_right]
+
+# Place the bypass block in the gap between the NMOS bank and the spines,
+# NMOS rows below the bank's cascode bias track and PMOS rows above it
+puts "placing the bypass block"
+set x_block [expr {[lindex $nbox 2] + 1.0}]
+set x_block_right [expr {$spine_left - 0.2}]
+set x_row [expr {$x_block + $ring_width + 0.8}]
+set y_bias [lindex $nbox 4]
+
+# Start the release stack clear of the bank's gate tracks overhead. Its
+# hold strip leaves on a pad for the riser; by1 and by2 stay in the diffusion.
+lassign [mos_row $row_release $x_row 4.8 1] release_gates release_strips
+foreach term $release_strips {
+    lassign $term net x y
+    if {$net eq "vss"} {
+        to_ring [list $term] 0.5
+    } elseif {$net eq "hold"} {
+        set y_pad [expr {$y + 0.21}]
+        via1 $x $y_pad
+        track hold $y_pad [expr {$x - 0.2}] [expr {$x + 0.2}]
+        dict set riser_x hold $x
+    }
+}
+
+# Keep the control risers at the left end, away from the filtered tracks
+# that start at the switches on the right
+foreach net {stb bypb byp} offset {0.8 1.6 2.4} {
+    dict set riser_x $net [expr {[dict get $riser_x hold] + $offset}]
+}
+set y_channel1 [expr {$row_top + 0.435}]
+
+# Place the switch row over the shared gate channel
+set y_row [expr {$y_channel1 + [channel_height $release_tracks $nswitch_gate_tracks] + 0.435}]
+lassign [mos_row $row_nswitch $x_row $y_row -1] nswitch_gates nswitch_strips
+set y_channel2 $row_top
+set n_block_top [expr {$y_channel2 + [channel_height $nswitch_tracks {}] + $ring_width}]
+if {$n_block_top > $y_bias - 0.5} {error "bypass NMOS rows reach the bias track"}
+
+# Ring the NMOS half and wire its channels
+set nb_region [dict create left $x_block right $x_block_right rail vss tap p side left]
+ring p $x_block 0 $x_block_right $n_block_top
+channel $y_channel1 $release_tracks $nswitch_gate_tracks $release_gates $nswitch_gates $nb_region
+channel $y_channel2 $nswitch_tracks {} $nswitch_strips {} $nb_region
+
+# Stack the PMOS half of the block above the bias track. Its bottom ring
+# may run under the track; its own m2 starts above it. The row is packed
+# tighter than elsewhere to fit MCBY.
+set y_pb [expr {max($n_block_top + 1.2, $y_bias - $ring_width)}]
+set y_row [expr {$y_pb + $ring_width + [channel_height {} $pswitch_gate_tracks] + 0.435}]
+lassign [mos_row $row_pswitch $x_row $y_row -1 1.0] pswitch_gates pswitch_strips
+if {$row_end - 1.0 > $x_block_right - $ring_width - 0.8} {error "bypass PMOS row reaches its ring"}
+set y_channel2 $row_top
+set p_block_top [expr {$y_channel2 + [channel_height $pswitch_tracks {}] + $ring_width}]
+if {$p_block_top > [lindex $nbox 3] - 4.5} {error "bypass PMOS rows reach the bank's gate tracks"}
+
+# Ring the PMOS half and wire its channels
+set pb_region [dict create left $x_block right $x_block_right rail vdd tap n side left]
+ring n $x_block $y_pb $x_block_right $p_block_top
+channel [expr {$y_pb + $ring_width}] {} $pswitch_gate_tracks {} $pswitch_gates $pb_region
+channel $y_channel2 $pswitch_tracks {} $pswitch_strips {} $pb_region
+
+# Join the local control nets of both halves
+dict for {net x} $riser_x {
+    riser $net $x
+}
+set vbn_port [list [lindex [lsearch -index 0 -inline $release_gates vbn] 1] [expr {$y_channel1 + 0.75}]]
+
+# Place the NMOS periphery: decoupling, bias and start-up, filters
+puts "placing the NMOS periphery"
+set x_periphery [expr {$spine_right + 2.0}]
+set x_devices [expr {$x_periphery + $ring_width + 2.0}]
+
+lassign [mos_row $row_ncap $x_devices 2.0 1] ncap_gates ncap_strips
+to_ring $ncap_strips 0.5
+set n_right $row_end
+set y_channel1 [expr {$row_top + 0.435}]
+
+set y_row [expr {$y_channel1 + [channel_height $ncap_tracks $nbias_gate_tracks] + 0.435}]
+lassign [mos_row $row_nbias $x_devices $y_row -1] nbias_gates nbias_strips
+set n_right [expr {max($n_right, $row_end)}]
+set y_channel2 $row_top
+
+set y_res [expr {$y_channel2 + [channel_height $nbias_tracks $filter_tracks] + 0.3}]
+set filter_ends [resistor_string XRF $x_devices $y_res gp gpf]
+set res_top $row_top
+lappend filter_ends {*}[resistor_string XRFN [expr {$row_end + 1.0}] $y_res vgn vgnf]
+set res_top [expr {max($res_top, $row_top)}]
+
+# Place the second MCCN part beside the strings
+set x_filter_cap $row_end
+lassign [mos_row $row_filter_cap $x_filter_cap [expr {$y_res + 0.135}] -1] filter_cap_gates filter_cap_strips
+lappend filter_ends {*}$filter_cap_gates
+set y_filter_cap_tap [expr {$row_top + 0.7}]
+set res_top [expr {max($res_top, $row_top)}]
+set n_right [expr {max($n_right, $row_end)}]
+
+set n_top [expr {$res_top + 1.0 + $ring_width}]
+to_ring $filter_cap_strips [expr {$n_top - 0.5}]
+set n_region [dict create left $x_periphery right [expr {$n_right + $ring_width + 1.0}] \
+    rail vss tap p side right]
+ring p $x_periphery 0 [dict get $n_region right] $n_top
+
+# Add a tap strip over the tall capacitor to keep it in latch-up reach
+tap_strip p [expr {$x_filter_cap - 0.3}] [expr {[dict get $n_region right] - 0.2}] $y_filter_cap_tap
+channel $y_channel1 $ncap_tracks $nbias_gate_tracks $ncap_gates $nbias_gates $n_region
+channel $y_channel2 $nbias_tracks $filter_tracks $nbias_strips $filter_ends $n_region
+
+# Place the PMOS periphery: bias, start-up and power-down, decoupling
+puts "placing the PMOS periphery"
+set y_p [expr {$n_top + 2.0}]
+set y_row [expr {$y_p + $ring_width + [channel_height {} $pbias_gate_tracks] + 0.435}]
+lassign [mos_row $row_pbias $x_devices $y_row -1] pbias_gates pbias_strips
+set p_right $row_end
+set y_channel2 $row_top
+
+set y_cap [expr {$y_channel2 + [channel_height $pbias_tracks $pcap_tracks] + 0.435}]
+lassign [mos_row $row_pcap $x_devices $y_cap -1] pcap_gates pcap_strips
+set p_right [expr {max($p_right, $row_end)}]
+set p_top [expr {$row_top + 1.0 + $ring_width}]
+to_ring $pcap_strips [expr {$p_top - 0.5}]
+
+set p_region [dict create left $x_periphery right [expr {$p_right + $ring_width + 1.0}] \
+    rail vdd tap n side right]
+ring n $x_periphery $y_p [dict get $p_region right] $p_top
+channel [expr {$y_p + $ring_width}] {} $pbias_gate_tracks {} $pbias_gates $p_region
+channel $y_channel2 $pbias_tracks $pcap_tracks $pbias_strips $pcap_gates $p_region
+
+# Join every track to the spines of its net. The supply spines run the
+# full height to shield the filtered gate spines beside them.
+puts "drawing the spines"
+set y_min 1e9
+set y_max -1e9
+foreach entry [concat $tracks $feeders] {
+    set y_min [expr {min($y_min, [lindex $entry 1])}]
+    set y_max [expr {max($y_max, [lindex $entry 1])}]
+}
+set k 0
+foreach net $spine_order {
+    set x [expr {$spine_left + 0.5 + $spine_pitch * $k}]
+    set ys {}
+    foreach entry $tracks {
+        lassign $entry track_net y a b
+        if {$track_net eq $net && $a <= $x && $x <= $b} {
+            via2 $x $y
+            lappend ys $y
+        }
+    }
+    foreach entry $feeders {
+        lassign $entry feeder_net y
+        if {$feeder_net eq $net} {
+            hwire m4 $y $x [expr {$spine_right + 0.7}] 0.3
+            via3 $x $y
+            lappend ys $y
+        }
+    }
+    set top [expr {[tcl::mathfunc::max {*}$ys] + 1.0}]
+    if {$net in {vdd vss}} {
+        vwire m3 $x $y_min $y_max 0.4
+    } else {
+        vwire m3 $x [tcl::mathfunc::min {*}$ys] $top 0.4
+        set spine_label($net) [list $x [expr {$top - 0.3}]]
+    }
+    incr k
+}
+
+# Label the ports and the bias nets
+foreach end $port_ends {
+    label_net {*}[lindex $end 0] m2 {*}[lrange $end 1 2]
+}
+foreach net {gp pd gpf vgn vgnf vcp vcn st sense pdb} {
+    label_net $net m3 {*}$spine_label($net)
+}
+label_net vbn m2 {*}$vbn_port
+label_net vdd m1 [expr {[lindex $pbox 0] + 0.5}] [expr {([lindex $pbox 1] + [lindex $pbox 3]) / 2.0}]
+label_net vss m1 [expr {[lindex $nbox 0] + 0.5}] [expr {([lindex $nbox 1] + [lindex $nbox 3]) / 2.0}]
+
+# Write the GDS and count Magic's own DRC errors
+select top cell
+puts "writing $build/leeward_bank.gds"
+gds write $build/leeward_bank.gds
+drc on
+drc check
+drc catchup
+puts "magic drc: [drc list count total] errors"
+quit -noprompt

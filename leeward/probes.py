@@ -1,0 +1,132 @@
+"""Device probes found by their nets."""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.IGNORECASE)
+MARKER = re.compile(r"^\*\s*probes:\s*(\w+)\s*$")
+
+
+class ProbeError(Exception):
+    """A netlist does not hold the devices that a probe needs."""
+
+
+@dataclass(frozen=True)
+class Mos:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+
+    def ends(self):
+        return {self.drain, self.source}
+
+
+def logical_lines(text):
+    """Lines of a SPICE netlist with continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise ProbeError("netlist starts with a continuation line")
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def read_mos(text, cell):
+    """MOS instances of one subcircuit, kit models only."""
+    devices = []
+    inside = False
+    found = False
+    for line in logical_lines(text):
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            inside = len(tokens) > 1 and tokens[1] == cell
+            found = found or inside
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or keyword[0] != "x":
+            continue
+
+        # name, nodes, model, then parameters
+        plain = [token for token in tokens[1:] if "=" not in token]
+        if len(plain) == 5 and MOS_MODEL.match(plain[4]):
+            devices.append(Mos(tokens[0], *plain[:4], plain[4]))
+    if not found:
+        raise ProbeError(f"no subcircuit {cell} in the netlist")
+    return devices
+
+
+def vector(path, device, quantity):
+    """ngspice name of a device quantity, path like xdut.xbank."""
+    return f"@m.{path}{device.name.lower()}.m{device.model.lower()}[{quantity}]"
+
+
+def margin_lines(devices, path):
+    """Control lines for the saturation margin of every mirror unit and cascode."""
+    names = []
+    lines = []
+    groups = [("p", "vdd", 6), ("n", "vss", 5)]
+    for side, rail, count in groups:
+        for index in range(count):
+            node = f"{side}{index}"
+            units = [device for device in devices if node in device.ends() and rail in device.ends()]
+            cascodes = [device for device in devices
+                        if node in device.ends() and rail not in device.ends()]
+            for role, members in ((f"m{side}{index}", units), (f"m{side}c{index}", cascodes)):
+                if not members:
+                    raise ProbeError(f"no device for {role} on net {node}")
+                for finger, device in enumerate(members):
+                    name = f"{role}_f{finger}"
+                    lines.append(f"let {name} = abs({vector(path, device, 'vds')})"
+                                 f" - abs({vector(path, device, 'vdsat')})")
+                    names.append(name)
+    lines.append("wrdata margins.dat " + " ".join(names))
+    return lines
+
+
+def one_device(devices, gate, end, label):
+    """The single device with this gate and one end on this net."""
+    matches = [device for device in devices if device.gate == gate and end in device.ends()]
+    if len(matches) != 1:
+        raise ProbeError(f"{label}: expected one device with gate {gate} on {end}, "
+                         f"found {len(matches)}")
+    return matches[0]
+
+
+def start_currents(netlist_text):
+    """Drain-current vectors of both start-up devices."""
+    selfbias = one_device(read_mos(netlist_text, "leeward_selfbias"), "kick", "vbp",
+                          "selfbias start-up")
+    bank = one_device(read_mos(netlist_text, "leeward_bank"), "st", "vcp", "bank start-up")
+    return {"start_selfbias": vector("xdut.xselfbias.", selfbias, "id"),
+            "start_bank": vector("xdut.xbank.", bank, "id")}
+
+
+def fill(text, netlist):
+    """Replace each '* probes: KIND' line of a deck with its generated lines."""
+    netlist_text = Path(netlist).read_text(errors="replace")
+    out = []
+    for line in text.splitlines():
+        match = MARKER.match(line)
+        if not match:
+            out.append(line)
+            continue
+        kind = match.group(1)
+        if kind == "margins":
+            out += margin_lines(read_mos(netlist_text, "leeward_bank"), "xdut.xbank.")
+        elif kind == "start_save":
+            out.append("save " + " ".join(start_currents(netlist_text).values()))
+        elif kind == "start_read":
+            out += [f"let {name} = {probe}" for name, probe in start_currents(netlist_text).items()]
+        else:
+            raise ProbeError(f"unknown probe kind {kind!r}")
+    return "\n".join(out) + "\n"
