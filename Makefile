@@ -62,3 +62,9 @@ $(BUILD)/layout/leeward_bank.gds: layout/leeward_bank.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/leeward_bank.tcl < /dev/null > $(BUILD)/layout/leeward_bank.log 2>&1
 	@test -f $@ || { tail -20 $(BUILD)/layout/leeward_bank.log; exit 1; }
 	@grep -E '^(placing|drawing|writing|magic drc: [0-9])' $(BUILD)/layout/leeward_bank.log
+
+# each row's bench once at the crossings of the ranges, outside CI; writes doc/crossings.md
+.PHONY: crossings
+crossings: netlist layout
+	signoff extract signoff/leeward_bank.toml
+	$(PYTHON) -m leeward.crossings --jobs 4

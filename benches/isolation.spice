@@ -32,9 +32,9 @@ rtrim4 t4 trim4 1k
 
 * Edges of 1 ns, 0.3 V either side of mid-rail, through 100 ohm, as a comparator's kickback
 * would give. src0 rises while snk0 falls, at 10 us, and back at 20 us.
-vedgesrc edgesrc 0 pulse({vdd/2-0.3} {vdd/2+0.3} 10u 1n 1n 10u 40u)
+vedgesrc edgesrc 0 pulse({vdd/2-0.3} {vdd/2+0.3} 10u 1n 1n 9.999u 40u)
 redgesrc edgesrc src0 100
-vedgesnk edgesnk 0 pulse({vdd/2+0.3} {vdd/2-0.3} 10u 1n 1n 10u 40u)
+vedgesnk edgesnk 0 pulse({vdd/2+0.3} {vdd/2-0.3} 10u 1n 1n 9.999u 40u)
 redgesnk edgesnk snk0 100
 
 * other outputs held at mid-rail

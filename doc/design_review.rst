@@ -113,3 +113,72 @@ schematic netlists unless the row says otherwise.
        (500 nA) at every corner. A scratch copy with pd tied low inside the
        top level settles in 0 us but reads 9984 nA on the outputs and
        147 uA of VDD current before pd falls, at tt (schematic).
+   * - 11
+     - Every leaf schematic was typed out from a Python table as a grid of
+       devices with a label on every pin, so none showed its circuit or could
+       be edited in xschem.
+     - medium
+     - The divider, selfbias, OTA and bank are drawn by hand, with supplies at
+       the top and bottom and labels only for the long lines. Only the
+       resistor string of ``leeward_rref`` is typed out, by
+       ``xschem/rref_string.py``.
+     - netgen's lvs of each new netlist against the netlist of the typed-out
+       schematics before any design change: all five leaves "Circuits match
+       uniquely" (commit "Draw the leaf schematics by hand").
+   * - 12
+     - The matching deck divided the sum of squares by the number of outputs,
+       which reads the spread about 7 % low.
+     - low
+     - The deck takes the sample standard deviation (n - 1 = 7).
+     - ``matching`` row, 30 samples.
+   * - 13
+     - The trim step is about 1.5 % of the current, where the specification
+       asks for about 1.25 %.
+     - low
+     - Kept. Thirty-one steps must span the locked 8.0 to 12.0 uA, which needs
+       at least 1.34 % a step, and the present ladder leaves 2.1 % of margin
+       at code 0 (7.83 uA) and 3.7 % at code 31 (12.44 uA). Half a step, the
+       largest error the trim leaves, is 0.75 % against the 3 % limit.
+     - ``trim_low``, ``trim_high`` and ``accuracy`` rows.
+   * - 14
+     - The selfbias port ``vbn`` fed nothing.
+     - low
+     - ``vbn`` now sets the release current of the filter bypass in the bank.
+     - ``startup`` and ``wakeup`` rows.
+   * - 15
+     - Every output unit hung on the loop's own node ``gp``, so from about
+       1 MHz to 30 MHz a VDD ripple moved the source outputs by several
+       percent, in the band where the CPU switches.
+     - high
+     - MP1 to MP4 take their gates from ``gpf`` and MN1 to MN4 from ``vgnf``,
+       each through about 300 kOhm of res_high_po with a MOS capacitor,
+       outside the loop. MP0, MP5, both cascode-bias branches and the start-up
+       sense stay on ``gp`` and ``vgn``. ``vcp`` and ``vcn`` are decoupled to
+       their rails.
+     - project row ``ripple_band`` (``ripple_ac`` bench, 1 kHz to 100 MHz),
+       ``psrr`` and ``psrr_stretch``.
+   * - 16
+     - A filtered line settles through its RC after start-up and wake-up,
+       which left too little of the 20 us.
+     - medium
+     - A transmission gate across each filter resistor is closed while ``pd``
+       is high or the bank start-up runs, and a slow node ``hold`` keeps it
+       closed until a few microseconds after the loop current flows. ``hold``
+       also rises with VDD on a supply ramp.
+     - ``startup`` and ``wakeup`` rows at every corner, and the crossing
+       ``ss_hot_high_rc`` (85 C, res high) in ``doc/crossings.md``.
+   * - 17
+     - The pd clamp of ``gpf`` leaks through 300 kOhm at 85 C and shifts the
+       source outputs by 1 %.
+     - medium
+     - The clamp is pfet_01v8_hvt, W = 0.42 um, L = 1 um.
+     - ``accuracy`` and ``wakeup_live_low`` rows at ff_hot.
+   * - 18
+     - In the drawn bank the output tracks ran side by side at close pitch,
+       with 19 fF from ``rtop`` to ``src0`` and between neighbouring sources
+       and 13 fF between neighbouring sinks, so an edge on one output reached
+       its neighbour and the loop's ripple on ``rtop`` reached ``src0``.
+     - high
+     - Shield tracks on the rails run between the output tracks.
+     - project rows ``ripple_band``, ``isolation_peak`` and
+       ``isolation_1us`` on the extracted bank.

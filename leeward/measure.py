@@ -221,15 +221,21 @@ def tail_mean(time, value, fraction):
     return float(np.trapezoid(samples, grid) / (time[-1] - start))
 
 
-def ac_ripple_pct(frequency, magnitude, dc, band_top):
-    """Worst |ripple| / |DC| below band_top, in percent, with its frequency."""
+def _spectrum(frequency, magnitude, dc):
+    """Checked frequency axis, ripple magnitudes and DC value."""
     frequency = _real(frequency, "frequency")
     magnitude = _real(magnitude, "magnitude", frequency.size)
     dc = _scalar(dc, "dc")
     if dc == 0:
         raise MeasurementError("dc must not be zero")
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasurementError("frequency must rise")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency must be positive and rise")
+    return frequency, magnitude, dc
+
+
+def ac_ripple_pct(frequency, magnitude, dc, band_top):
+    """Worst |ripple| / |DC| below band_top, in percent, with its frequency."""
+    frequency, magnitude, dc = _spectrum(frequency, magnitude, dc)
     inside = frequency <= band_top
     if not np.any(inside):
         raise MeasurementError(f"no frequency at or below {band_top:g} Hz")
@@ -239,13 +245,7 @@ def ac_ripple_pct(frequency, magnitude, dc, band_top):
 
 def ripple_at_pct(frequency, magnitude, dc, at):
     """|ripple| / |DC| at one frequency, interpolated on a log axis, in percent."""
-    frequency = _real(frequency, "frequency")
-    magnitude = _real(magnitude, "magnitude", frequency.size)
-    dc = _scalar(dc, "dc")
-    if dc == 0:
-        raise MeasurementError("dc must not be zero")
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise MeasurementError("frequency must be positive and rise")
+    frequency, magnitude, dc = _spectrum(frequency, magnitude, dc)
     if not frequency[0] <= at <= frequency[-1]:
         raise MeasurementError(f"{at:g} Hz is outside the sweep")
     value = np.interp(np.log(at), np.log(frequency), np.abs(magnitude))

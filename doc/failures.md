@@ -13,7 +13,40 @@ With pfet_01v8 units of W = 40 um, L = 4 um and LVT cascodes of W = 20 um, L = 0
 ### Matching missed, 0.567 %
 With 180 um² PMOS units (W = 60 um, L = 3 um) and 100 um² NMOS units, the mean spread of 30 mismatch samples at tt was 0.567 % against the 0.5 % limit (`signoff run`, first full run). The wide PMOS unit runs near weak inversion (gm/I about 11 /V), which raises its current error per mV of threshold. Both units were doubled in area, to W = 80 um, L = 4 um (PMOS) and W = 30 um, L = 7 um (NMOS), with the quarter and replica devices scaled to match. The spread fell to 0.416 % (`signoff sim ... matching --corner tt`). The larger gate load on `gp` lowered the phase margin from 77 to 64 degrees at ff_hot, which is still inside the 55 degree limit.
 
+### Filter too slow after wake-up (first attempt at psrr_stretch)
+The first filtered gate lines (R_f about 180 kohm in 8 segments, NMOS bypass switches of W = 0.42 um gated by the start-up node st and by pd) cut the 100 kHz ripple at ss_cold from 0.85 % to 0.53 % (`python3 -m leeward.bench psrr --corner ss_cold`, schematic), which is the first recorded attempt at the stretch row. Wake-up at ss_cold then took 18.3 us (`wakeup`, schematic). The start-up node is high for only about 0.5 us, while the OTA is still slewing `gp`, so `gpf` was left 0.18 V and `vgnf` 0.33 V from their source lines and settled through R_f·C_f of about 1.9 us. The bypass was given its own control node that is set while pd is high or st is high and is released slowly once the loop current flows (see below), and the filter was slowed to about 55 kHz (12 segments, about 300 kohm).
+
+### gpf offset at ff_hot from clamp leakage
+With 300 kohm in the filter, the pd clamp on `gpf` (pfet_01v8, W = 1 um, L = 0.15 um, gate at VDD) leaked about 8 nA at 85 C and held `gpf` 2.3 mV above `gp`, so the sources read 1 % below the reference branch (`wakeup` operating point at ff_hot, schematic). The clamp is now pfet_01v8_hvt with W = 0.42 um and L = 1 um, and the offset is gone.
+
+### No operating point at ss with a 20 um release device
+A release device of nfet_01v8 W = 0.42 um, L = 20 um made the trim sweep's operating point fail with NaN on every node at the ss corner (`trim_sweep`, ss_cold header), while L = 8 um converged. The release current is now set by a stack of three L = 8 um devices.
+
+### NMOS bypass too weak at ff_hot and at ss_cold
+An NMOS switch alone could not pass `gp` at ff_hot (0.94 V, gate at about 1.4 V), and at ss_cold it could not pull `vgnf` back to `vgn` once the slow control node had fallen to about 1.3 V, so start-up took 17 us at ff_hot and wake-up 21.7 us at ss_cold (`startup`, `wakeup`, schematic). Each bypass is now a transmission gate, and the slow node `hold` drives it through two inverters, so the switch gates swing rail to rail until `hold` crosses mid-supply.
+
+### Bypass released before the loop current flowed
+With the release stack gated by vbn alone, `hold` started to fall as soon as pd fell, and at ff_hot the bypass opened during the first overshoot of the loop, leaving `gpf` 0.1 V off (`wakeup` at ff_hot, 18.7 us, schematic). The top device of the stack is now gated by `vgn`, so the release starts only once the loop current flows, and the capacitor on `hold` goes to VDD so that `hold` rises with the supply on a ramp.
+
+### Isolation peak over 1 %
+With 1.7 pF on each cascode line, a 1 ns edge on `snk0` gave a 1.1 ns spike of 1.15 % on the other sinks (`isolation` at tt, schematic), through the cascode's gate-drain capacitance onto `vcn`. Doubling the decoupling gave 0.57 % and tripling it (MCCP and MCCN at 600 um2 each) gives 0.36 %. Wake-up at ss_cold grew from 7.0 us to 13.7 us with the larger capacitor on `vcp`, which the slow-release bypass above brought back to 7.7 us.
+
+## Drawn bank
+
+### Output tracks coupled to each other (isolation, second attempt)
+The first layout ran the output tracks of each bank side by side at close pitch. Extraction gave 19 fF from `rtop` to `src0` and between neighbouring sources, and 13 fF between neighbouring sinks. A 1 ns, 0.6 V edge on `src0` then drove 123 % of the neighbour's current for a nanosecond (`isolation` at tt, extracted), and the loop's ripple on `rtop` reached `src0` at 10 MHz, 2.3 % of the current at ss_cold (`ripple_ac`, extracted). Counting the larger cascode decoupling above as the first attempt at `isolation_peak`, the second attempt put rail shield tracks between the output tracks and shortened each track to its own columns, which brought every output-to-output coupling under 0.4 fF and the peak to 2.5 to 2.9 %.
+
+### Supply ripple through the shields
+With those shields on vdd in the PMOS bank, every source output and `rtop` had about 60 fF to vdd, so 20 mV on VDD drove 1.2 % of the current into the outputs near 10 MHz (`ripple_ac`, extracted, all three corners) against the 1 % of `ripple_band`. The shields around the output tracks were moved to vss.
+
 ## Testbenches
+
+### Supply expressions substituted without brackets
+The first bank-alone compliance deck wrote its bus voltage as `{vdd-0.45}*v(srcfrac)`, which ngspice expanded to `1.8-0.45*v(srcfrac)`, so the source sweep ran from 1.8 V down to 1.35 V and the outputs read 100 % off. The expression is now `({vdd}-0.45)*v(srcfrac)`.
+
+### Slow compliance sweeps
+Every point of the compliance DC sweeps needs ngspice's gmin stepping, with the first circuit as well as the completed one, so a sweep of 201 points took about 3 minutes on the schematic and over 5 minutes with the extracted bank. Neither `rshunt` nor a larger `itl2` removed the stepping. The sweeps now take 101 points (18 mV steps at 1.8 V), which the measurement interpolates at the range ends.
+
 
 ### Trim code wrong in the start-up bench
 The start-up bench drives the trim pins from B-sources that follow VDD. Their bit expressions were written inline in braces, and ngspice substituted them without parentheses, so the pins reached 16 V and the bench ran at code 31. The bits are now `.param` values (bit0 to bit4) that each bench multiplies.
