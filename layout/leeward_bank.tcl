@@ -49,7 +49,9 @@ array set size {
 }
 set filter_segments 12
 
-# Mirror banks
+# Mirror banks. The slots place each output in the channel, counted from
+# the ring side per half; the sinks are ordered so that no drain stub
+# passes under another sink's track.
 set pmos_bank {
     prefix_m mp prefix_c mpc tap n rail vdd bias vcp
     mirror_type sky130_fd_pr__pfet_01v8 mirror_w 10 mirror_l 4
@@ -60,6 +62,7 @@ set pmos_bank {
     gate_plain gp gate_filtered gpf gates {gp gpf gpf gpf gpf gp}
     inner {p0 p1 p2 p3 p4 p5}
     drains {rtop src0 src1 src2 src3 vgn}
+    slots_a {0 1 2 3 4 5} slots_b {0 1 2 3 4 5}
 }
 
 set nmos_bank {
@@ -72,6 +75,7 @@ set nmos_bank {
     gate_plain vgn gate_filtered vgnf gates {vgn vgnf vgnf vgnf vgnf}
     inner {n0 n1 n2 n3 n4}
     drains {vgn snk0 snk1 snk2 snk3}
+    slots_a {0 4 3 2 1} slots_b {1 3 4 2 0}
 }
 
 # Periphery rows: name, device, gate net, source and drain nets
@@ -163,6 +167,8 @@ set spine_order {vdd gpf vdd gp vcp pdb pd st sense vcn vgn vss vgnf vss}
 set ring_width 1.0
 set track_pitch 0.7
 set track_width 0.3
+set output_width 0.16
+set shield_pitch 0.5
 set device_gap 1.5
 set spine_pitch 1.0
 
@@ -287,10 +293,18 @@ proc bank {spec x0 y0 spine_end} {
     set u_mirror [expr {3.3 + 0.2 + 0.6 + 0.435}]
     set u_strap [expr {$u_mirror + $mirror_w / 2.0}]
     set u_channel [expr {$u_mirror + $mirror_w}]
-    for {set k 0} {$k < 2 * $nunit} {incr k} {
-        lappend u_track [expr {$u_channel + 1.6 + $::track_pitch * $k}]
+    set u [expr {$u_channel + 1.6}]
+    foreach net $inner {
+        lappend u_inner $u
+        set u [expr {$u + $::track_pitch}]
     }
-    set u_cascode [expr {[lindex $u_track end] + 0.75}]
+    foreach net $drains {
+        lappend u_shield $u
+        lappend u_out [expr {$u + $::shield_pitch}]
+        set u [expr {$u + 2 * $::shield_pitch}]
+    }
+    lappend u_shield $u
+    set u_cascode [expr {$u + 0.75}]
     set u_bias [expr {$u_cascode + $cascode_w + 0.435 + 0.8}]
     set x2 [expr {$x0 + 2 * $rw + 4.0 + $ncol * $pitch}]
     set y2 [expr {$y0 + 2 * $rw + 2 * $u_bias}]
@@ -300,6 +314,10 @@ proc bank {spec x0 y0 spine_end} {
     }
     set units_left [expr {[lindex $xc 1] - $pitch / 2.0}]
     set units_right [expr {[lindex $xc end-1] + $pitch / 2.0}]
+    for {set i 0} {$i < $nunit} {incr i} {
+        set columns [lsearch -all $order_a $i]
+        set x_link($i) [expr {[lindex $xc [lindex $columns end]] + $join_out}]
+    }
 
     ring $tap $x0 $y0 $x2 $y2
 
@@ -334,26 +352,57 @@ proc bank {spec x0 y0 spine_end} {
         via1 [expr {$x0 + $rw / 2.0}] $y_strap
         via1 [expr {$x2 - $rw / 2.0}] $y_strap
 
-        # Lay the inner-node and output tracks; outputs leave on the left
+        # Lay a ground shield on each side of every output, out to the
+        # port ends where the outputs leave. Supply ripple would reach the
+        # outputs through shields on vdd, so in the n-well the shields pass
+        # over the ring and reach the vss spines instead.
+        set y_shields {}
+        foreach u $u_shield {
+            set y [expr {$base + $dir * $u}]
+            set x_start [expr {$half eq "a" ? $x0 - 3.0 : $x0 + 0.1}]
+            if {$rail eq "vss"} {
+                track vss $y $x_start [expr {$x2 - 0.1}]
+                via1 [expr {$x0 + $rw / 2.0}] $y
+                via1 [expr {$x2 - $rw / 2.0}] $y
+            } else {
+                track vss $y $x_start $spine_end
+            }
+            lappend y_shields $y
+        }
+
+        # Floor the output channel in the n-well with grounded li
+        if {$rail ne "vss"} {
+            rect li [expr {$in_left + 0.3}] [expr {[lindex $y_shields 0] - $dir * 0.2}] \
+                [expr {$x2 - $rw - 0.3}] [expr {[lindex $y_shields end] + $dir * 0.2}]
+        }
+
+        # Lay the inner-node and output tracks; outputs leave on the left.
+        # An output spans only its own columns and link, so that the links
+        # of the other outputs pass beside it rather than over it.
         for {set i 0} {$i < $nunit} {incr i} {
-            set y_inner($i) [expr {$base + $dir * [lindex $u_track $i]}]
-            set y_out($i) [expr {$base + $dir * [lindex $u_track [expr {$nunit + $i}]]}]
+            set y_inner($i) [expr {$base + $dir * [lindex $u_inner $i]}]
+            set y_out($i) [expr {$base + $dir * [lindex $u_out [lindex [set slots_$half] $i]]}]
             track [lindex $inner $i] $y_inner($i) $units_left $units_right
+            set columns [lsearch -all $order $i]
+            set from [strip_x [lindex $xc [lindex $columns 0]] $cascode_l 2 0]
+            set to [strip_x [lindex $xc [lindex $columns end]] $cascode_l 2 2]
+            set from [expr {min($from, $x_link($i)) - 0.3}]
+            set to [expr {max($to, $x_link($i)) + 0.3}]
             set net [lindex $drains $i]
             if {$half eq "b"} {
-                track $net $y_out($i) $units_left $units_right
+                track $net $y_out($i) $from $to $::output_width
             } elseif {$net eq $gate_plain} {
                 # Join the diode-connected drain to its gate line inside the
                 # ring, so no bank track crosses the bypass block beside it
                 set x_join [expr {$x2 - $rw - 0.7}]
-                track $net $y_out($i) $units_left [expr {$x_join + 0.2}]
+                track $net $y_out($i) $from [expr {$x_join + 0.2}] $::output_width
                 vwire m3 $x_join $y_gate($net) $y_out($i) 0.4
                 via2 $x_join $y_gate($net)
                 via2 $x_join $y_out($i)
             } elseif {$net in $::spine_nets} {
-                track $net $y_out($i) $units_left $spine_end
+                track $net $y_out($i) $from $spine_end $::output_width
             } else {
-                track $net $y_out($i) [expr {$x0 - 3.0}] $units_right
+                track $net $y_out($i) [expr {$x0 - 3.0}] $to $::output_width
                 lappend ::port_ends [list $net [expr {$x0 - 2.5}] $y_out($i)]
             }
         }
@@ -406,6 +455,19 @@ proc bank {spec x0 y0 spine_end} {
             vwire m1 $x $y_cgate $y_mid 0.3
             via1 $x $y_mid
         }
+
+        # Screen the cascode drains of neighbouring columns on li and m1
+        for {set c 1} {$c < $ncol - 2} {incr c} {
+            set x [expr {[lindex $xc $c] + $pitch / 2.0}]
+            set y_end [expr {$y_cc + $dir * $cascode_w / 2.0}]
+            vwire m1 $x [lindex $y_shields 0] $y_end 0.3
+            vwire li $x [expr {$y_cc - $dir * $cascode_w / 2.0}] $y_end 0.3
+            pad {li m1} mcon $x [expr {$y_end - $dir * 0.15}] 0.15 0.085
+            foreach y $y_shields {
+                via1 $x $y
+                if {$rail ne "vss"} {pad {li m1} mcon $x $y 0.15 0.085}
+            }
+        }
         set y_inner_$half [array get y_inner]
         set y_out_$half [array get y_out]
     }
@@ -421,7 +483,7 @@ proc bank {spec x0 y0 spine_end} {
         vwire m3 $x $inner_a($i) $inner_b($i) 0.4
         via2 $x $inner_a($i)
         via2 $x $inner_b($i)
-        set x [expr {[lindex $xc [lindex $columns end]] + $join_out}]
+        set x $x_link($i)
         vwire m3 $x $out_a($i) $out_b($i) 0.4
         via2 $x $out_a($i)
         via2 $x $out_b($i)
