@@ -179,6 +179,10 @@ schematic netlists unless the row says otherwise.
        and 13 fF between neighbouring sinks, so an edge on one output reached
        its neighbour and the loop's ripple on ``rtop`` reached ``src0``.
      - high
-     - Shield tracks on the rails run between the output tracks.
+     - vss shield tracks run between the output tracks, each output track
+       covers only its own columns, and the sinks leave in an order that no
+       drain stub crosses. Output-to-output coupling is under 0.1 fF and
+       every output has under 10 fF to vdd. The 1 ns peak of
+       ``isolation_peak`` is still about 2 % and is listed as missed.
      - project rows ``ripple_band``, ``isolation_peak`` and
        ``isolation_1us`` on the extracted bank.

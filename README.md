@@ -39,25 +39,43 @@ The source units MP1 to MP4 hang on `gpf`, which follows `gp` through about 300 
 
 ## Results
 
-Every figure below is from the schematic netlists, with junction areas and estimated wire loads, in the run `signoff run signoff/leeward_bias.toml` of 2026-12-25 (verdict SIGNOFF OPEN). No layout is drawn yet, so no figure is extracted, and the Verilog-A model does not exist yet. The worst corner is named. Accuracy is taken after trim, and matching before trim.
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-25, whose `signoff run signoff/leeward_bias.toml` ended SIGNOFF OPEN and whose `signoff run signoff/leeward_bank.toml` ended SIGNOFF PASS. The output bank is simulated as its extracted layout (capacitance only) and the divider, selfbias, OTA and rref as schematics with junction areas and estimated wire loads, so each figure is tagged extracted. The Verilog-A model does not exist yet. Accuracy is taken after trim, and matching before trim. The margin is the distance to the limit as a share of the limit.
+
+| Row | Limit | Worst figure | Margin | Where | Source |
+|---|---|---|---|---|---|
+| accuracy_typ | at most 3 % | 0.17 % | 94 % | tt, 27 C, 1.8 V | extracted |
+| accuracy | at most 3 % | 0.80 % | 73 % | ss, 27 C, 1.62 V | extracted |
+| trim_low (code 0) | at most 8.0 uA | 7.83 uA | 2.1 % | tt | extracted |
+| trim_high (code 31) | at least 12.0 uA | 12.44 uA | 3.7 % | tt | extracted |
+| psrr, 20 mV at 100 kHz | at most 1 % | 0.45 % | 55 % | ss_cold | extracted |
+| psrr_stretch | at most 0.5 % | 0.45 % | 9 % | ss_cold | extracted |
+| compliance | at most 1 % | 0.11 % | 89 % | ff_hot | extracted |
+| stability, phase margin | at least 55 deg | 69.8 deg | 27 % | ff_hot | extracted |
+| startup, 1 us and 1 ms ramps | at most 20 us | 2.51 us | 87 % | ss_cold, 1 us ramp | extracted |
+| wakeup | at most 20 us | 7.78 us | 61 % | ss_cold | extracted |
+| matching, 30 samples | at most 0.5 % | 0.484 % | 3.2 % | tt | extracted |
+| power, quiescent | at most 90 uA | 66.9 uA | 26 % | tt | extracted |
+| model | at most 1 % | not built | | | |
+
+The loop's unity-gain frequency is 3.6 to 4.6 MHz over the three corners (`stability` bench, same run).
+
+The project's own rows in the same run:
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| accuracy_typ | at most 3 % | 0.17 % | tt, 27 C, 1.8 V | schematic |
-| accuracy | at most 3 % | 0.80 % | ss, 27 C, 1.62 V | schematic |
-| trim_low (code 0) | at most 8.0 uA | 7.83 uA | tt | schematic |
-| trim_high (code 31) | at least 12.0 uA | 12.44 uA | tt | schematic |
-| psrr, 20 mV at 100 kHz | at most 1 % | 0.85 % | ss_cold | schematic |
-| psrr_stretch | at most 0.5 % | 0.85 %, missed | ss_cold | schematic |
-| compliance | at most 1 % | 0.099 % | ff_hot | schematic |
-| stability, phase margin | at least 55 deg | 64.3 deg | ff_hot | schematic |
-| startup, 1 us and 1 ms ramps | at most 20 us | 1.52 us | ss_cold, 1 us ramp | schematic |
-| wakeup | at most 20 us | 6.65 us | ss_cold | schematic |
-| matching, 30 samples | at most 0.5 % | 0.416 % | tt | schematic |
-| power, quiescent | at most 90 uA | 66.9 uA | tt | schematic |
-| model | at most 1 % | not built | | |
+| ripple_band, 20 mV on VDD below 10 MHz | at most 1 % | 0.73 % | ss_cold, near 1.4 MHz | extracted |
+| isolation_peak, 1 ns edges of 0.6 V on src0 and snk0 | at most 1 % | 2.25 %, missed | ss_cold | extracted |
+| isolation_1us, 1 us after the edge | at most 0.1 % | 0.053 % | ss_cold | extracted |
+| bank_compliance, the bank alone with a 10 uA reference | at most 1 % | 0.11 % | ff_hot | extracted |
+| saturation_margin of every mirror unit and cascode | at least 50 mV | 104 mV | ff_hot | extracted |
+| start-up devices 20 us after every event | at most 25 nA | 0.005 nA | ff_hot | extracted |
+| live final state of start-up and wake-up | 9 to 11 uA | 9.77 to 10.14 uA | ff_hot, ss_cold | extracted |
+| outputs and VDD current in power-down | 10 nA, 500 nA | 0.044 nA, 64 nA | ff_hot | extracted |
+| compliance_mismatch, 10 samples | at most 1 % | 0.087 % | tt | extracted |
 
-The loop's unity-gain frequency is 3.4 to 4.3 MHz over the three corners (`stability` bench, schematic). The project's own rows in the same run hold the saturation margin of every mirror unit and cascode at mid-rail (at least 104 mV against 50 mV), both start-up devices under 25 nA 20 us after every event (at most 0.005 nA), the live final state of start-up and wake-up (9.77 to 10.14 uA), the outputs and the VDD current in power-down (0.04 nA and 63 nA at ff_hot), and compliance on 10 mismatch samples (0.085 %).
+The isolation peak is the current that a 1 ns edge on one output pushes into the others while the edge rises, through the capacitance of the output wiring and of each output's own cascode. It is still about twice its limit after three attempts, and it stays open in `signoff/pending`. One microsecond after the edge, where the filtered gate lines and the decoupled cascode lines govern, the other outputs are within 0.053 %. At 100 MHz the supply ripple on the outputs is about 5.7 % of the current, because each source output's drain sits in the N-well on VDD, and that figure is printed but bound by no row.
+
+The drawn bank is 258.6 um by 142.2 um (36774 um2, `leeward_bank.area_um2` of the same run), with 4.1 pF of extracted wiring capacitance (`leeward_bank.wiring_fF`). Its layout is plotted in `doc/leeward_bank_layout.png`. The crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors, sf and fs at both temperature ends, and start-up and wake-up at 85 C with res high) are recorded in `doc/crossings.md`, from `make crossings` on the same layout. Every row is met there except the isolation peak, and the row that came closest to its limit is the phase margin with slow transistors and low passives at −40 C (61.9 deg against 55).
 
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 

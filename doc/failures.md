@@ -14,7 +14,7 @@ With pfet_01v8 units of W = 40 um, L = 4 um and LVT cascodes of W = 20 um, L = 0
 With 180 um² PMOS units (W = 60 um, L = 3 um) and 100 um² NMOS units, the mean spread of 30 mismatch samples at tt was 0.567 % against the 0.5 % limit (`signoff run`, first full run). The wide PMOS unit runs near weak inversion (gm/I about 11 /V), which raises its current error per mV of threshold. Both units were doubled in area, to W = 80 um, L = 4 um (PMOS) and W = 30 um, L = 7 um (NMOS), with the quarter and replica devices scaled to match. The spread fell to 0.416 % (`signoff sim ... matching --corner tt`). The larger gate load on `gp` lowered the phase margin from 77 to 64 degrees at ff_hot, which is still inside the 55 degree limit.
 
 ### Filter too slow after wake-up (first attempt at psrr_stretch)
-The first filtered gate lines (R_f about 180 kohm in 8 segments, NMOS bypass switches of W = 0.42 um gated by the start-up node st and by pd) cut the 100 kHz ripple at ss_cold from 0.85 % to 0.53 % (`python3 -m leeward.bench psrr --corner ss_cold`, schematic), which is the first recorded attempt at the stretch row. Wake-up at ss_cold then took 18.3 us (`wakeup`, schematic). The start-up node is high for only about 0.5 us, while the OTA is still slewing `gp`, so `gpf` was left 0.18 V and `vgnf` 0.33 V from their source lines and settled through R_f·C_f of about 1.9 us. The bypass was given its own control node that is set while pd is high or st is high and is released slowly once the loop current flows (see below), and the filter was slowed to about 55 kHz (12 segments, about 300 kohm).
+The first filtered gate lines (R_f about 180 kohm in 8 segments, NMOS bypass switches of W = 0.42 um gated by the start-up node st and by pd) cut the 100 kHz ripple at ss_cold from 0.85 % to 0.53 % (`python3 -m leeward.bench psrr --corner ss_cold`, schematic), which is the first recorded attempt at the stretch row. Wake-up at ss_cold then took 18.3 us (`wakeup`, schematic). The start-up node is high for only about 0.5 us, while the OTA is still slewing `gp`, so `gpf` was left 0.18 V and `vgnf` 0.33 V from their source lines and settled through R_f·C_f of about 1.9 us. The bypass was given its own control node that is set while pd is high or st is high and is released slowly once the loop current flows (see below), and the filter was slowed to about 55 kHz (12 segments, about 300 kohm). That second attempt meets the stretch row: 0.45 % at ss_cold on the extracted bank (`.ci/run` of 2026-12-25).
 
 ### gpf offset at ff_hot from clamp leakage
 With 300 kohm in the filter, the pd clamp on `gpf` (pfet_01v8, W = 1 um, L = 0.15 um, gate at VDD) leaked about 8 nA at 85 C and held `gpf` 2.3 mV above `gp`, so the sources read 1 % below the reference branch (`wakeup` operating point at ff_hot, schematic). The clamp is now pfet_01v8_hvt with W = 0.42 um and L = 1 um, and the offset is gone.
@@ -37,7 +37,10 @@ With 1.7 pF on each cascode line, a 1 ns edge on `snk0` gave a 1.1 ns spike of 1
 The first layout ran the output tracks of each bank side by side at close pitch. Extraction gave 19 fF from `rtop` to `src0` and between neighbouring sources, and 13 fF between neighbouring sinks. A 1 ns, 0.6 V edge on `src0` then drove 123 % of the neighbour's current for a nanosecond (`isolation` at tt, extracted), and the loop's ripple on `rtop` reached `src0` at 10 MHz, 2.3 % of the current at ss_cold (`ripple_ac`, extracted). Counting the larger cascode decoupling above as the first attempt at `isolation_peak`, the second attempt put rail shield tracks between the output tracks and shortened each track to its own columns, which brought every output-to-output coupling under 0.4 fF and the peak to 2.5 to 2.9 %.
 
 ### Supply ripple through the shields
-With those shields on vdd in the PMOS bank, every source output and `rtop` had about 60 fF to vdd, so 20 mV on VDD drove 1.2 % of the current into the outputs near 10 MHz (`ripple_ac`, extracted, all three corners) against the 1 % of `ripple_band`. The shields around the output tracks were moved to vss.
+With those shields on vdd in the PMOS bank, every source output and `rtop` had about 60 fF to vdd, so 20 mV on VDD drove 1.2 % of the current into the outputs near 10 MHz (`ripple_ac`, extracted, all three corners) against the 1 % of `ripple_band`. The shields around the output tracks were moved to vss, with a grounded local-interconnect floor under the PMOS output channel, which left every output under 10 fF to vdd and the worst ripple below 10 MHz at 0.73 % (ss_cold, extracted).
+
+### Isolation peak still over 1 % (third attempt)
+The same change was the third attempt at `isolation_peak`: the sinks now leave the bank in an order that no drain stub crosses, which took the sink-to-sink coupling under 0.1 fF. The peak fell to 1.9 to 2.25 % (`python3 -m leeward.bench isolation --extracted`, tt, ss_cold and ff_hot), and it lasts about a nanosecond, while the edge itself rises. What remains couples through each output's own cascode (about 7 fF from the output to its cascode source and 5 fF to `vcp`), which the cascode cell sets. One femtofarad between two outputs is already 6 % of 10 uA at 0.6 V/ns, so the row is left open with its best figure in `signoff/pending`. The deviation 1 us after the edge, which the filtered lines and the decoupled cascode lines govern, is 0.05 % at worst against its 0.1 % row.
 
 ## Testbenches
 
