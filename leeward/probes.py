@@ -114,6 +114,7 @@ def start_currents(netlist_text):
 def fill(text, netlist):
     """Replace each '* probes: KIND' line of a deck with its generated lines."""
     netlist_text = Path(netlist).read_text(errors="replace")
+    currents = {}
     out = []
     for line in text.splitlines():
         match = MARKER.match(line)
@@ -123,10 +124,12 @@ def fill(text, netlist):
         kind = match.group(1)
         if kind == "margins":
             out += margin_lines(read_mos(netlist_text, "leeward_bank"), "xdut.xbank.")
-        elif kind == "start_save":
-            out.append("save " + " ".join(start_currents(netlist_text).values()))
-        elif kind == "start_read":
-            out += [f"let {name} = {probe}" for name, probe in start_currents(netlist_text).items()]
+        elif kind in ("start_save", "start_read"):
+            currents = currents or start_currents(netlist_text)
+            if kind == "start_save":
+                out.append("save " + " ".join(currents.values()))
+            else:
+                out += [f"let {name} = {probe}" for name, probe in currents.items()]
         else:
             raise ProbeError(f"unknown probe kind {kind!r}")
     return "\n".join(out) + "\n"
