@@ -14,8 +14,10 @@ XSCHEM_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)'
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/%.spice)
 
-.PHONY: netlist schematics sim test clean
+.PHONY: all netlist schematics model sim test clean
 .DELETE_ON_ERROR:
+
+all: netlist model
 
 netlist: $(NETLISTS)
 
@@ -34,6 +36,13 @@ $(BUILD)/%.spice: xschem/%.sch xschem/%.sym
 	@! grep -H 'IS MISSING' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
+# Verilog-A model, loaded by the sign-off configuration and the model bench
+model: $(BUILD)/leeward_bias.osdi
+
+$(BUILD)/leeward_bias.osdi: model/leeward_bias.va
+	@mkdir -p $(BUILD)
+	openvaf $< -o $@
+
 # eight output currents at tt after trim
 sim: netlist
 	$(PYTHON) -m leeward.bench accuracy --corner tt
@@ -41,7 +50,7 @@ sim: netlist
 # unit tests, then every sign-off configuration, then what is still open
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlist layout
+test: netlist layout model
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"

@@ -1,0 +1,86 @@
+* Leeward-Bias mid-rail outputs at every trim code
+.param vdd=1.8
+.param vref=1.2
+.include spice/leeward_bias.spice
+
+xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 pd src0 src1 src2 src3 snk0 snk1 snk2 snk3 leeward_bias
+
+* supplies and pins
+vsupply vsupply 0 {vdd}
+rsupply vsupply vdd 0.5
+vground vss 0 0
+vrefsrc vrefsrc 0 {vref}
+rref vrefsrc vref 100
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+
+* trim pins at the supply when set
+vbit0 bit0 0 0
+vbit1 bit1 0 0
+vbit2 bit2 0 0
+vbit3 bit3 0 0
+vbit4 bit4 0 0
+btrim0 t0 0 v = {vdd} * v(bit0)
+btrim1 t1 0 v = {vdd} * v(bit1)
+btrim2 t2 0 v = {vdd} * v(bit2)
+btrim3 t3 0 v = {vdd} * v(bit3)
+btrim4 t4 0 v = {vdd} * v(bit4)
+rtrim0 t0 trim0 1k
+rtrim1 t1 trim1 1k
+rtrim2 t2 trim2 1k
+rtrim3 t3 trim3 1k
+rtrim4 t4 trim4 1k
+
+* outputs held at mid-rail
+vsrc0 src0 mid 0
+vsrc1 src1 mid 0
+vsrc2 src2 mid 0
+vsrc3 src3 mid 0
+vsnk0 mid snk0 0
+vsnk1 mid snk1 0
+vsnk2 mid snk2 0
+vsnk3 mid snk3 0
+vmid mid 0 {vdd/2}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* table plot, code is its scale
+setplot new
+set sweep = $curplot
+let code = vector(32) * 0 - 1
+let src0 = vector(32) * 0
+let src1 = vector(32) * 0
+let src2 = vector(32) * 0
+let src3 = vector(32) * 0
+let snk0 = vector(32) * 0
+let snk1 = vector(32) * 0
+let snk2 = vector(32) * 0
+let snk3 = vector(32) * 0
+
+* A row that never ran keeps code -1.
+foreach value 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alter vbit0 dc = floor($value / 1) % 2
+  alter vbit1 dc = floor($value / 2) % 2
+  alter vbit2 dc = floor($value / 4) % 2
+  alter vbit3 dc = floor($value / 8) % 2
+  alter vbit4 dc = floor($value / 16) % 2
+  op
+  let {$sweep}.src0[$value] = i(vsrc0)
+  let {$sweep}.src1[$value] = i(vsrc1)
+  let {$sweep}.src2[$value] = i(vsrc2)
+  let {$sweep}.src3[$value] = i(vsrc3)
+  let {$sweep}.snk0[$value] = i(vsnk0)
+  let {$sweep}.snk1[$value] = i(vsnk1)
+  let {$sweep}.snk2[$value] = i(vsnk2)
+  let {$sweep}.snk3[$value] = i(vsnk3)
+  let {$sweep}.code[$value] = $value
+  destroy
+end
+
+setplot $sweep
+wrdata model_sweep.dat src0 src1 src2 src3 snk0 snk1 snk2 snk3
+.endc
+.end

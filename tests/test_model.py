@@ -1,0 +1,241 @@
+"""Model fit and comparison tests."""
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from leeward import model
+from leeward.model import ModelError
+from leeward.trim import OUTPUTS
+
+ROOT = Path(__file__).resolve().parent.parent
+
+LADDER = {"rladder": 76.6e3, "rbit0": 0.88e3, "rbit1": 1.8e3, "rbit2": 3.65e3,
+          "rbit3": 7.34e3, "rbit4": 14.7e3}
+
+
+def ladder_resistance(codes, parameters=LADDER):
+    return np.array([parameters["rladder"] - sum(
+        ((int(code) >> bit) & 1) * parameters[f"rbit{bit}"] for bit in range(5))
+        for code in codes])
+
+
+def loop_table(gains, slopes, lambdas, order=None):
+    """Loop rows with known gains, supply slopes and output conductances."""
+    supply = np.array([1.62, 1.8, 1.98, 1.8, 1.8])
+    shift = np.array([0, 0, 0, -0.2, 0.2])
+    iref = np.full(5, 9.7e-6)
+    table = {"supply": supply, "shift": shift, "iref": iref,
+             "offset": 50e-6 + 200e-6 * (supply - 1.8)}
+    for index, name in enumerate(OUTPUTS):
+        gain = gains[index] * (1 + slopes[index] * (supply - 1.8))
+        headroom = -shift if name.startswith("src") else shift
+        side = lambdas[0] if name.startswith("src") else lambdas[1]
+        table[name] = gain * iref * (1 + side * headroom)
+    sources = sum(table[name] for name in OUTPUTS[:4])
+    table["ivdd"] = sources + 66e-6 + 5e-6 * (supply - 1.8)
+    if order is not None:
+        table = {key: value[order] for key, value in table.items()}
+    return table
+
+
+# Ladder fit
+
+def test_ladder_fit_recovers_segments():
+    codes = np.arange(32)
+    parameters, residual = model.ladder_parameters(codes, ladder_resistance(codes))
+    for key, value in LADDER.items():
+        assert parameters[key] == pytest.approx(value, rel=1e-9)
+    assert residual < 1e-9
+
+
+def test_ladder_fit_ignores_row_order():
+    codes = np.arange(32)[::-1]
+    parameters, _ = model.ladder_parameters(codes, ladder_resistance(codes))
+    assert parameters["rbit4"] == pytest.approx(14.7e3, rel=1e-9)
+
+
+def test_ladder_fit_reports_curvature():
+    codes = np.arange(32)
+    resistance = ladder_resistance(codes)
+    resistance[31] *= 1.02
+    _, residual = model.ladder_parameters(codes, resistance)
+    assert 0.5 < residual < 2
+
+
+@pytest.mark.parametrize("codes, resistance", [
+    (np.arange(31), ladder_resistance(np.arange(31))),
+    (np.r_[np.arange(31), 30], ladder_resistance(np.r_[np.arange(31), 30])),
+    (np.arange(32), np.r_[ladder_resistance(np.arange(31)), np.nan]),
+    (np.arange(32), -ladder_resistance(np.arange(32))),
+])
+def test_ladder_fit_rejects_bad_tables(codes, resistance):
+    with pytest.raises(ModelError):
+        model.ladder_parameters(codes, resistance)
+
+
+# Loop fit
+
+def test_loop_fit_recovers_gains_and_slopes():
+    gains = [0.9997, 1.0, 1.001, 0.998, 1.0002, 1.0005, 0.999, 1.003]
+    slopes = [-3e-4, 0, 1e-3, 2e-3, 4e-4, -1e-3, 0, 5e-4]
+    parameters = model.loop_parameters(loop_table(gains, slopes, (9e-4, 8e-4)))
+    for index, name in enumerate(OUTPUTS):
+        assert parameters[f"gain_{name}"] == pytest.approx(gains[index], rel=1e-9)
+        assert parameters[f"slope_{name}"] == pytest.approx(slopes[index], rel=1e-6, abs=1e-12)
+    assert parameters["lambda_src"] == pytest.approx(9e-4, rel=1e-6)
+    assert parameters["lambda_snk"] == pytest.approx(8e-4, rel=1e-6)
+    assert parameters["voffset"] == pytest.approx(50e-6, rel=1e-9)
+    assert parameters["voffset_slope"] == pytest.approx(200e-6, rel=1e-6)
+    assert parameters["iq"] == pytest.approx(66e-6, rel=1e-9)
+    assert parameters["iq_slope"] == pytest.approx(5e-6, rel=1e-6)
+
+
+def test_loop_fit_ignores_row_order():
+    gains = [1.0] * 4 + [1.01] * 4
+    slopes = [0] * 8
+    forward = model.loop_parameters(loop_table(gains, slopes, (1e-3, -2e-3)))
+    backward = model.loop_parameters(loop_table(gains, slopes, (1e-3, -2e-3), order=[4, 3, 2, 1, 0]))
+    assert forward == pytest.approx(backward, rel=1e-12)
+    assert forward["lambda_snk"] == pytest.approx(-2e-3, rel=1e-6)
+
+
+def test_loop_fit_rejects_missing_and_garbled_rows():
+    table = loop_table([1.0] * 8, [0] * 8, (0, 0))
+    with pytest.raises(ModelError):
+        model.loop_parameters({key: value for key, value in table.items() if key != "snk3"})
+    with pytest.raises(ModelError):
+        model.loop_parameters({key: value[:3] for key, value in table.items()})
+    broken = dict(table)
+    broken["iref"] = np.r_[table["iref"][:4], np.nan]
+    with pytest.raises(ModelError):
+        model.loop_parameters(broken)
+
+
+# Divider
+
+def test_divider_parameters_and_bad_ratio():
+    parameters, pin = model.divider_parameters({"ratio": [0.5], "load": [238e3], "pin": [1.1995]})
+    assert parameters == {"ratio": 0.5, "rdiv": 238e3}
+    assert pin == 1.1995
+    with pytest.raises(ModelError):
+        model.divider_parameters({"ratio": [1.5], "load": [238e3], "pin": [1.2]})
+    with pytest.raises(ModelError):
+        model.divider_parameters({"ratio": [0.5], "pin": [1.2]})
+
+
+# Comparison
+
+def sweep(scale):
+    return {name: np.linspace(7.8e-6, 12.4e-6, 32) * scale for name in OUTPUTS}
+
+
+def test_error_is_worst_output_and_code_in_both_orders():
+    transistors = sweep(1.0)
+    high = sweep(1.0)
+    high["snk3"][5] *= 1.004
+    high["src0"][20] *= 0.997
+    assert model.error_pct(high, transistors) == pytest.approx(0.4, rel=1e-6)
+    low = sweep(1.0)
+    low["src0"][5] *= 0.996
+    low["snk3"][20] *= 1.003
+    assert model.error_pct(low, transistors) == pytest.approx(0.4, rel=1e-6)
+
+
+def test_error_is_relative_to_transistors():
+    assert model.error_pct(sweep(1.01), sweep(1.0)) == pytest.approx(1.0, rel=1e-6)
+    assert model.error_pct(sweep(0.5), sweep(1.0)) == pytest.approx(50.0, rel=1e-6)
+
+
+def test_error_rejects_bad_tables():
+    short = {name: values[:31] for name, values in sweep(1.0).items()}
+    with pytest.raises(ModelError):
+        model.error_pct(short, sweep(1.0))
+    garbled = sweep(1.0)
+    garbled["snk1"][3] = np.nan
+    with pytest.raises(ModelError):
+        model.error_pct(garbled, sweep(1.0))
+    with pytest.raises(ModelError):
+        model.error_pct(sweep(1.0), {name: -values for name, values in sweep(1.0).items()})
+
+
+# Model deck
+
+DECK = """* title
+.include /somewhere/spice/leeward_bias.spice
+xdut a b leeward_bias
+.control
+op
+.endc
+.end
+"""
+
+
+def test_model_deck_replaces_top_level():
+    text = model.model_deck(DECK, model.model_card({"ratio": 0.5}), "/tmp/model.osdi")
+    assert "spice/leeward_bias.spice" not in text
+    assert ".subckt leeward_bias vdd vss vref" in text
+    assert "+ ratio=0.5" in text
+    lines = text.splitlines()
+    assert lines[lines.index(".control") + 1] == "pre_osdi /tmp/model.osdi"
+
+
+def test_model_deck_needs_the_top_level_once():
+    with pytest.raises(ModelError):
+        model.model_deck(DECK.replace("spice/leeward_bias.spice", "other.spice"), "", "x.osdi")
+    with pytest.raises(ModelError):
+        model.model_card({"ratio": float("nan")})
+
+
+# Compiled model against its own equation
+
+def test_compiled_model_gives_its_equation(tmp_path):
+    osdi = tmp_path / "leeward_bias.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "leeward_bias.va"), "-o", str(osdi)],
+                   check=True, capture_output=True)
+    parameters = dict(LADDER, ratio=0.5, voffset=1e-3, gain_src1=1.02, gain_snk2=0.97,
+                      lambda_src=0.01, slope_snk2=0.05)
+
+    # code 19 at 1.9 V, src1 at 0.8 V, snk2 at 0.9 V
+    deck = """* model check
+.include spice/leeward_bias.spice
+vdd vdd 0 1.9
+vref vref 0 1.2
+vt0 trim0 0 1.9
+vt1 trim1 0 1.9
+vt2 trim2 0 0
+vt3 trim3 0 0
+vt4 trim4 0 1.9
+vpd pd 0 0
+vsrc1 src1 0 0.8
+vsnk2 snk2 0 0.9
+vsrc0 src0 0 0.95
+vsrc2 src2 0 0.95
+vsrc3 src3 0 0.95
+vsnk0 snk0 0 0.95
+vsnk1 snk1 0 0.95
+vsnk3 snk3 0 0.95
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 pd src0 src1 src2 src3 snk0 snk1 snk2 snk3 leeward_bias
+.control
+op
+print i(vsrc1) i(vsnk2)
+.endc
+.end
+"""
+    (tmp_path / "check.spice").write_text(
+        model.model_deck(deck, model.model_card(parameters), osdi))
+    result = subprocess.run(["ngspice", "-b", "check.spice"], cwd=tmp_path,
+                            capture_output=True, text=True, check=True)
+    values = {}
+    for line in result.stdout.splitlines():
+        if line.strip().startswith("i(") and "=" in line:
+            name, value = line.split("=")
+            values[name.strip()] = float(value)
+
+    resistance = ladder_resistance([19])[0]
+    iref = (0.5 * 1.2 + 1e-3) / resistance
+    # A sourced current enters its meter at src1, a sunk one leaves it at snk2
+    assert values["i(vsrc1)"] == pytest.approx(1.02 * iref * (1 + 0.01 * (1.1 - 0.95)), rel=1e-5)
+    assert -values["i(vsnk2)"] == pytest.approx(0.97 * (1 + 0.05 * 0.1) * iref, rel=1e-5)
