@@ -14,7 +14,7 @@ from leeward.spice import (
     ALL_CORNERS, PROJECT_ROOT, SimulationError, compose, note, parse_number, read_wrdata,
     run_deck, signoff_setup, standalone_setup,
 )
-from leeward.trim import OUTPUTS, TrimError, run_trim
+from leeward.trim import OUTPUTS, TARGET, TrimError, run_trim
 
 SOURCES = OUTPUTS[:4]
 RAMP_START = 1e-6
@@ -30,6 +30,7 @@ RIPPLE_BAND_TOP = 10e6
 RIPPLE_POINTS = (("100k", 100e3), ("100meg", 100e6))
 EDGES = (10e-6, 20e-6)
 EDGE_DELAYS = (1e-6, 5e-6)
+DRIFT_TEMPERATURES = (-40, 85)
 QUIET_OUTPUTS = ("src1", "src2", "src3", "snk1", "snk2", "snk3")
 FIGURE_NAME = re.compile(r"^[A-Za-z0-9_]+$")
 
@@ -157,6 +158,20 @@ def isolation_figures(time, outputs):
     return figures
 
 
+def drift_figures(temperature, outputs):
+    """Worst output against 10 uA over the sweep, and the widest drift of one output."""
+    temperature = np.asarray(temperature, dtype=float)
+    low, high = DRIFT_TEMPERATURES
+    if temperature.size < 2 or temperature.min() > low or temperature.max() < high:
+        raise BenchError(f"the drift sweep must reach {low} and {high} C")
+    errors = [measure.worst_error_pct(current) for current in outputs]
+    spans = [(np.max(current) - np.min(current)) / TARGET * 100 for current in outputs]
+    ends = [measure.worst_error_pct([current[np.argmin(np.abs(temperature - edge))]
+                                     for current in outputs]) for edge in DRIFT_TEMPERATURES]
+    return [("error_pct", max(errors)), ("span_pct", float(max(spans))),
+            ("cold_error_pct", ends[0]), ("hot_error_pct", ends[1])]
+
+
 def power_figures(time, vdd_current, sources):
     """Quiescent current, VDD current less the sourced outputs."""
     quiescent = vdd_current - np.sum(sources, axis=0)
@@ -232,6 +247,12 @@ def read_wakeup(folder, setup, ramp):
     return figures
 
 
+def read_drift(folder, setup, ramp):
+    path = folder / "drift.dat"
+    temperature, *outputs = columns(read_wrdata(path), ("temperature",) + OUTPUTS, path)
+    return drift_figures(temperature, outputs)
+
+
 def read_power(folder, setup, ramp):
     path = folder / "power.dat"
     time, vdd_current, *sources = columns(
@@ -261,6 +282,7 @@ BENCHES = {
     "startup": (read_startup, ["startup_op.dat", "startup.dat"]),
     "wakeup": (read_wakeup, ["wakeup_op.dat", "wakeup.dat"]),
     "power": (read_power, ["power.dat"]),
+    "drift": (read_drift, ["drift.dat"]),
     "ripple_ac": (read_ripple_ac, ["ripple_ac_op.dat", "ripple_ac.dat"]),
     "isolation": (read_isolation, ["isolation.dat"]),
 }

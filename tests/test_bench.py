@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from leeward.bench import (
-    BenchError, accuracy_figures, compliance_figures, emit, isolation_figures, one_row,
+    BenchError, accuracy_figures, compliance_figures, drift_figures, emit, isolation_figures,
+    one_row,
     power_figures, psrr_figures, ripple_ac_figures, settling_figures,
 )
 from leeward.measure import MeasurementError
@@ -160,3 +161,24 @@ def test_isolation_worst_output_and_edge(order):
     assert figures["peak_pct"] == pytest.approx(0.5, rel=1e-3)
     assert figures["at_1us_pct"] == pytest.approx(0.5 * np.exp(-1), rel=1e-2)
     assert figures["at_5us_pct"] < 0.01
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_worst_output_and_span(order):
+    temperature = np.linspace(-40, 85, 11)[::order]
+    slopes = np.array([-1, -2, -3, -4, -1, -1, -2, -5])[::order] * 1e-4
+    outputs = [10e-6 * (1 + slope * (temperature - 27)) for slope in slopes]
+    figures = figures_of(drift_figures(temperature, outputs))
+    assert figures["error_pct"] == pytest.approx(5e-4 * 67 * 100, rel=1e-9)
+    assert figures["span_pct"] == pytest.approx(5e-4 * 125 * 100, rel=1e-9)
+    assert figures["cold_error_pct"] == pytest.approx(5e-4 * 67 * 100, rel=1e-9)
+    assert figures["hot_error_pct"] == pytest.approx(5e-4 * 58 * 100, rel=1e-9)
+
+
+def test_drift_sweep_must_reach_both_ends():
+    temperature = np.linspace(-40, 60, 9)
+    outputs = [np.full(9, 10e-6)] * 8
+    with pytest.raises(BenchError):
+        drift_figures(temperature, outputs)
+    with pytest.raises(MeasurementError):
+        drift_figures(np.linspace(-40, 85, 11), [np.r_[np.full(10, 10e-6), np.nan]] * 8)

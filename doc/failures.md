@@ -42,6 +42,11 @@ With those shields on vdd in the PMOS bank, every source output and `rtop` had a
 ### Isolation peak still over 1 % (third attempt)
 The same change was the third attempt at `isolation_peak`: the sinks now leave the bank in an order that no drain stub crosses, which took the sink-to-sink coupling under 0.1 fF. The peak fell to 1.9 to 2.25 % (`python3 -m leeward.bench isolation --extracted`, tt, ss_cold and ff_hot), and it lasts about a nanosecond, while the edge itself rises. What remains couples through each output's own cascode (about 7 fF from the output to its cascode source and 5 fF to `vcp`), which the cascode cell sets. One femtofarad between two outputs is already 6 % of 10 uA at 0.6 V/ns, so the row is left open with its best figure in `signoff/pending`. The deviation 1 us after the edge, which the filtered lines and the decoupled cascode lines govern, is 0.05 % at worst against its 0.1 % row.
 
+## Drift over temperature
+
+### Drift stretch row missed at ss_cold
+After the 27 C, 1.8 V trim the outputs fall by about 0.038 % per kelvin, so they are 2.1 % high at -40 C and 2.7 % low at 85 C at tt, a span of 4.7 % on every process corner (`drift` bench, extracted bank). At ss_cold the trim leaves the current 0.6 % low at 27 C, and the hot end reaches 3.26 % against the 3 % stretch row. The cause is the ladder's res_high_po body, whose temperature coefficient of 0.514e-3 per kelvin covers about three quarters of R(code) (the contact heads carry none), while the divider's two equal legs cancel their own coefficient. A divider whose lower leg rose faster with temperature than its upper leg would offset it, but that ratio would then follow the spread of head against body resistance, and the trim range already has only 2.1 % to spare at code 0. The specification binds accuracy at 27 C only, so the row stays a stretch row, printed and open in `signoff/pending`, with no design attempt made.
+
 ## Testbenches
 
 ### Supply expressions substituted without brackets
