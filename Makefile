@@ -72,6 +72,13 @@ $(BUILD)/layout/leeward_bank.gds: layout/leeward_bank.tcl
 	@test -f $@ || { tail -20 $(BUILD)/layout/leeward_bank.log; exit 1; }
 	@grep -E '^(placing|drawing|writing|magic drc: [0-9])' $(BUILD)/layout/leeward_bank.log
 
+# datasheet plots from standalone bench runs on the extracted bank, and the layout plot
+.PHONY: plots
+plots: netlist layout model
+	signoff extract signoff/leeward_bank.toml
+	$(PYTHON) -m leeward.plots --jobs 6
+	$(PYTHON_EXE) layout/plot.py
+
 # each row's bench once at the crossings of the ranges, outside CI; writes doc/crossings.md
 .PHONY: crossings
 crossings: netlist layout

@@ -10,7 +10,7 @@ from leeward.spice import (
     ALL_CORNERS, PROJECT_ROOT, SimulationError, compose, note, read_wrdata, run_deck,
     signoff_setup, standalone_setup,
 )
-from leeward.trim import CODE_COUNT, OUTPUTS, TrimError, read_sweep
+from leeward.trim import CODE_COUNT, OUTPUTS, TARGET, TrimError, pick_code, read_sweep
 
 VNOM = 1.8
 LOOP_CODE = 16
@@ -28,6 +28,9 @@ DECKS = {
     "sweep": ("model_sweep.spice", "model_sweep.dat"),
 }
 LOOP_COLUMNS = ("supply", "shift", "offset", "iref", "ivdd") + OUTPUTS
+TRIM_TEMPERATURE = 27
+RECORD_TEMPERATURES = (-40, -27.5, -15, -2.5, 10, 22.5, 27, 35, 47.5, 60, 72.5, 85)
+RECORD_FILE = "record.dat"
 
 
 class ModelError(Exception):
@@ -220,25 +223,68 @@ def read_sweep_column(path, name):
     return {"code": data["code"], name: data[name]}
 
 
-def compare(setup, parameters, folder, root=PROJECT_ROOT, osdi=None):
-    """Model and transistor tables over every code at the setup's supply."""
+def _sweep_text(setup, root):
+    deck, _ = DECKS["sweep"]
+    params = {"vdd": setup.params.get("vdd", setup.vdd), "vref": setup.params.get("vref", "1.2")}
+    return compose(root / "benches" / deck, setup.header, setup.netlist, params=params, root=root)
+
+
+def model_table(setup, parameters, folder, root=PROJECT_ROOT, osdi=None):
+    """Model outputs over every code at the setup's supply."""
     root = Path(root)
     osdi = Path(osdi) if osdi is not None else root / OSDI
     if not osdi.is_file():
         raise ModelError(f"{osdi} not found, run make first")
     deck, output = DECKS["sweep"]
-    params = {"vdd": setup.params.get("vdd", setup.vdd), "vref": setup.params.get("vref", "1.2")}
+    text = model_deck(_sweep_text(setup, root), model_card(parameters), osdi)
+    run_deck(text, folder / "model", outputs=[output], name=deck)
+    return read_sweep(folder / "model" / output)
 
-    # Transistors
-    text = compose(root / "benches" / deck, setup.header, setup.netlist, params=params, root=root)
-    run_deck(text, folder / "transistors", outputs=[output], name=deck)
+
+def compare(setup, parameters, folder, root=PROJECT_ROOT, osdi=None):
+    """Model and transistor tables over every code at the setup's supply."""
+    root = Path(root)
+    deck, output = DECKS["sweep"]
+    run_deck(_sweep_text(setup, root), folder / "transistors", outputs=[output], name=deck)
     transistors = read_sweep(folder / "transistors" / output)
+    return model_table(setup, parameters, folder, root, osdi), transistors
 
-    # Model
-    run_deck(model_deck(text, model_card(parameters), osdi), folder / "model",
-             outputs=[output], name=deck)
-    model = read_sweep(folder / "model" / output)
-    return model, transistors
+
+# Temperature record
+
+def drift_summary(tables, temperatures=RECORD_TEMPERATURES):
+    """Code picked at 27 C, and the worst output against 10 uA at that code over temperature."""
+    if TRIM_TEMPERATURE not in temperatures or len(tables) != len(temperatures):
+        raise ModelError(f"the record needs one table per temperature, {TRIM_TEMPERATURE} C among them")
+    code = pick_code(tables[temperatures.index(TRIM_TEMPERATURE)])
+    worst = 0.0
+    for table in tables:
+        row = list(table["code"]).index(code)
+        currents = np.array([table[name][row] for name in OUTPUTS])
+        worst = max(worst, float(np.max(np.abs(currents - TARGET)) / TARGET * 100))
+    return code, worst
+
+
+def record(corner, root=PROJECT_ROOT, extracted=True, vdd=VNOM):
+    """Model over every code at every record temperature, fitted at each temperature."""
+    root = Path(root)
+    tables = []
+    lines = ["temperature code " + " ".join(OUTPUTS)]
+    for temperature in RECORD_TEMPERATURES:
+        setup = standalone_setup(f"model_record/{corner}", corner, root,
+                                 extracted=extracted, temp=temperature)
+        setup.params["vdd"] = f"{vdd:g}"
+        folder = setup.run_dir / f"{temperature:g}"
+        note(f"leeward.model: record at {corner}, {temperature:g} C, in {folder}")
+        parameters, _ = characterise(setup, folder, root)
+        table = model_table(setup, parameters, folder, root)
+        tables.append(table)
+        for row, code in enumerate(table["code"]):
+            values = " ".join(f"{table[name][row]:.8e}" for name in OUTPUTS)
+            lines.append(f"{temperature:g} {int(code)} {values}")
+    path = root / "build" / "run" / "model_record" / corner / RECORD_FILE
+    path.write_text("\n".join(lines) + "\n")
+    return tables, path
 
 
 def emit(name, value):
@@ -283,11 +329,21 @@ def main(argv=None):
                         help="standalone run on the extracted netlists in build/extracted")
     parser.add_argument("--temp", type=float, help="standalone temperature instead of the corner's")
     parser.add_argument("--vdd", type=float, help="standalone supply of the comparison")
+    parser.add_argument("--record", action="store_true",
+                        help="model only, every code at every record temperature at 1.8 V")
     parser.add_argument("--root", default=str(PROJECT_ROOT), help="project root")
     args = parser.parse_args(argv)
 
     try:
-        run(args)
+        if args.record:
+            corner = args.corner or "tt"
+            tables, path = record(corner, args.root, extracted=args.extracted)
+            code, worst = drift_summary(tables)
+            print(f"record {corner}: model code {code} at {TRIM_TEMPERATURE} C, worst output "
+                  f"{worst:.3g} % from 10 uA over {RECORD_TEMPERATURES[0]} to "
+                  f"{RECORD_TEMPERATURES[-1]} C, table in {path}", flush=True)
+        else:
+            run(args)
     except (SimulationError, TrimError, ModelError, OSError) as error:
         print(f"leeward.model: {error}", file=sys.stderr)
         return 1

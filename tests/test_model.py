@@ -195,8 +195,9 @@ def test_compiled_model_gives_its_equation(tmp_path):
     osdi = tmp_path / "leeward_bias.osdi"
     subprocess.run(["openvaf", str(ROOT / "model" / "leeward_bias.va"), "-o", str(osdi)],
                    check=True, capture_output=True)
-    parameters = dict(LADDER, ratio=0.5, voffset=1e-3, gain_src1=1.02, gain_snk2=0.97,
-                      lambda_src=0.01, slope_snk2=0.05)
+    parameters = dict(LADDER, ratio=0.5, voffset=1e-3, voffset_slope=0, lambda_snk=0)
+    parameters.update({f"slope_{name}": 0 for name in OUTPUTS})
+    parameters.update(gain_src1=1.02, gain_snk2=0.97, lambda_src=0.01, slope_snk2=0.05)
 
     # code 19 at 1.9 V, src1 at 0.8 V, snk2 at 0.9 V
     deck = """* model check
@@ -239,3 +240,26 @@ print i(vsrc1) i(vsnk2)
     # A sourced current enters its meter at src1, a sunk one leaves it at snk2
     assert values["i(vsrc1)"] == pytest.approx(1.02 * iref * (1 + 0.01 * (1.1 - 0.95)), rel=1e-5)
     assert -values["i(vsnk2)"] == pytest.approx(0.97 * (1 + 0.05 * 0.1) * iref, rel=1e-5)
+
+
+# Temperature record
+
+def test_drift_summary_trims_at_27_and_takes_worst_temperature():
+    temperatures = (-40, 27, 85)
+    codes = np.arange(32)
+    tables = []
+    for temperature in temperatures:
+        scale = 1 - 4e-4 * (temperature - 27)
+        table = {"code": codes}
+        for name in OUTPUTS:
+            table[name] = (7.8e-6 + codes * 0.15e-6) * scale
+        tables.append(table)
+    code, worst = model.drift_summary(tables, temperatures)
+    assert code == 15
+    current = 7.8e-6 + 15 * 0.15e-6
+    assert worst == pytest.approx(abs(current * (1 + 4e-4 * 67) - 10e-6) / 10e-6 * 100, rel=1e-9)
+
+
+def test_drift_summary_needs_27_c():
+    with pytest.raises(ModelError):
+        model.drift_summary([sweep(1.0)] * 2, (-40, 85))
