@@ -2,6 +2,8 @@
 
 Leeward-Bias is a trimmed bias-current generator for the analog domain of a SKY130 microcontroller. It turns a 1.2 V bench reference into eight 10 uA currents, four sourced from VDD and four sunk to ground, for the ADC, the comparators and the oscillator. A regulation loop forces half of the reference across a trimmable res_high_po resistor, and wide-swing cascode mirrors copy the resulting current to the outputs, so the outputs stay flat over their whole voltage range. The loop keeps supply ripple off the currents up to a few hundred kHz, and above that the output units take their gates from RC-filtered copies of the mirror lines, so switching noise from the CPU beside the block stays off them too.
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), tells you how to integrate, trim and model the block, with its results over the corners and its plots.
+
 ## Block diagram
 
 ```
@@ -81,13 +83,15 @@ Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, resistors and capaci
 
 ## Using it
 
-You need ngspice, xschem, Magic, netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off tool and must be installed on the machine. Only a last line of SIGNOFF PASS from it is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+You need ngspice, OpenVAF, xschem, Magic, netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest (and matplotlib for `make plots`), and the sign-off command `signoff`. `signoff` is the project's sign-off tool and must be installed on the machine. Only a last line of SIGNOFF PASS from it is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
+| `make` | builds the netlists and compiles the Verilog-A model to `build/leeward_bias.osdi` |
 | `make sim` | builds the netlists and prints the eight output currents at tt after trim |
 | `make layout` | runs `layout/leeward_bank.tcl` in Magic and writes `build/layout/leeward_bank.gds` |
 | `make test` | runs pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make plots` | runs the datasheet's benches on the extracted bank and the model's temperature record, and draws the plots in `doc/` |
 | `make crossings` | runs each row's bench once at the crossings of the ranges on the extracted bank, outside CI, and writes `doc/crossings.md` |
 
 `.ci/run` installs what is missing, builds everything from source and runs `make test`.
@@ -106,9 +110,10 @@ R(code) = R_fixed + (31 − code)·R_unit, with R_fixed 52 units and R_unit one 
 | `spice/` | the top level `leeward_bias`, hand-written |
 | `layout/` | the Magic script of the drawn bank and the script that plots it |
 | `benches/` | ngspice testbenches, one for each row, and block testbenches in `benches/blocks/` |
-| `leeward/` | trim procedure, bench runner, probes, measurements and the crossing runs |
+| `model/` | the Verilog-A model `leeward_bias.va` |
+| `leeward/` | trim procedure, bench runner, model fit and bench, probes, measurements, area estimate, plots and the crossing runs |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, crossing runs and the layout plot |
+| `doc/` | datasheet and its plots, design review, design failures and crossing runs |
 
 Edit a leaf in xschem and run `make netlist`. To change the rref string, edit `xschem/rref_string.py` and run `make schematics`.

@@ -1,0 +1,155 @@
+# Leeward-Bias datasheet
+
+Leeward-Bias gives the analog domain of a SKY130 microcontroller eight trimmed bias currents of 10 uA, four sourced from VDD and four sunk to ground, for the ADC, the comparators and the oscillator. You supply it with 1.62 to 1.98 V and a 1.2 V reference, set a 5-bit trim code once, and route each output to the stage that it biases. A regulation loop forces half of the reference across a trimmable res_high_po resistor, and wide-swing cascode mirrors copy that current to the outputs. The loop keeps supply ripple off the currents up to a few hundred kHz, and above that the output units take their gates from RC-filtered copies of the mirror lines, so switching noise from the CPU beside the block stays off them as well.
+
+## Block diagram
+
+```
+ vref ──► divider ──vhalf 0.6 V──► (−) ota (+) ◄───────────────── rtop ◄──┐
+                                       │ out                               │
+ selfbias ──vbp──► ota bias            ▼ gp (PMOS mirror gate line)        │
+    └──vbn──► bank (bypass release)                                        │
+                          ┌──────────────────── bank ────────────────────┐ │
+                          │ MP0/MPC0 reference branch ───────────────────┼─┘
+                          │ gp ──R_f──► gpf: MP1-4/MPC1-4 ──► src0..src3 │
+                          │ MP5/MPC5 ──► MN0/MNC0 (NMOS reference, vgn)  │
+                          │ vgn ──R_fn──► vgnf: MN1-4/MNC1-4 ──► snk0..3 │
+                          │ filter bypass, held until the loop settles   │
+                          │ vcp and vcn generators, start-up, pd clamps  │
+                          └──────────────────────────────────────────────┘
+ rref: R_fixed + 5-bit ladder (trim0..trim4) from rtop to vss
+ pd powers down every block but the divider
+```
+
+In regulation `rtop` equals `vhalf`, so the reference branch carries 0.6 V over R(code), and every output is a 1:1 copy of that branch. The output bank (`leeward_bank`) is drawn in Magic. The divider, self-biased reference, OTA and trim ladder are schematics that are not drawn yet, and their area below is an estimate.
+
+## Ports
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | analog supply |
+| vss | supply | 0 V | ground |
+| vref | input | 1.2 V | reference, loaded by the divider with about 238 kOhm (5 uA) |
+| trim0..trim4 | input | 0 or vdd | trim code, trim0 is the LSB, code 0 gives the lowest current, static |
+| pd | input | 0 or vdd | power-down, active high, every output current off |
+| src0..src3 | output | 0 to vdd − 0.45 V | 10 uA sourced |
+| snk0..snk3 | output | 0.45 V to vdd | 10 uA sunk |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.8 | 1.98 | V |
+| Junction temperature | −40 | 27 | 85 | C |
+| Reference vref | | 1.2 | | V |
+| Source impedance of vref | | | 100 | Ohm |
+| Source output voltage | 0 | | vdd − 0.45 | V |
+| Sink output voltage | 0.45 | | vdd | V |
+| Trim and pd pins | 0 | | vdd | V |
+
+Drive the trim and pd pins to 0 or vdd from logic on the same supply. Intermediate levels were not simulated. Every figure in this datasheet was simulated with the outputs in these ranges, vdd fed through 0.5 Ohm, vref through 100 Ohm and the digital pins through 1 kOhm. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
+
+## Results
+
+RESULTS_TABLE
+
+## Trim
+
+The current is set by R(code), which the trim pins select in a ladder of a fixed res_high_po section and five binary-weighted segments, each shorted by an NMOS switch when its pin is high. Code 0 leaves every segment in and gives the lowest current. Because the absolute value of res_high_po varies by up to about 20 % with process, you trim each die once, at 27 C and 1.8 V, and store the code where it drives trim0 to trim4 statically.
+
+To trim, measure all eight outputs at mid-rail for each of the 32 codes and keep the code whose worst output lies nearest 10 uA, taking the lower code on a tie. This is the procedure that every bench of this datasheet runs first (`leeward/trim.py` on `benches/trim_sweep.spice`), and it picks these codes on the simulated process corners:
+
+| Process corner | Code |
+|---|---|
+| tt | 18 |
+| ss, resistors high | 25 |
+| ff, resistors low | 8 |
+
+One code step moves the current by 1.2 % to 2 %, so the error that the trim leaves is under 1 %. Codes 0 and 31 give 7.83 uA and 12.44 uA at tt (`trim_range` in the CI run), so a reference resistor 20 % off in either direction can still be trimmed. The output current against code is plotted below for each corner at its own supply and temperature, from the transistors with the extracted bank and from the model (`make plots`, 2026-12-25).
+
+![Output current against trim code](trim_code.png)
+
+## Accuracy
+
+Accuracy is taken after the one-time trim at 27 C and 1.8 V. It is the worst output's distance from 10 uA, outputs at mid-rail, at 27 C on each process corner over the supply range 1.62 to 1.98 V. The residual comes from the trim step and from the loop's supply sensitivity.
+
+## Matching
+
+Matching is taken before trim, because the trim is common to all eight outputs and does not remove the difference between them. It is the standard deviation of the eight untrimmed outputs about their mean at code 16, averaged over 30 fixed-seed mismatch samples at tt. Each mirror unit is about 170 um2 (PMOS) and 100 um2 (NMOS), drawn common-centroid with dummies, and the figure is close to its 0.5 % limit.
+
+## Drift over temperature
+
+After the 27 C trim the output current falls with temperature by about 0.038 % per kelvin, set by the temperature coefficient of the ladder's res_high_po. The plot shows the worst output from −40 to 85 C at 1.8 V on each process corner, from the `drift` bench on the transistors with the extracted bank, and from the model at the code that it picks itself (`make plots`, 2026-12-25).
+
+![Drift over temperature](drift.png)
+
+| Process corner | Code | At −40 C | At 85 C | Worst | Span |
+|---|---|---|---|---|---|
+| tt | 18 | +2.10 % | −2.66 % | 2.66 % | 4.72 % |
+| ss, resistors high | 25 | +1.49 % | −3.26 % | 3.26 % | 4.72 % |
+| ff, resistors low | 8 | +2.43 % | −2.32 % | 2.43 % | 4.70 % |
+
+These are extracted figures from `python3 -m leeward.bench drift --extracted` in the same `make plots` run. The specification binds accuracy at 27 C only, and a project stretch row of 3 % over temperature is missed at ss by 0.26 %. If your circuit needs the current to hold over temperature, trim at the temperature where it matters most.
+
+Every code at every temperature is too long a record for CI, so it comes from the model, fitted from the block simulations at each of 12 temperatures from −40 to 85 C (`python3 -m leeward.model --record --extracted`, same run, model). Relative to its own value at 27 C, the current at any code rises by at most 2.29 % at −40 C and falls by at most 2.60 % at 85 C, with a temperature coefficient of −373 to −394 ppm/K over the codes and the three process corners. At the code that it picks, the model gives the same worst drift as the transistors to the second decimal (2.66 %, 3.26 % and 2.43 %).
+
+## Supply rejection
+
+With a 20 mV, 100 kHz sine on vdd, the worst output's ripple amplitude is a fraction of a percent of its DC value (`psrr` in the table, transient). The AC response from 1 kHz to 100 MHz is plotted below (`ripple_ac` bench, `make plots`, 2026-12-25, extracted). Below 10 MHz the worst case is 0.73 % near 1.4 MHz at ss_cold, where the loop's gain has run out and the gate filters are not yet steep. Above about 10 MHz the junction capacitance of each source output's drain to its N-well, which sits on vdd, passes the ripple straight to the output, and at 100 MHz the ripple on the sources reaches about 5.7 % of the current at every corner whatever the gates do. The sinks stay under 0.1 % there (tt). If vdd carries that much ripple at such frequencies, filter it locally or bias the sensitive stage from a sink output.
+
+![Output ripple against frequency](ripple.png)
+
+## Compliance
+
+Each source holds its current within 1 % of its mid-rail value from 0 to vdd − 0.45 V, and each sink from 0.45 V to vdd. The plot shows src0 and snk0 across the whole supply range at each corner (`compliance` bench, `make plots`, 2026-12-25, extracted). Outside the compliance range the cascode and then the mirror unit leave saturation and the current falls. The output resistance at mid-rail corresponds to about 0.09 % of the current per volt (`lambda_src` and `lambda_snk` of the model fit at tt).
+
+![Output current against output voltage](compliance.png)
+
+## Stability
+
+The OTA loop, with the reference branch and R(code) in it, is stable with the phase margin in the table at every corner, and its unity-gain frequency is 3.6 to 4.6 MHz. The loop gain is taken with a Tian probe between the OTA output and `gp`. The output lines see none of this loop, since the units hang on the filtered lines `gpf` and `vgnf`, so no load capacitance on the outputs is needed for stability.
+
+## Start-up, power-down and wake-up
+
+Both self-biased blocks start by themselves on a vdd ramp, and each start-up device turns off once its loop carries current (its drain current 20 us after the event is in the table). Settling is taken as the last exit of any output from 1 % of its final value, counted from the end of the vdd ramp for start-up and from the fall of `pd` for wake-up. In start-up and wake-up each source output drives an NMOS diode and each sink a PMOS diode, as a real load would.
+
+![Start-up waveforms](startup.png)
+
+While `pd` is high every output is off and the block draws well under 1 uA from vdd, but the divider still draws about 5 uA from vref, which you can switch off at the reference if needed. When `pd` falls the outputs are back within 1 % in under 8 us at every corner.
+
+![Wake-up waveforms](wakeup.png)
+
+## Quiescent current
+
+The block draws about 67 uA from vdd at tt on top of the four sourced currents. The budget behind it is 10 uA in the reference branch, 10 uA feeding the NMOS reference, 2.5 uA in each cascode-bias branch, 35 uA in the OTA and 5 uA in the self-biased reference. The figure is taken from a transient, so a self-biased block cannot sit at zero current in it.
+
+## Output isolation
+
+A fast edge on one output disturbs the others. With 0.6 V, 1 ns edges on src0 and snk0, the other outputs move by up to 2.25 % of their current for about a nanosecond while the edge rises, which misses the project's 1 % row. The charge couples through the capacitance of each output's own cascode, and three layout and decoupling attempts did not bring it lower (doc/failures.md). One microsecond after the edge every other output is within 0.053 %, so a circuit that samples its bias current more than a microsecond after a neighbour switches sees no disturbance.
+
+## Behavioural model
+
+`model/leeward_bias.va` has the ports of `leeward_bias` and computes each output as
+
+I = gain · (1 + slope · (vdd − 1.8 V)) · (ratio · V(vref) + voffset + voffset_slope · (vdd − 1.8 V)) / R(code) · (1 + lambda · (headroom − vdd/2)),
+
+where R(code) = rladder − Σ bit_i · rbit_i, the bits are read from the trim pins against vdd/2 with a smooth threshold, and the headroom is vdd − V(src) for a source and V(snk) for a sink. An output loses its current smoothly within about 50 mV of its rail, and `pd` turns every output off smoothly. The model also draws the quiescent current from vdd and the divider's load from vref. It has no dynamics, so use the transistor netlist for start-up, wake-up and ripple.
+
+`make` compiles the model to `build/leeward_bias.osdi` with OpenVAF. Load it in ngspice with `pre_osdi build/leeward_bias.osdi` in a `.control` block and instantiate it as `N1 vdd vss vref trim0 trim1 trim2 trim3 trim4 pd src0 src1 src2 src3 snk0 snk1 snk2 snk3 fit` with `.model fit leeward_bias`. The default parameters are the fit at tt with the extracted bank. For another corner, run `python3 -m leeward.model --extracted --corner ss_cold`, which prints the fitted parameters.
+
+The model bench fits the parameters from block simulations at the corner: the divider alone gives `ratio` and its load, the regulation loop with the bank and a forced `vhalf` gives the offset, each output's gain over the reference branch and the supply slopes at 1.62, 1.8 and 1.98 V, and the outputs moved by ±0.2 V give `lambda`. The ladder alone, forced at the loop's voltage, gives R at every code, which the model holds as the full ladder less the resistance that each bit shorts (the fit's worst residual is 0.004 %). The bench then runs the model and the whole transistor circuit, with the bank extracted, at mid-rail over all 32 codes, and prints the worst difference as `error_pct`. Its worst figure over the corners and supplies is in the table. At the crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors, sf and fs at both ends of temperature) the worst error was 0.051 %, fast and hot at 1.62 V (`python3 -m leeward.model --extracted --corner CROSSING` for eight crossings, 2026-12-25, not part of CI).
+
+## Area
+
+| Part | Area | Source |
+|---|---|---|
+| Output bank `leeward_bank`, drawn | 258.6 um × 142.2 um = 36 774 um2 | layout (`leeward_bank.area_um2`) |
+| Divider, self-biased reference, OTA and trim ladder | about 14 300 um2 | estimate |
+| OTA compensation capacitor (MIM, 70 um × 70 um) | 4 900 um2, can be placed over the blocks above | estimate |
+| Whole block | about 51 000 um2 | estimate |
+
+The undrawn blocks are estimated from their device footprints (gate with its source and drain strips, resistor body with its heads and spacing) multiplied by 4.05, the ratio of the drawn bank's layout area to its own device footprints, which counts wells, guard rings, dummies and wiring (`python3 -m leeward.area --drawn-area 36774`). The divider (7 800 um2) and the trim ladder (4 700 um2) make up most of it.
+
+## Open items
+
+Two project rows are missed and listed in `signoff/pending`: the output isolation peak (2.25 % against 1 %) and the drift stretch row (3.26 % against 3 % at ss). The rows of the specification are met, as the results table shows.
