@@ -56,6 +56,9 @@ The first bank-alone compliance deck wrote its bus voltage as `{vdd-0.45}*v(srcf
 Every point of the compliance DC sweeps needs ngspice's gmin stepping, with the first circuit as well as the completed one, so a sweep of 201 points took about 3 minutes on the schematic and over 5 minutes with the extracted bank. Neither `rshunt` nor a larger `itl2` removed the stepping. The sweeps now take 101 points (18 mV steps at 1.8 V), which the measurement interpolates at the range ends.
 
 
+### Model loop rows shifted by one
+The first loop deck of the model bench read its output shifts from an ngspice list variable with a 0-based index, but such lists count from 1, so the rows meant for −0.2 V and +0.2 V ran at 0 V and −0.2 V (seen in `model_loop.dat` at tt). The deck now indexes the list with the row number plus one, and the fit checks that it finds exactly one row at each shift.
+
 ### Trim code wrong in the start-up bench
 The start-up bench drives the trim pins from B-sources that follow VDD. Their bit expressions were written inline in braces, and ngspice substituted them without parentheses, so the pins reached 16 V and the bench ran at code 31. The bits are now `.param` values (bit0 to bit4) that each bench multiplies.
 
