@@ -21,9 +21,10 @@ all: netlist model
 
 netlist: $(NETLISTS)
 
-# the resistor string of leeward_rref is typed out, every other leaf is drawn
+# the resistor strings of leeward_rref and leeward_divider are typed out, every other leaf is drawn
 schematics:
 	$(PYTHON) xschem/rref_string.py
+	$(PYTHON) xschem/divider_string.py
 
 # Without X, xschem writes undriven nets only to its --log file (and exits 10). It exits 0
 # when a symbol is missing, so the netlist is searched for that warning.

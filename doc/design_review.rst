@@ -118,10 +118,11 @@ schematic netlists unless the row says otherwise.
        devices with a label on every pin, so none showed its circuit or could
        be edited in xschem.
      - medium
-     - The divider, selfbias, OTA and bank are drawn by hand, with supplies at
-       the top and bottom and labels only for the long lines. Only the
-       resistor string of ``leeward_rref`` is typed out, by
-       ``xschem/rref_string.py``.
+     - The selfbias, OTA and bank are drawn by hand, with supplies at the top
+       and bottom and labels only for the long lines. The resistor strings of
+       ``leeward_rref`` and ``leeward_divider`` are typed out, by
+       ``xschem/rref_string.py`` and ``xschem/divider_string.py`` (the
+       divider since row 19).
      - netgen's lvs of each new netlist against the netlist of the typed-out
        schematics before any design change: all five leaves "Circuits match
        uniquely" (commit "Draw the leaf schematics by hand").
@@ -186,3 +187,19 @@ schematic netlists unless the row says otherwise.
        ``isolation_peak`` is still about 2 % and is listed as missed.
      - project rows ``ripple_band``, ``isolation_peak`` and
        ``isolation_1us`` on the extracted bank.
+   * - 19
+     - After the 27 C trim the current fell by 0.038 %/K, because three
+       quarters of the ladder is res_high_po body (0.514e-3/K) and the two
+       equal divider legs cancel their own coefficient. Over -40 to 85 C the
+       worst output left 10 uA by 3.26 % at ss.
+     - low (stretch row)
+     - The divider's upper leg is 156 short units (W = 0.69 um, L = 0.5 um),
+       about half contact head, which the kit gives no temperature
+       coefficient, and the lower leg four long units whose L makes both legs
+       equal at 27 C. vhalf then rises by about 0.013 %/K and the current's
+       coefficient falls to about 0.025 %/K. The ratio is 0.50002 at tt and
+       0.4994 and 0.4992 at ss_cold and ff_hot (divider block deck of the
+       model bench, schematic), so the trim's reach is unchanged. The ratio's
+       random error is common to all outputs and trimmed out.
+     - project stretch row ``drift`` (``drift`` bench) at every corner, and
+       ``trim_low``, ``trim_high`` and ``accuracy``.

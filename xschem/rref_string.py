@@ -17,7 +17,8 @@ SHORTEST = 200
 
 
 class Sheet:
-    def __init__(self):
+    def __init__(self, unit=UNIT):
+        self.unit = unit
         self.lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}",
                       "E {}"]
         self.labels = 0
@@ -37,7 +38,7 @@ class Sheet:
         for index in range(count):
             y = TOP + 50 + index * PITCH_Y
             self.lines.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 2 1 "
-                              f"{{name={prefix}{first + index} {UNIT}}}")
+                              f"{{name={prefix}{first + index} {self.unit}}}")
             self.wire(x, y + 30, x, y + 50)
             self.wire(x - 20, y, x - 20, y + PITCH_Y)
         end = TOP + 50 + count * PITCH_Y - 30

@@ -106,7 +106,7 @@ R(code) = R_fixed + (31 − code)·R_unit, with R_fixed 52 units and R_unit one 
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics and symbols, drawn by hand, except the resistor string of `leeward_rref`, which `xschem/rref_string.py` types out |
+| `xschem/` | leaf schematics and symbols, drawn by hand, except the resistor strings of `leeward_rref` and `leeward_divider`, which `xschem/rref_string.py` and `xschem/divider_string.py` type out |
 | `spice/` | the top level `leeward_bias`, hand-written |
 | `layout/` | the Magic script of the drawn bank and the script that plots it |
 | `benches/` | ngspice testbenches, one for each row, and block testbenches in `benches/blocks/` |
@@ -116,4 +116,4 @@ R(code) = R_fixed + (31 − code)·R_unit, with R_fixed 52 units and R_unit one 
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet and its plots, design review, design failures and crossing runs |
 
-Edit a leaf in xschem and run `make netlist`. To change the rref string, edit `xschem/rref_string.py` and run `make schematics`.
+Edit a leaf in xschem and run `make netlist`. To change a resistor string, edit its script and run `make schematics`.

@@ -45,7 +45,7 @@ The same change was the third attempt at `isolation_peak`: the sinks now leave t
 ## Drift over temperature
 
 ### Drift stretch row missed at ss_cold
-After the 27 C, 1.8 V trim the outputs fall by about 0.038 % per kelvin, so they are 2.1 % high at -40 C and 2.7 % low at 85 C at tt, a span of 4.7 % on every process corner (`drift` bench, extracted bank). At ss_cold the trim leaves the current 0.6 % low at 27 C, and the hot end reaches 3.26 % against the 3 % stretch row. The cause is the ladder's res_high_po body, whose temperature coefficient of 0.514e-3 per kelvin covers about three quarters of R(code) (the contact heads carry none), while the divider's two equal legs cancel their own coefficient. A divider whose lower leg rose faster with temperature than its upper leg would offset it, but that ratio would then follow the spread of head against body resistance, and the trim range already has only 2.1 % to spare at code 0. The specification binds accuracy at 27 C only, so the row stays a stretch row, printed and open in `signoff/pending`, with no design attempt made.
+With both divider legs built from the same long unit, the outputs fell by about 0.038 % per kelvin after the 27 C, 1.8 V trim, so they were 2.1 % high at -40 C and 2.7 % low at 85 C at tt, a span of 4.7 % on every process corner (`drift` bench, extracted bank). At ss_cold the hot end reached 3.26 % against the 3 % stretch row. The cause is the ladder's res_high_po body, whose temperature coefficient of 0.514e-3 per kelvin covers about three quarters of R(code) (the contact heads carry none), while the divider's equal legs cancel their own coefficient. The first attempt made the divider's upper leg of 156 short units (W = 0.69 um, L = 0.5 um, half of each is head) and kept four long units below, with L = 127.7 um so that both legs are equal at 27 C. vhalf now rises by about 0.013 % per kelvin, the span fell to 3.1 % and the worst output to 1.88 % at ff_hot (`python3 -m leeward.bench drift --extracted`, all three corners). The ratio at tt stays 0.50002 and the trim range is unchanged (code 0 7.834 uA, code 31 12.441 uA).
 
 ## Testbenches
 
