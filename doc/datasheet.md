@@ -63,7 +63,7 @@ To trim, measure all eight outputs at mid-rail for each of the 32 codes and keep
 |---|---|
 | tt | 18 |
 | ss, resistors high | 25 |
-| ff, resistors low | 8 |
+| ff, resistors low | 9 |
 
 One code step moves the current by 1.2 % to 2 %, so the error that the trim leaves is under 1 %. Codes 0 and 31 give 7.83 uA and 12.44 uA at tt (`trim_range` in the CI run), so a reference resistor 20 % off in either direction can still be trimmed. The output current against code is plotted below for each corner at its own supply and temperature, from the transistors with the extracted bank and from the model (`make plots`, 2026-12-25).
 
@@ -79,19 +79,19 @@ Matching is taken before trim, because the trim is common to all eight outputs a
 
 ## Drift over temperature
 
-After the 27 C trim the output current falls with temperature by about 0.038 % per kelvin, set by the temperature coefficient of the ladder's res_high_po. The plot shows the worst output from −40 to 85 C at 1.8 V on each process corner, from the `drift` bench on the transistors with the extracted bank, and from the model at the code that it picks itself (`make plots`, 2026-12-25).
+After the 27 C trim the output current falls with temperature by about 0.025 % per kelvin. Three quarters of the ladder's resistance is res_high_po body, whose coefficient would give 0.038 % per kelvin, and the divider offsets a third of it, because its upper leg is made of short units whose contact heads have no temperature coefficient, so `vhalf` rises by about 0.013 % per kelvin. The plot shows the worst output from −40 to 85 C at 1.8 V on each process corner, from the `drift` bench on the transistors with the extracted bank, and from the model at the code that it picks itself (`make plots`, 2026-12-25).
 
 ![Drift over temperature](drift.png)
 
 | Process corner | Code | At −40 C | At 85 C | Worst | Span |
 |---|---|---|---|---|---|
-| tt | 18 | +2.10 % | −2.66 % | 2.66 % | 4.72 % |
-| ss, resistors high | 25 | +1.49 % | −3.26 % | 3.26 % | 4.72 % |
-| ff, resistors low | 8 | +2.43 % | −2.32 % | 2.43 % | 4.70 % |
+| tt | 18 | +1.32 % | −1.81 % | 1.81 % | 3.09 % |
+| ss, resistors high | 25 | +1.36 % | −1.80 % | 1.80 % | 3.13 % |
+| ff, resistors low | 9 | +1.88 % | −1.24 % | 1.88 % | 3.07 % |
 
-These are extracted figures from `python3 -m leeward.bench drift --extracted` in the same `make plots` run. The specification binds accuracy at 27 C only, and a project stretch row of 3 % over temperature is missed at ss by 0.26 %. If your circuit needs the current to hold over temperature, trim at the temperature where it matters most.
+These are extracted figures from `python3 -m leeward.bench drift --extracted` in the same `make plots` run. The specification binds accuracy at 27 C only, and the project holds the drift to 3 % in a stretch row, which is met at every corner with 1.88 % at worst.
 
-Every code at every temperature is too long a record for CI, so it comes from the model, fitted from the block simulations at each of 12 temperatures from −40 to 85 C (`python3 -m leeward.model --record --extracted`, same run, model). Relative to its own value at 27 C, the current at any code rises by at most 2.29 % at −40 C and falls by at most 2.60 % at 85 C, with a temperature coefficient of −373 to −394 ppm/K over the codes and the three process corners. At the code that it picks, the model gives the same worst drift as the transistors to the second decimal (2.66 %, 3.26 % and 2.43 %).
+Every code at every temperature is too long a record for CI, so it comes from the model, fitted from the block simulations at each of 12 temperatures from −40 to 85 C (`python3 -m leeward.model --record --extracted`, same run, model). Relative to its own value at 27 C, the current at any code rises by at most 1.50 % at −40 C and falls by at most 1.74 % at 85 C, with a temperature coefficient of −239 to −260 ppm/K over the codes and the three process corners. At the code that it picks, the model gives the same worst drift as the transistors to the second decimal (1.81 %, 1.80 % and 1.88 %).
 
 ## Supply rejection
 
@@ -144,12 +144,12 @@ The model bench fits the parameters from block simulations at the corner: the di
 | Part | Area | Source |
 |---|---|---|
 | Output bank `leeward_bank`, drawn | 258.6 um × 142.2 um = 36 774 um2 | layout (`leeward_bank.area_um2`) |
-| Divider, self-biased reference, OTA and trim ladder | about 14 300 um2 | estimate |
+| Divider, self-biased reference, OTA and trim ladder | about 13 800 um2 | estimate |
 | OTA compensation capacitor (MIM, 70 um × 70 um) | 4 900 um2, can be placed over the blocks above | estimate |
-| Whole block | about 51 000 um2 | estimate |
+| Whole block | about 50 600 um2 | estimate |
 
-The undrawn blocks are estimated from their device footprints (gate with its source and drain strips, resistor body with its heads and spacing) multiplied by 4.05, the ratio of the drawn bank's layout area to its own device footprints, which counts wells, guard rings, dummies and wiring (`python3 -m leeward.area --drawn-area 36774`). The divider (7 800 um2) and the trim ladder (4 700 um2) make up most of it.
+The undrawn blocks are estimated from their device footprints (gate with its source and drain strips, resistor body with its heads and spacing) multiplied by 4.05, the ratio of the drawn bank's layout area to its own device footprints, which counts wells, guard rings, dummies and wiring (`python3 -m leeward.area --drawn-area 36774`). The divider (7 200 um2) and the trim ladder (4 700 um2) make up most of it.
 
 ## Open items
 
-Two project rows are missed and listed in `signoff/pending`: the output isolation peak (2.25 % against 1 %) and the drift stretch row (3.26 % against 3 % at ss). The rows of the specification are met, as the results table shows.
+One project row is missed and listed in `signoff/pending`, the output isolation peak (2.25 % against 1 %). The rows of the specification are met, as the results table shows.
