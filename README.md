@@ -41,43 +41,44 @@ The source units MP1 to MP4 hang on `gpf`, which follows `gp` through about 300 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-25, whose `signoff run signoff/leeward_bias.toml` ended SIGNOFF OPEN and whose `signoff run signoff/leeward_bank.toml` ended SIGNOFF PASS. The output bank is simulated as its extracted layout (capacitance only) and the divider, selfbias, OTA and rref as schematics with junction areas and estimated wire loads, so each figure is tagged extracted. The Verilog-A model does not exist yet. Accuracy is taken after trim, and matching before trim. The margin is the distance to the limit as a share of the limit.
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-25, whose `signoff run signoff/leeward_bias.toml` ended SIGNOFF OPEN with only the isolation peak open, and whose `signoff run signoff/leeward_bank.toml` ended SIGNOFF PASS. The output bank is simulated as its extracted layout (capacitance only) and the divider, selfbias, OTA and rref as schematics with junction areas and estimated wire loads. Such figures are tagged extracted, although the sign-off table calls them schematic because four of the five leaves have no layout. The model row compares the Verilog-A model with that circuit. Accuracy is taken after trim, and matching before trim. The margin is the distance to the limit as a share of the limit. The datasheet gives minimum, typical and maximum over the corners.
 
 | Row | Limit | Worst figure | Margin | Where | Source |
 |---|---|---|---|---|---|
 | accuracy_typ | at most 3 % | 0.17 % | 94 % | tt, 27 C, 1.8 V | extracted |
-| accuracy | at most 3 % | 0.80 % | 73 % | ss, 27 C, 1.62 V | extracted |
+| accuracy | at most 3 % | 0.48 % | 84 % | ff, 27 C, 1.98 V | extracted |
 | trim_low (code 0) | at most 8.0 uA | 7.83 uA | 2.1 % | tt | extracted |
 | trim_high (code 31) | at least 12.0 uA | 12.44 uA | 3.7 % | tt | extracted |
 | psrr, 20 mV at 100 kHz | at most 1 % | 0.45 % | 55 % | ss_cold | extracted |
 | psrr_stretch | at most 0.5 % | 0.45 % | 9 % | ss_cold | extracted |
 | compliance | at most 1 % | 0.11 % | 89 % | ff_hot | extracted |
-| stability, phase margin | at least 55 deg | 69.8 deg | 27 % | ff_hot | extracted |
+| stability, phase margin | at least 55 deg | 70.1 deg | 27 % | ff_hot | extracted |
 | startup, 1 us and 1 ms ramps | at most 20 us | 2.51 us | 87 % | ss_cold, 1 us ramp | extracted |
 | wakeup | at most 20 us | 7.78 us | 61 % | ss_cold | extracted |
-| matching, 30 samples | at most 0.5 % | 0.484 % | 3.2 % | tt | extracted |
+| matching, 30 samples | at most 0.5 % | 0.453 % | 9.3 % | tt | extracted |
 | power, quiescent | at most 90 uA | 66.9 uA | 26 % | tt | extracted |
-| model | at most 1 % | not built | | | |
+| model, 32 codes at 1.62, 1.8 and 1.98 V | at most 1 % | 0.051 % | 95 % | ff_hot, 1.62 V | model against extracted |
 
-The loop's unity-gain frequency is 3.6 to 4.6 MHz over the three corners (`stability` bench, same run).
+The loop's unity-gain frequency is 3.6 to 4.6 MHz over the three corners (`stability` bench, same run). The matching figure moved from 0.484 % in the run before the divider change to 0.453 %, because the new divider's 156 resistors take draws from the same fixed-seed sequence, so each sample gives the bank's devices other values than in the run before.
 
 The project's own rows in the same run:
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | ripple_band, 20 mV on VDD below 10 MHz | at most 1 % | 0.73 % | ss_cold, near 1.4 MHz | extracted |
-| isolation_peak, 1 ns edges of 0.6 V on src0 and snk0 | at most 1 % | 2.25 %, missed | ss_cold | extracted |
+| isolation_peak, 1 ns edges of 0.6 V on src0 and snk0 | at most 1 % | 2.26 %, missed | ss_cold | extracted |
 | isolation_1us, 1 us after the edge | at most 0.1 % | 0.053 % | ss_cold | extracted |
+| drift, −40 to 85 C after the 27 C trim (stretch) | at most 3 % | 1.88 % | ff_hot | extracted |
 | bank_compliance, the bank alone with a 10 uA reference | at most 1 % | 0.11 % | ff_hot | extracted |
-| saturation_margin of every mirror unit and cascode | at least 50 mV | 104 mV | ff_hot | extracted |
+| saturation_margin of every mirror unit and cascode | at least 50 mV | 104.5 mV | ff_hot | extracted |
 | start-up devices 20 us after every event | at most 25 nA | 0.005 nA | ff_hot | extracted |
-| live final state of start-up and wake-up | 9 to 11 uA | 9.77 to 10.14 uA | ff_hot, ss_cold | extracted |
+| live final state of start-up and wake-up | 9 to 11 uA | 9.88 to 10.13 uA | ff_hot, ss_cold | extracted |
 | outputs and VDD current in power-down | 10 nA, 500 nA | 0.044 nA, 64 nA | ff_hot | extracted |
-| compliance_mismatch, 10 samples | at most 1 % | 0.087 % | tt | extracted |
+| compliance_mismatch, 10 samples | at most 1 % | 0.081 % | tt | extracted |
 
-The isolation peak is the current that a 1 ns edge on one output pushes into the others while the edge rises, through the capacitance of the output wiring and of each output's own cascode. It is still about twice its limit after three attempts, and it stays open in `signoff/pending`. One microsecond after the edge, where the filtered gate lines and the decoupled cascode lines govern, the other outputs are within 0.053 %. At 100 MHz the supply ripple on the outputs is about 5.7 % of the current, because each source output's drain sits in the N-well on VDD, and that figure is printed but bound by no row.
+The isolation peak is the current that a 1 ns edge on one output pushes into the others while the edge rises, through the capacitance of the output wiring and of each output's own cascode. It is still about twice its limit after three attempts, and it stays open in `signoff/pending`. One microsecond after the edge, where the filtered gate lines and the decoupled cascode lines govern, the other outputs are within 0.053 %. At 100 MHz the supply ripple on the source outputs is about 5.7 % of the current, because each source output's drain sits in the N-well on VDD, and that figure is printed but bound by no row.
 
-The drawn bank is 258.6 um by 142.2 um (36774 um2, `leeward_bank.area_um2` of the same run), with 4.1 pF of extracted wiring capacitance (`leeward_bank.wiring_fF`). Its layout is plotted in `doc/leeward_bank_layout.png`. The crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors, sf and fs at both temperature ends, and start-up and wake-up at 85 C with res high) are recorded in `doc/crossings.md`, from `make crossings` on the same layout. Every row is met there except the isolation peak, and the row that came closest to its limit is the phase margin with slow transistors and low passives at −40 C (61.9 deg against 55).
+The drawn bank is 258.6 um by 142.2 um (36774 um2, `leeward_bank.area_um2` of the same run), with 4.1 pF of extracted wiring capacitance (`leeward_bank.wiring_fF`). Its layout is plotted in `doc/leeward_bank_layout.png`. The rest of the block is estimated at about 13 800 um2 from its device footprints (see the datasheet). The crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors, sf and fs at both temperature ends, and start-up and wake-up at 85 C with res high) are recorded in `doc/crossings.md`, from `make crossings` on the same circuit after the CI run. Every row is met there except the isolation peak, and the row that came closest to its limit is the phase margin with slow transistors and low passives at −40 C (61.9 deg against 55). The model row was run at eight of the crossings outside CI (`python3 -m leeward.model --extracted --corner CROSSING`), with 0.051 % at worst.
 
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 
@@ -91,6 +92,7 @@ You need ngspice, OpenVAF, xschem, Magic, netgen and KLayout, the SKY130 kit und
 | `make sim` | builds the netlists and prints the eight output currents at tt after trim |
 | `make layout` | runs `layout/leeward_bank.tcl` in Magic and writes `build/layout/leeward_bank.gds` |
 | `make test` | runs pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `python3 -m leeward.model --extracted --corner tt` | fits the model from block simulations at one corner, prints its parameters, and compares it with the transistors over the 32 codes |
 | `make plots` | runs the datasheet's benches on the extracted bank and the model's temperature record, and draws the plots in `doc/` |
 | `make crossings` | runs each row's bench once at the crossings of the ranges on the extracted bank, outside CI, and writes `doc/crossings.md` |
 

@@ -51,7 +51,36 @@ Drive the trim and pd pins to 0 or vdd from logic on the same supply. Intermedia
 
 ## Results
 
-RESULTS_TABLE
+Every figure in this table comes from one run of `.ci/run` on a clean clone on 2026-12-25 (`signoff run signoff/leeward_bias.toml`, which ended SIGNOFF OPEN with the isolation peak open, and `signoff run signoff/leeward_bank.toml`, which ended SIGNOFF PASS). In those runs the output bank is its extracted layout (capacitance only) and the divider, self-biased reference, OTA and ladder are schematics with junction areas and estimated wire loads. Such figures are tagged extracted here, while the sign-off table calls them schematic because four of the five leaves have no layout. Typ is tt at 1.8 V and 27 C. Min and max are taken over tt, ss_cold and ff_hot, and over the supply range where the row names it. Accuracy is taken after the one-time trim, and matching before trim.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Tag |
+|---|---|---|---|---|---|---|---|
+| Output current after trim | any output, mid-rail, 27 C, 1.62 to 1.98 V | 9.981 | 9.983 | 10.048 | | uA | extracted |
+| Accuracy after trim | worst output against 10 uA, 27 C, 1.62 to 1.98 V | 0.12 | 0.17 | 0.48 | at most 3 | % | extracted |
+| Matching before trim | sigma of the eight outputs, mean of 30 mismatch samples, tt | | 0.453 | | at most 0.5 | % | extracted |
+| Current at code 0 | tt | | 7.83 | | at most 8.0 | uA | extracted |
+| Current at code 31 | tt | | 12.44 | | at least 12.0 | uA | extracted |
+| Supply rejection | ripple over DC, 20 mV at 100 kHz on vdd, transient | 0.33 | 0.38 | 0.45 | at most 1 (0.5 stretch) | % | extracted |
+| Ripple, 1 kHz to 10 MHz | worst output, 20 mV on vdd, AC | 0.47 | 0.55 | 0.73 | at most 1 (project) | % | extracted |
+| Ripple at 100 MHz | worst output, 20 mV on vdd, AC | 5.60 | 5.70 | 5.70 | | % | extracted |
+| Compliance | departure from the mid-rail current over the output range | 0.075 | 0.075 | 0.111 | at most 1 | % | extracted |
+| Saturation margin | every mirror unit and cascode, outputs at mid-rail | 104.5 | 113.2 | 116.6 | at least 50 (project) | mV | extracted |
+| Phase margin | OTA loop with the reference branch and R(code) | 70.1 | 73.5 | 75.8 | at least 55 | deg | extracted |
+| Loop unity-gain frequency | | 3.64 | 4.00 | 4.57 | | MHz | extracted |
+| Start-up time | to within 1 %, after a 1 us vdd ramp | 1.18 | 1.38 | 2.51 | at most 20 | us | extracted |
+| Start-up time | after a 1 ms vdd ramp | 0 | 0 | 0 | at most 20 | us | extracted |
+| Wake-up time | to within 1 %, after pd falls | 3.31 | 5.06 | 7.78 | at most 20 | us | extracted |
+| Quiescent current | vdd current less the sourced outputs, tt | | 66.9 | | at most 90 | uA | extracted |
+| Output current in power-down | largest output | 0.010 | 0.015 | 0.044 | at most 10 (project) | nA | extracted |
+| Supply current in power-down | vdd | 0.12 | 0.52 | 63.7 | at most 500 (project) | nA | extracted |
+| Isolation, peak | other outputs during 0.6 V, 1 ns edges on src0 and snk0 | 1.92 | 2.11 | 2.26 | at most 1 (project), missed | % | extracted |
+| Isolation, 1 us after the edge | | 0.033 | 0.033 | 0.053 | at most 0.1 (project) | % | extracted |
+| Drift after the 27 C trim | worst output against 10 uA, −40 to 85 C, 1.8 V | 1.80 | 1.81 | 1.88 | at most 3 (project stretch) | % | extracted |
+| Model error | model against the transistors, 32 codes at mid-rail, 1.62 to 1.98 V | 0.009 | 0.009 | 0.051 | at most 1 | % | model against extracted |
+| Area, output bank | drawn | | 36 774 | | | um2 | layout |
+| Area, whole block | bank drawn, rest from device footprints | | 50 600 | | | um2 | estimate |
+
+The same benches were run once at the crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors, sf and fs at both temperature ends, and start-up and wake-up at 85 C with resistors high), outside CI. Every row is met there except the isolation peak (1.94 % to 2.26 %), and the closest to its limit is the phase margin at ss with low passives and −40 C, 61.9 deg (`doc/crossings.md`). A start-up time of 0 means that the outputs were already within 1 % of their final value when the 1 ms ramp ended. The start-up devices carry under 0.006 nA 20 us after start-up or wake-up at every corner, against a 25 nA project row. Limits marked project are the project's own rows, and the others are the specification's.
 
 ## Trim
 
@@ -135,9 +164,9 @@ I = gain · (1 + slope · (vdd − 1.8 V)) · (ratio · V(vref) + voffset + voff
 
 where R(code) = rladder − Σ bit_i · rbit_i, the bits are read from the trim pins against vdd/2 with a smooth threshold, and the headroom is vdd − V(src) for a source and V(snk) for a sink. An output loses its current smoothly within about 50 mV of its rail, and `pd` turns every output off smoothly. The model also draws the quiescent current from vdd and the divider's load from vref. It has no dynamics, so use the transistor netlist for start-up, wake-up and ripple.
 
-`make` compiles the model to `build/leeward_bias.osdi` with OpenVAF. Load it in ngspice with `pre_osdi build/leeward_bias.osdi` in a `.control` block and instantiate it as `N1 vdd vss vref trim0 trim1 trim2 trim3 trim4 pd src0 src1 src2 src3 snk0 snk1 snk2 snk3 fit` with `.model fit leeward_bias`. The default parameters are the fit at tt with the extracted bank. For another corner, run `python3 -m leeward.model --extracted --corner ss_cold`, which prints the fitted parameters.
+`make` compiles the model to `build/leeward_bias.osdi` with OpenVAF. Load it in ngspice with `pre_osdi build/leeward_bias.osdi` in a `.control` block and instantiate it as `N1 vdd vss vref trim0 trim1 trim2 trim3 trim4 pd src0 src1 src2 src3 snk0 snk1 snk2 snk3 fit` with `.model fit leeward_bias`. The default parameters are the fit at tt with the extracted bank. Of them, `ratio` (0.5) and `rdiv` (238.1 kOhm) were fitted before the divider's upper leg was rebuilt, and the present fit gives 0.50002 and 237.5 kOhm. For another corner, run `python3 -m leeward.model --extracted --corner ss_cold`, which prints the fitted parameters.
 
-The model bench fits the parameters from block simulations at the corner: the divider alone gives `ratio` and its load, the regulation loop with the bank and a forced `vhalf` gives the offset, each output's gain over the reference branch and the supply slopes at 1.62, 1.8 and 1.98 V, and the outputs moved by ±0.2 V give `lambda`. The ladder alone, forced at the loop's voltage, gives R at every code, which the model holds as the full ladder less the resistance that each bit shorts (the fit's worst residual is 0.004 %). The bench then runs the model and the whole transistor circuit, with the bank extracted, at mid-rail over all 32 codes, and prints the worst difference as `error_pct`. Its worst figure over the corners and supplies is in the table. At the crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors, sf and fs at both ends of temperature) the worst error was 0.051 %, fast and hot at 1.62 V (`python3 -m leeward.model --extracted --corner CROSSING` for eight crossings, 2026-12-25, not part of CI).
+The model bench fits the parameters from block simulations at the corner: the divider alone gives `ratio` and its load, the regulation loop with the bank and a forced `vhalf` gives the offset, each output's gain over the reference branch and the supply slopes at 1.62, 1.8 and 1.98 V, and the outputs moved by ±0.2 V give `lambda`. The ladder alone, forced at the loop's voltage, gives R at every code, which the model holds as the full ladder less the resistance that each bit shorts (the fit's worst residual is 0.004 %). The bench then runs the model and the whole transistor circuit, with the bank extracted, at mid-rail over all 32 codes, and prints the worst difference as `error_pct`. Its worst figure over the corners and supplies is in the table. At the crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors, sf and fs at both ends of temperature) the worst error was 0.051 %, fast and hot at 1.62 V (`python3 -m leeward.model --extracted` with `--corner` set to each of eight crossings, 2026-12-25, not part of CI).
 
 ## Area
 
