@@ -10,11 +10,13 @@ from leeward.spice import (
     ALL_CORNERS, PROJECT_ROOT, SimulationError, compose, note, read_wrdata, run_deck,
     signoff_setup, standalone_setup,
 )
-from leeward.trim import CODE_COUNT, OUTPUTS, TARGET, TrimError, pick_code, read_sweep
+from leeward.bench import emit
+from leeward.trim import (
+    CODE_COUNT, OUTPUTS, TARGET, TrimError, pick_code, read_sweep, worst_deviation,
+)
 
 VNOM = 1.8
 LOOP_CODE = 16
-LOOP_SUPPLIES = (1.62, 1.8, 1.98)
 LOOP_SHIFT = 0.2
 BITS = 5
 SOURCES = OUTPUTS[:4]
@@ -257,12 +259,8 @@ def drift_summary(tables, temperatures=RECORD_TEMPERATURES):
     if TRIM_TEMPERATURE not in temperatures or len(tables) != len(temperatures):
         raise ModelError(f"the record needs one table per temperature, {TRIM_TEMPERATURE} C among them")
     code = pick_code(tables[temperatures.index(TRIM_TEMPERATURE)])
-    worst = 0.0
-    for table in tables:
-        row = list(table["code"]).index(code)
-        currents = np.array([table[name][row] for name in OUTPUTS])
-        worst = max(worst, float(np.max(np.abs(currents - TARGET)) / TARGET * 100))
-    return code, worst
+    worst = max(worst_deviation(table)[list(table["code"]).index(code)] for table in tables)
+    return code, float(worst / TARGET * 100)
 
 
 def record(corner, root=PROJECT_ROOT, extracted=True, vdd=VNOM):
@@ -285,10 +283,6 @@ def record(corner, root=PROJECT_ROOT, extracted=True, vdd=VNOM):
     path = root / "build" / "run" / "model_record" / corner / RECORD_FILE
     path.write_text("\n".join(lines) + "\n")
     return tables, path
-
-
-def emit(name, value):
-    print(f"{name} = {float(value):.6g}", flush=True)
 
 
 def run(args):
