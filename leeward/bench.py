@@ -143,18 +143,24 @@ def ripple_ac_figures(frequency, magnitudes, finals):
 
 
 def isolation_figures(time, outputs):
-    """Worst deviation of the quiet outputs after the edges: peak, then at each delay."""
-    peaks = []
-    later = []
-    for edge in EDGES:
-        for current in outputs:
+    """Worst deviation of the quiet outputs after the edges, over both sides and per side."""
+    if len(outputs) != len(QUIET_OUTPUTS):
+        raise BenchError(f"expected {len(QUIET_OUTPUTS)} quiet outputs, got {len(outputs)}")
+    peaks = {}
+    later = {}
+    for name, current in zip(QUIET_OUTPUTS, outputs):
+        for edge in EDGES:
             peak, values = measure.edge_deviation_pct(time, current, edge, EDGE_DELAYS)
-            peaks.append(peak)
-            later.append(values)
-    later = np.array(later)
-    figures = [("peak_pct", max(peaks))]
-    figures += [(f"at_{delay * 1e6:g}us_pct", float(later[:, index].max()))
-                for index, delay in enumerate(EDGE_DELAYS)]
+            peaks[name] = max(peak, peaks.get(name, 0.0))
+            later[name] = np.maximum(values, later.get(name, 0.0))
+
+    # Sources and sinks each have their own cascode line, so each side is given apart
+    figures = []
+    for side, prefix in (("", ""), ("src_", "src"), ("snk_", "snk")):
+        names = [name for name in QUIET_OUTPUTS if name.startswith(prefix)]
+        figures.append((f"peak_{side}pct", max(peaks[name] for name in names)))
+        figures += [(f"at_{delay * 1e6:g}us_{side}pct", float(max(later[name][index] for name in names)))
+                    for index, delay in enumerate(EDGE_DELAYS)]
     return figures
 
 

@@ -162,6 +162,18 @@ def test_isolation_worst_output_and_edge(order):
     assert figures["at_1us_pct"] == pytest.approx(0.5 * np.exp(-1), rel=1e-2)
     assert figures["at_5us_pct"] < 0.01
 
+    # the first three quiet outputs are sources, the last three sinks
+    source_peak, sink_peak = (0.5, 0.4) if order == 1 else (0.4, 0.5)
+    assert figures["peak_src_pct"] == pytest.approx(source_peak, rel=1e-3)
+    assert figures["peak_snk_pct"] == pytest.approx(sink_peak, rel=1e-3)
+    assert figures["at_1us_snk_pct"] == pytest.approx(sink_peak * np.exp(-1), rel=1e-2)
+
+
+def test_isolation_needs_every_quiet_output():
+    time = np.linspace(0, 26e-6, 2601)
+    with pytest.raises(BenchError):
+        isolation_figures(time, [np.full(time.size, 10e-6)] * 5)
+
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_drift_worst_output_and_span(order):
