@@ -194,9 +194,13 @@ schematic netlists unless the row says otherwise.
        worst output left 10 uA by 3.26 % at ss.
      - low (stretch row)
      - The divider's upper leg is 156 short units (W = 0.69 um, L = 0.5 um),
-       about half contact head, which the kit gives no temperature
-       coefficient, and the lower leg four long units whose L makes both legs
-       equal at 27 C. vhalf then rises by about 0.013 %/K and the current's
+       about half contact head, which the kit's combined model library
+       gives no temperature coefficient, and the lower leg four long units
+       whose L makes both legs equal at 27 C. The kit's other ngspice library
+       gives the head tc1 = -4.3e-4 and tc2 = 12e-6 per kelvin, and there the
+       divider and ladder alone give -3.1 % at -40 C and -2.2 % at 85 C
+       against 27 C, so the offset holds only for the combined library that
+       every bench loads (``doc/failures.md``). vhalf then rises by about 0.013 %/K and the current's
        coefficient falls to about 0.025 %/K. The ratio is 0.50002 at tt and
        0.4994 and 0.4992 at ss_cold and ff_hot (divider block deck of the
        model bench, schematic), so the trim's reach is unchanged. The ratio's

@@ -25,8 +25,8 @@ def main():
 
     # upper leg, twelve columns of 13 short units
     sheet.text(-20, -130, "upper leg, 156 short units (761 Ohm each at 27 C)", 0.35)
-    sheet.text(-20, -100, "half of each is contact head, which has no temperature coefficient,\n"
-                          "so vhalf rises about 0.013 %/K and offsets part of the ladder's", 0.25)
+    sheet.text(-20, -100, "half of each is contact head, which the combined models give no\n"
+                          "temperature coefficient, so vhalf rises about 0.013 %/K against the ladder", 0.25)
     columns = UPPER_UNITS // COLUMN_UNITS
     nodes = ["vref"] + [f"t{index}" for index in range(COLUMN_UNITS, UPPER_UNITS, COLUMN_UNITS)]
     nodes.append("vhalf")

@@ -9,8 +9,8 @@ C {iopin.sym} -400 0 0 0 {name=p1 lab=vref}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=vhalf}
 T {upper leg, 156 short units (761 Ohm each at 27 C)} -20 -130 0 0 0.35 0.35 {}
-T {half of each is contact head, which has no temperature coefficient,
-so vhalf rises about 0.013 %/K and offsets part of the ladder's} -20 -100 0 0 0.25 0.25 {}
+T {half of each is contact head, which the combined models give no
+temperature coefficient, so vhalf rises about 0.013 %/K against the ladder} -20 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 50 2 1 {name=RT0 model=res_high_po W=0.69 L=0.5 mult=1 spiceprefix=X}
 N 0 80 0 100 {}
 N -20 50 -20 130 {}

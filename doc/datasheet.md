@@ -108,7 +108,7 @@ Matching is taken before trim, because the trim is common to all eight outputs a
 
 ## Drift over temperature
 
-After the 27 C trim the output current falls with temperature by about 0.025 % per kelvin. Three quarters of the ladder's resistance is res_high_po body, whose coefficient would give 0.038 % per kelvin, and the divider offsets a third of it, because its upper leg is made of short units whose contact heads have no temperature coefficient, so `vhalf` rises by about 0.013 % per kelvin. The plot shows the worst output from −40 to 85 C at 1.8 V on each process corner, from the `drift` bench on the transistors with the extracted bank, and from the model at the code that it picks itself (`make plots`, 2026-12-25).
+After the 27 C trim the output current falls with temperature by about 0.025 % per kelvin. The ladder unit (W = 1.41 um, L = 2.8 um) rises by about 0.038 % per kelvin, and the divider offsets a third of it. Its upper leg is made of short units (W = 0.69 um, L = 0.5 um) that rise by 0.023 % per kelvin and its lower leg of long units that rise by 0.049 % per kelvin, so `vhalf` rises by about 0.013 % per kelvin. The units differ because the kit's combined model library, which every bench loads, gives the res_high_po contact head no temperature coefficient, so the shorter a unit, the smaller its coefficient (operating points of each unit at tt, `benches/blocks/res_units.spice`). Note that the kit's other ngspice library (`libs.tech/ngspice/sky130.lib.spice`) models the head with tc1 = −4.3e-4 and tc2 = 12e-6 per kelvin. With it the divider and ladder alone move the current by −3.1 % at −40 C and −2.2 % at 85 C against 27 C (operating point at tt, code 18), so the drift figures below hold only for the combined library. The plot shows the worst output from −40 to 85 C at 1.8 V on each process corner, from the `drift` bench on the transistors with the extracted bank, and from the model at the code that it picks itself (`make plots`, 2026-12-25).
 
 ![Drift over temperature](drift.png)
 

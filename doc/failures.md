@@ -45,7 +45,17 @@ The same change was the third attempt at `isolation_peak`: the sinks now leave t
 ## Drift over temperature
 
 ### Drift stretch row missed at ss_cold
-With both divider legs built from the same long unit, the outputs fell by about 0.038 % per kelvin after the 27 C, 1.8 V trim, so they were 2.1 % high at -40 C and 2.7 % low at 85 C at tt, a span of 4.7 % on every process corner (`drift` bench, extracted bank). At ss_cold the hot end reached 3.26 % against the 3 % stretch row. The cause is the ladder's res_high_po body, whose temperature coefficient of 0.514e-3 per kelvin covers about three quarters of R(code) (the contact heads carry none), while the divider's equal legs cancel their own coefficient. The first attempt made the divider's upper leg of 156 short units (W = 0.69 um, L = 0.5 um, half of each is head) and kept four long units below, with L = 127.7 um so that both legs are equal at 27 C. vhalf now rises by about 0.013 % per kelvin, the span fell to 3.1 % and the worst output to 1.88 % at ff_hot (`python3 -m leeward.bench drift --extracted`, all three corners). The ratio at tt stays 0.50002 and the trim range is unchanged (code 0 7.834 uA, code 31 12.441 uA).
+With both divider legs built from the same long unit, the outputs fell by about 0.038 % per kelvin after the 27 C, 1.8 V trim, so they were 2.1 % high at -40 C and 2.7 % low at 85 C at tt, a span of 4.7 % on every process corner (`drift` bench, extracted bank). At ss_cold the hot end reached 3.26 % against the 3 % stretch row. The cause is the ladder's own coefficient, which the divider's equal legs did not offset. Operating points of single units at tt in the model library that every bench loads (`libs.tech/combined`) read:
+
+| Unit | −40 C | 27 C | 85 C | Mean coefficient |
+|---|---|---|---|---|
+| ladder unit, W = 1.41 um, L = 2.8 um | 902.7 Ohm | 922.8 Ohm | 946.3 Ohm | +0.038 %/K |
+| divider long unit, W = 1.41 um, L = 127.7 um | 28 848 Ohm | 29 688 Ohm | 30 677 Ohm | +0.049 %/K |
+| divider short unit, W = 0.69 um, L = 0.5 um | 751.2 Ohm | 761.2 Ohm | 773.0 Ohm | +0.023 %/K |
+
+These come from `benches/blocks/res_units.spice` with the tt header. In that library the res_high_po contact head is a plain resistor with no temperature coefficient (the head's tc1 and tc2 are commented out of its model), so a unit's coefficient is the body's scaled by the body's share of the unit. The long unit is nearly all body, the ladder unit about three quarters body and the short unit about half. The first attempt made the divider's upper leg of 156 short units and kept four long units below, with L = 127.7 um so that both legs are equal at 27 C. `vhalf` then rises by half the difference of the two legs' coefficients, about 0.013 % per kelvin, which offsets a third of the ladder's 0.038 %. The span fell to 3.1 % and the worst output to 1.88 % at ff_hot (`python3 -m leeward.bench drift --extracted`, all three corners). The ratio at tt stays 0.50002 and the trim range is unchanged (code 0 7.834 uA, code 31 12.441 uA).
+
+The kit's other ngspice library (`libs.tech/ngspice/sky130.lib.spice`, built on the model in `libs.ref`) gives the head its own coefficients, tc1 = −4.3e-4 and tc2 = 12e-6 per kelvin about 30 C, with the square term dominant. There the short unit reads 779.5, 753.5 and 769.6 Ohm at −40, 27 and 85 C and the ladder unit 906.4, 906.6 and 932.1 Ohm. An operating point of the divider and the ladder alone (code 18, 0.6 V held across the ladder, current taken as vhalf over R) moves the current by −3.1 % at −40 C and −2.2 % at 85 C against 27 C in that library, where the loaded library gives +1.5 % and −1.7 %. The divider's offset therefore holds only for the library that the benches load. With the other one it turns the wrong way below room temperature, and the drift row would be missed at −40 C. The two libraries of the kit disagree on the head, and the drift figures are given for the one that sign-off uses.
 
 ## Testbenches
 
