@@ -96,7 +96,7 @@ You need ngspice, OpenVAF, xschem, Magic, netgen and KLayout, the SKY130 kit und
 | `make plots` | runs the datasheet's benches on the extracted bank and the model's temperature record, and draws the plots in `doc/` |
 | `make crossings` | runs each row's bench once at the crossings of the ranges on the extracted bank, outside CI, and writes `doc/crossings.md` |
 
-`.ci/run` installs what is missing, builds everything from source and runs `make test`.
+`.ci/run` installs the system packages that are missing, makes a virtual environment in `build/venv` with numpy and pytest (a distribution's own `python3` refuses pip installs), puts it first on PATH, builds everything from source and runs `make test`.
 
 ## Trim
 
