@@ -183,8 +183,8 @@ schematic netlists unless the row says otherwise.
      - vss shield tracks run between the output tracks, each output track
        covers only its own columns, and the sinks leave in an order that no
        drain stub crosses. Output-to-output coupling is under 0.1 fF and
-       every output has under 10 fF to vdd. The 1 ns peak of
-       ``isolation_peak`` is still about 2 % and is listed as missed.
+       every output has under 10 fF to vdd. The inner-node coupling that
+       kept ``isolation_peak`` near 2 % is finding 20.
      - project rows ``ripple_band``, ``isolation_peak`` and
        ``isolation_1us`` on the extracted bank.
    * - 19
@@ -203,3 +203,16 @@ schematic netlists unless the row says otherwise.
        random error is common to all outputs and trimmed out.
      - project stretch row ``drift`` (``drift`` bench) at every corner, and
        ``trim_low``, ``trim_high`` and ``accuracy``.
+   * - 20
+     - A 1 ns edge on one output reached the others through the inner nodes
+       (17.8 fF between neighbouring inner tracks, 0.22 fF from each output
+       to every other inner node), while the ``vcp`` decoupling, a pfet_01v8
+       in depletion, gave the line only 2.4 to 2.7 pF. The peak was 2.11 to
+       2.26 %, and more of the same decoupling raised it.
+     - high
+     - Rail shields between the inner tracks, li risers under grounded m1
+       screens across the output channel, inner nodes joined beyond the
+       last unit column, and MCCP as pfet_01v8_lvt of 960 um2 at L = 2 um,
+       inverted at every corner, which gives ``vcp`` 7.4 pF.
+     - project rows ``isolation_peak`` and ``isolation_1us`` on the
+       extracted bank, with ``peak_src_pct`` and ``peak_snk_pct`` printed.

@@ -6,7 +6,7 @@ array set size {
     XRFN  {w 0.35 l 25}
     MCF   {w 15 l 10 nf 4}
     MCFN  {w 10 l 10 nf 6}
-    MCCP  {w 15 l 10 nf 4}
+    MCCP  {w 24 l 2 nf 20}
     MCCN0 {w 10 l 10 nf 2}
     MCCN1 {w 20 l 10 nf 2}
     MKG   {w 1 l 0.15}
@@ -58,7 +58,7 @@ set pmos_bank {
     cascode_type sky130_fd_pr__pfet_01v8_lvt cascode_w 10 cascode_l 1
     order_a {D 0 1 2 3 4 5 5 4 3 2 1 0 D}
     order_b {D 0 1 2 3 4 5 5 4 3 2 1 0 D}
-    pitch 10.0 join_inner 0.65 join_out 0.65
+    pitch 10.0 join_out 0.65
     gate_plain gp gate_filtered gpf gates {gp gpf gpf gpf gpf gp}
     inner {p0 p1 p2 p3 p4 p5}
     drains {rtop src0 src1 src2 src3 vgn}
@@ -71,7 +71,7 @@ set nmos_bank {
     cascode_type sky130_fd_pr__nfet_01v8 cascode_w 5 cascode_l 0.5
     order_a {D 0 1 2 3 4 D}
     order_b {D 4 3 2 1 0 D}
-    pitch 16.0 join_inner -3.0 join_out 3.0
+    pitch 16.0 join_out 8.0
     gate_plain vgn gate_filtered vgnf gates {vgn vgnf vgnf vgnf vgnf}
     inner {n0 n1 n2 n3 n4}
     drains {vgn snk0 snk1 snk2 snk3}
@@ -117,7 +117,7 @@ set row_pbias {
     MKF  pfet_01v8_hvt pdb {vdd gpf}
 }
 set row_pcap {
-    MCCP pfet_01v8 vcp {vdd vdd}
+    MCCP pfet_01v8_lvt vcp {vdd vdd}
     MCF  pfet_01v8 gpf {vdd vdd}
 }
 
@@ -169,6 +169,7 @@ set track_pitch 0.7
 set track_width 0.3
 set output_width 0.16
 set shield_pitch 0.5
+set join_pitch 0.7
 set device_gap 1.5
 set spine_pitch 1.0
 
@@ -295,9 +296,13 @@ proc bank {spec x0 y0 spine_end} {
     set u_channel [expr {$u_mirror + $mirror_w}]
     set u [expr {$u_channel + 1.6}]
     foreach net $inner {
-        lappend u_inner $u
-        set u [expr {$u + $::track_pitch}]
+        lappend u_inner_shield $u
+        lappend u_inner [expr {$u + $::shield_pitch}]
+        set u [expr {$u + 2 * $::shield_pitch}]
     }
+    lappend u_inner_shield $u
+    set u_step [expr {$u + $::shield_pitch}]
+    set u [expr {$u + 2 * $::shield_pitch}]
     foreach net $drains {
         lappend u_shield $u
         lappend u_out [expr {$u + $::shield_pitch}]
@@ -317,7 +322,9 @@ proc bank {spec x0 y0 spine_end} {
     for {set i 0} {$i < $nunit} {incr i} {
         set columns [lsearch -all $order_a $i]
         set x_link($i) [expr {[lindex $xc [lindex $columns end]] + $join_out}]
+        set x_inner_join($i) [expr {$units_right + $::join_pitch * (2 * ($nunit - $i))}]
     }
+    set riser_offset [expr {$cascode_l + 0.29}]
 
     ring $tap $x0 $y0 $x2 $y2
 
@@ -347,6 +354,16 @@ proc bank {spec x0 y0 spine_end} {
             }
         }
 
+        # Shield the inner nodes from each other on the rail. An edge on
+        # one output moves its own inner node by tens of millivolts, which
+        # a neighbouring inner track would pass on to its own output.
+        foreach u $u_inner_shield {
+            set y [expr {$base + $dir * $u}]
+            track $rail $y [expr {$x0 + 0.1}] [expr {$x2 - 0.1}] $::output_width
+            via1 [expr {$x0 + $rw / 2.0}] $y
+            via1 [expr {$x2 - $rw / 2.0}] $y
+        }
+
         # Strap the rail over the mirror row to the ring
         hwire m2 $y_strap [expr {$x0 + 0.1}] [expr {$x2 - 0.1}] 1.0
         via1 [expr {$x0 + $rw / 2.0}] $y_strap
@@ -370,10 +387,26 @@ proc bank {spec x0 y0 spine_end} {
             lappend y_shields $y
         }
 
-        # Floor the output channel in the n-well with grounded li
+        # Floor the output channel in the n-well with grounded li, leaving
+        # gaps for the li risers of every unit column
         if {$rail ne "vss"} {
-            rect li [expr {$in_left + 0.3}] [expr {[lindex $y_shields 0] - $dir * 0.2}] \
-                [expr {$x2 - $rw - 0.3}] [expr {[lindex $y_shields end] + $dir * 0.2}]
+            set gaps {}
+            for {set c 0} {$c < $ncol} {incr c} {
+                if {[lindex $order $c] eq "D"} continue
+                foreach offset [list -$riser_offset 0 $riser_offset] {
+                    lappend gaps [expr {[lindex $xc $c] + $offset}]
+                }
+            }
+            set left [expr {$in_left + 0.3}]
+            foreach x_gap [concat [lsort -real $gaps] [expr {$x2 - $rw - 0.3 + 0.33}]] {
+                set right [expr {$x_gap - 0.33}]
+                rect li $left [expr {[lindex $y_shields 0] - $dir * 0.1}] \
+                    $right [expr {[lindex $y_shields end] + $dir * 0.2}]
+                set x_pad [expr {($left + $right) / 2.0}]
+                pad {li m1} mcon $x_pad [lindex $y_shields 0] 0.15 0.085
+                via1 $x_pad [lindex $y_shields 0]
+                set left [expr {$x_gap + 0.33}]
+            }
         }
 
         # Lay the inner-node and output tracks; outputs leave on the left.
@@ -382,7 +415,7 @@ proc bank {spec x0 y0 spine_end} {
         for {set i 0} {$i < $nunit} {incr i} {
             set y_inner($i) [expr {$base + $dir * [lindex $u_inner $i]}]
             set y_out($i) [expr {$base + $dir * [lindex $u_out [lindex [set slots_$half] $i]]}]
-            track [lindex $inner $i] $y_inner($i) $units_left $units_right
+            track [lindex $inner $i] $y_inner($i) $units_left [expr {$x_inner_join($i) + 0.3}]
             set columns [lsearch -all $order $i]
             set from [strip_x [lindex $xc [lindex $columns 0]] $cascode_l 2 0]
             set to [strip_x [lindex $xc [lindex $columns end]] $cascode_l 2 2]
@@ -440,15 +473,29 @@ proc bank {spec x0 y0 spine_end} {
             via1 [strip_x $x $mirror_l 2 0] $y_strap
             via1 [strip_x $x $mirror_l 2 2] $y_strap
 
-            # Link the mirror drain straight to the cascode source
-            vwire m1 $x $y_mtop $y_cbot 0.3
+            # Link the mirror drain to the cascode source, on m1 up to the
+            # output channel and on li under a grounded m1 screen across it.
+            # A bare riser under the output tracks couples each edge into
+            # the other units' inner nodes, about 1 % of the current per
+            # 0.15 fF at 0.6 V/ns.
+            set y_step [expr {$base + $dir * $u_step}]
+            set y_into [expr {$y_cbot + $dir * 0.3}]
+            set y_clear [expr {$y_cbot - $dir * 0.3}]
+            vwire m1 $x $y_mtop $y_step 0.3
             via1 $x $y_inner($unit)
+            pad {li m1} mcon $x $y_step 0.15 0.085
+            vwire li $x $y_step $y_into 0.23
+            screen $x [expr {$y_step + $dir * 0.3}] $y_clear $y_shields
 
-            # Tie the cascode drains to the unit's own output track
+            # Tie the cascode drains to the unit's own output track, on li
+            # under a screen where they pass the other outputs
             set y_drain $y_out($unit)
             foreach k {0 2} {
-                vwire m1 [strip_x $x $cascode_l 2 $k] $y_cbot $y_drain 0.23
-                via1 [strip_x $x $cascode_l 2 $k] $y_drain
+                set x_strip [strip_x $x $cascode_l 2 $k]
+                vwire li $x_strip $y_drain $y_into 0.23
+                pad {li m1} mcon $x_strip $y_drain 0.15 0.085
+                via1 $x_strip $y_drain
+                screen $x_strip [expr {$y_drain + $dir * 0.3}] $y_clear $y_shields
             }
 
             # Connect the cascode gate to the bias track
@@ -472,14 +519,25 @@ proc bank {spec x0 y0 spine_end} {
         set y_out_$half [array get y_out]
     }
 
-    # Join both halves of every unit over its own columns
+    # Join the outputs of both halves over their own columns, and the
+    # inner nodes beyond the last unit column between rail shields, where
+    # no output track runs
     array set inner_a $y_inner_a
     array set inner_b $y_inner_b
     array set out_a $y_out_a
     array set out_b $y_out_b
+    for {set k 0} {$k <= $nunit} {incr k} {
+        set x [expr {$units_right + $::join_pitch * (2 * $k + 1)}]
+        set y_a [expr {$y0 + $rw + [lindex $u_inner_shield 0]}]
+        set y_b [expr {$y2 - $rw - [lindex $u_inner_shield 0]}]
+        vwire m3 $x $y_a $y_b 0.3
+        foreach u $u_inner_shield {
+            via2 $x [expr {$y0 + $rw + $u}]
+            via2 $x [expr {$y2 - $rw - $u}]
+        }
+    }
     for {set i 0} {$i < $nunit} {incr i} {
-        set columns [lsearch -all $order_a $i]
-        set x [expr {[lindex $xc [lindex $columns 0]] + $join_inner}]
+        set x $x_inner_join($i)
         vwire m3 $x $inner_a($i) $inner_b($i) 0.4
         via2 $x $inner_a($i)
         via2 $x $inner_b($i)
@@ -489,6 +547,16 @@ proc bank {spec x0 y0 spine_end} {
         via2 $x $out_b($i)
     }
     return [list $x0 $y0 $x2 $y2 $y_mid]
+}
+
+# Lay a grounded m1 screen over an li riser from y1 to y2, tied to every
+# output shield track that it passes
+proc screen {x y1 y2 y_shields} {
+    if {($y2 - $y1) * ($y2 - $y1) < 0.01} return
+    vwire m1 $x $y1 $y2 0.4
+    foreach y $y_shields {
+        if {($y - $y1) * ($y - $y2) < 0} {via1 $x $y}
+    }
 }
 
 # Place a row of MOS devices left to right with their diffusions starting

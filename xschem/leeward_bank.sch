@@ -768,7 +768,7 @@ N -420 210 -380 210 {lab=vss}
 C {lab_pin.sym} -380 210 0 1 {name=l149 lab=vss}
 T {vgnf to vss} -400 242 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} -200 -410 0 0 {name=MCCP model=pfet_01v8 W=60 L=10 nf=6 mult=1 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -410 0 0 {name=MCCP model=pfet_01v8_lvt W=480 L=2 nf=20 mult=1 ad=69.6 as=76.56 pd=485.8 ps=534.38 nrd=0.000604167 nrs=0.000604167 sa=0 sb=0 sd=0 spiceprefix=X}
 N -180 -440 -180 -480 {lab=vdd}
 N -180 -380 -180 -360 {lab=vdd}
 N -180 -360 -60 -360 {lab=vdd}
@@ -776,8 +776,11 @@ N -60 -360 -60 -480 {lab=vdd}
 N -180 -410 -60 -410 {lab=vdd}
 N -220 -410 -260 -410 {lab=vcp}
 C {lab_pin.sym} -260 -410 0 0 {name=l150 lab=vcp}
-T {decouples vcp against
-cascode Cgd} -160 -340 0 0 0.25 0.25 {}
+T {LVT, inverted at every corner
+(VSG 0.66 to 0.98 V), 960 um2
+for about 6.4 pF, so a 1 ns kick
+moves vcp by under 1 mV. L=2
+keeps the channel fast enough} -160 -340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 210 0 0 {name=MCCN model=nfet_01v8 W=60 L=10 nf=6 mult=1 ad=8.7 as=11.6 pd=61.74 ps=82.32 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 spiceprefix=X}
 N -180 240 -180 300 {lab=vss}
 N -180 180 -180 160 {lab=vss}

@@ -42,6 +42,11 @@ With those shields on vdd in the PMOS bank, every source output and `rtop` had a
 ### Isolation peak still over 1 % (third attempt)
 The same change was the third attempt at `isolation_peak`: the sinks now leave the bank in an order that no drain stub crosses, which took the sink-to-sink coupling under 0.1 fF. The peak fell to 1.9 to 2.25 % (`python3 -m leeward.bench isolation --extracted`, tt, ss_cold and ff_hot), and it lasts about a nanosecond, while the edge itself rises. What remains couples through each output's own cascode (about 7 fF from the output to its cascode source and 5 fF to `vcp`), which the cascode cell sets. One femtofarad between two outputs is already 6 % of 10 uA at 0.6 V/ns, so the row is left open with its best figure in `signoff/pending`. The deviation 1 us after the edge, which the filtered lines and the decoupled cascode lines govern, is 0.05 % at worst against its 0.1 % row.
 
+### Isolation peak through the inner nodes (fourth attempt)
+Adding capacitance to `vcp` made the source peak worse, not better: with 3 pF and 6 pF of ideal capacitance added to the extracted bank the peak rose from 2.11 % to 2.60 % and 2.75 % (`isolation` at tt, extracted). The kick on `vcp` lowers the other sources, while a larger coupling raised them and set the figure. Each inner node (the mirror drain under its cascode) ran beside its neighbour over the whole array, 17.8 fF from `p1` to `p2`, and `p1` moves by about 16 mV with its own output. Each output track also crossed the m1 risers and m3 joins of every other unit's inner node, about 0.22 fF from `src0` to each, and an inner node passes such charge to its own output within the edge. The sinks had the same crossings at 0.07 to 0.09 fF. Note also that the `vcp` decoupling gave only about 1.6 pF because it is a pfet_01v8 in depletion, so the line held 2.4 to 2.7 pF in all.
+
+The inner tracks now alternate with rail shields, every riser crosses the output channel on li under a grounded m1 screen, the inner nodes of the two halves are joined beyond the last unit column between rail shields on m3, and the sink output links run between columns over the column screens. Output-to-inner coupling fell below 5 aF and the peak to 1.38 to 1.47 % on the sources, now set by the `vcp` kick alone, and 0.51 to 0.55 % on the sinks. The `vcp` decoupling MCCP was then made pfet_01v8_lvt, 960 um2 at L = 2 um, which is inverted at every corner and gives `vcp` 7.4 pF. The peak is 0.45 to 0.48 % on the sources and 0.51 to 0.55 % on the sinks (`python3 -m leeward.bench isolation --extracted`, tt, ss_cold and ff_hot), and at most 0.60 % at the crossings. The bank grew from 36774 um2 to 40224 um2.
+
 ## Drift over temperature
 
 ### Drift stretch row missed at ss_cold
