@@ -32,6 +32,8 @@ EDGES = (10e-6, 20e-6)
 EDGE_DELAYS = (1e-6, 5e-6)
 DRIFT_TEMPERATURES = (-40, 85)
 QUIET_OUTPUTS = ("src1", "src2", "src3", "snk1", "snk2", "snk3")
+DROOP_DEPTH = 0.01
+DROOP_AVERAGE = 1e-6
 FIGURE_NAME = re.compile(r"^[A-Za-z0-9_]+$")
 
 
@@ -178,6 +180,45 @@ def drift_figures(temperature, outputs):
             ("cold_error_pct", ends[0]), ("hot_error_pct", ends[1])]
 
 
+def droop_name(level, width):
+    """Figure name of one droop case, such as recovery_0v90_3us_us."""
+    volts = f"{level:.2f}".replace(".", "v")
+    micro = f"{round(width * 1e6, 1):g}".replace(".", "p")
+    return f"recovery_{volts}_{micro}us_us"
+
+
+def droop_figures(time, supply, outputs, nominal):
+    """Worst recovery and worst settled shift over the droops, and each droop's recovery."""
+    droops = measure.supply_droops(time, supply, nominal, DROOP_DEPTH)
+    ends = [start for start, *_ in droops[1:]] + [float(np.asarray(time)[-1])]
+
+    recoveries = []
+    shifts = []
+    cases = {}
+    for (start, end, level, width), window_end in zip(droops, ends):
+        worst = 0.0
+        for name, current in zip(OUTPUTS, outputs):
+            seconds, settled, before, steady = measure.droop_recovery(
+                time, current, start, end, window_end, SETTLE_BAND, DROOP_AVERAGE)
+
+            # An output still moving at the end of its window counts the whole window
+            if not steady:
+                note(f"note: {name} is still moving {(window_end - end) * 1e6:.1f} us "
+                     f"after the droop to {level:.2f} V")
+                seconds = window_end - end
+            worst = max(worst, seconds)
+            shifts.append(abs(settled - before) / abs(before) * 100)
+        case = droop_name(level, width)
+        if case in cases:
+            raise BenchError(f"two droops are both named {case}")
+        cases[case] = worst * 1e6
+        recoveries.append(worst * 1e6)
+
+    figures = [("recovery_us", max(recoveries)), ("shift_pct", max(shifts)),
+               ("cases", len(droops))]
+    return figures + list(cases.items())
+
+
 def power_figures(time, vdd_current, sources):
     """Quiescent current, VDD current less the sourced outputs."""
     quiescent = vdd_current - np.sum(sources, axis=0)
@@ -280,6 +321,14 @@ def read_isolation(folder, setup, ramp):
     return isolation_figures(time, outputs)
 
 
+def read_droop(folder, setup, ramp):
+    if setup.vdd is None:
+        raise BenchError("the droop bench needs SIGNOFF_VDD")
+    path = folder / "droop.dat"
+    time, supply, *outputs = columns(read_wrdata(path), ("time", "supply") + OUTPUTS, path)
+    return droop_figures(time, supply, outputs, setup.vdd)
+
+
 BENCHES = {
     "accuracy": (read_accuracy, ["accuracy.dat"]),
     "psrr": (read_psrr, ["psrr.dat"]),
@@ -291,6 +340,7 @@ BENCHES = {
     "drift": (read_drift, ["drift.dat"]),
     "ripple_ac": (read_ripple_ac, ["ripple_ac_op.dat", "ripple_ac.dat"]),
     "isolation": (read_isolation, ["isolation.dat"]),
+    "droop": (read_droop, ["droop.dat"]),
 }
 
 

@@ -12,8 +12,8 @@ from pathlib import Path
 from leeward.spice import CROSSINGS, PROJECT_ROOT
 
 BENCHES = ["accuracy", "psrr", "ripple_ac", "compliance", "stability", "startup", "wakeup",
-           "isolation", "power"]
-SETTLING_ONLY = {"ss_hot_high_rc": ["startup", "wakeup"]}
+           "isolation", "power", "droop"]
+SETTLING_ONLY = {"ss_hot_high_rc": ["startup", "wakeup", "droop"]}
 
 # The accuracy row is bound at 27 C only, so its crossings keep process and supply.
 FIXED_TEMP = {"accuracy": 27}

@@ -270,3 +270,90 @@ def edge_deviation_pct(time, value, edge, delays, before=0.1e-6):
     peak = float(np.max(np.abs(value[window] - base)) / abs(base) * 100)
     later = [abs(value_at(time, value, edge + delay) - base) / abs(base) * 100 for delay in delays]
     return peak, later
+
+
+def window_mean(time, value, start, end):
+    """Time-weighted mean of value from start to end, both inside the run."""
+    time = _time(time)
+    value = _real(value, "value", time.size)
+    start = _scalar(start, "start")
+    end = _scalar(end, "end")
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasurementError(f"window {start:g} to {end:g} s lies outside the run "
+                               f"{time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < end)
+    grid = np.concatenate([[start], time[inside], [end]])
+    samples = np.interp(grid, time, value)
+    return float(np.trapezoid(samples, grid) / (end - start))
+
+
+def supply_droops(time, supply, nominal, depth):
+    """Droops of a supply below nominal*(1 - depth), as (start, end, level, width) each.
+
+    start and end are where the supply leaves and regains that threshold, level is its
+    lowest value and width the time it spends below half the droop's depth.
+    """
+    time = _time(time)
+    supply = _real(supply, "supply", time.size)
+    nominal = _scalar(nominal, "nominal")
+    depth = _scalar(depth, "depth")
+    if nominal <= 0 or not 0 < depth < 1:
+        raise MeasurementError("nominal must be positive and depth between 0 and 1")
+
+    # Find the runs below the threshold
+    threshold = nominal * (1 - depth)
+    below = supply < threshold
+    if below[0] or below[-1]:
+        raise MeasurementError("the run must start and end with the supply at its nominal value")
+    falls = np.nonzero(~below[:-1] & below[1:])[0]
+    rises = np.nonzero(below[:-1] & ~below[1:])[0]
+    if falls.size == 0:
+        raise MeasurementError(f"the supply never falls below {threshold:g} V")
+
+    def crossing(index, level):
+        fraction = (level - supply[index]) / (supply[index + 1] - supply[index])
+        return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+    # Measure each droop
+    droops = []
+    for fall, rise in zip(falls, rises):
+        level = float(supply[fall + 1:rise + 1].min())
+        half = (nominal + level) / 2
+        segment = np.arange(fall, rise + 1)
+        half_falls = segment[(supply[segment] >= half) & (supply[segment + 1] < half)]
+        half_rises = segment[(supply[segment] < half) & (supply[segment + 1] >= half)]
+        width = crossing(half_rises[-1], half) - crossing(half_falls[0], half)
+        droops.append((crossing(fall, threshold), crossing(rise, threshold), level, width))
+    return droops
+
+
+def droop_recovery(time, value, start, end, window_end, band, average):
+    """Recovery of one output after a droop from start to end.
+
+    Returns the last exit from settled*(1 +- band) after end, in seconds after end, the
+    settled value (mean over the last average seconds before window_end), the value before
+    the droop (mean over average seconds before start) and whether the output had stopped
+    moving: its mean five averages earlier must lie within a quarter band of the settled value.
+    """
+    time = _time(time)
+    value = _real(value, "value", time.size)
+    start, end, window_end = (_scalar(t, name) for t, name in
+                              ((start, "start"), (end, "end"), (window_end, "window_end")))
+    band = _scalar(band, "band")
+    average = _scalar(average, "average")
+    if band <= 0 or average <= 0:
+        raise MeasurementError("band and average must be positive")
+    if not start < end < window_end - 6 * average:
+        raise MeasurementError("the window after the droop is shorter than six averages")
+
+    before = window_mean(time, value, start - average, start)
+    settled = window_mean(time, value, window_end - average, window_end)
+    earlier = window_mean(time, value, window_end - 6 * average, window_end - 5 * average)
+    if settled == 0 or before == 0:
+        raise MeasurementError("the output is zero before the droop or at the end of its window")
+    steady = abs(earlier - settled) <= band / 4 * abs(settled)
+
+    # Take the last exit inside the window
+    inside = time <= window_end
+    seconds, _ = settle_time(time[inside], value[inside], settled, band, end)
+    return seconds, settled, before, steady

@@ -1,14 +1,17 @@
 """Bench figure tests."""
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
 from leeward.bench import (
-    BenchError, accuracy_figures, compliance_figures, drift_figures, emit, isolation_figures,
-    one_row,
-    power_figures, psrr_figures, ripple_ac_figures, settling_figures,
+    BenchError, accuracy_figures, compliance_figures, drift_figures, droop_figures, droop_name,
+    emit, isolation_figures, one_row, power_figures, psrr_figures, read_droop, ripple_ac_figures,
+    settling_figures,
 )
 from leeward.measure import MeasurementError
+from leeward.spice import SimulationError
 
 
 def figures_of(pairs):
@@ -194,3 +197,93 @@ def test_drift_sweep_must_reach_both_ends():
         drift_figures(temperature, outputs)
     with pytest.raises(MeasurementError):
         drift_figures(np.linspace(-40, 85, 11), [np.r_[np.full(10, 10e-6), np.nan]] * 8)
+
+
+def droop_run(droops, delays, shifts, nominal=1.8, edge=100e-9, window=40e-6):
+    """Supply and outputs for droops given as (level, width at half depth).
+
+    delays[k][j] is output j's recovery time constant after droop k, and shifts[k][j] its
+    settled step against the value before droop k, as a fraction.
+    """
+    time = np.arange(0, 5e-6 + len(droops) * (window + 12e-6), 2e-9)
+    points = [(0.0, nominal)]
+    supply_ends = []
+    start = 5e-6
+    for level, width in droops:
+        points += [(start, nominal), (start + edge, level), (start + width, level),
+                   (start + width + edge, nominal)]
+        supply_ends.append(start + width + edge)
+        start += width + edge + window
+    points.append((time[-1], nominal))
+    supply = np.interp(time, *zip(*points))
+
+    outputs = []
+    for j in range(8):
+        value = np.full(time.size, 10e-6)
+        level_now = 10e-6
+        for k, end in enumerate(supply_ends):
+            settled = level_now * (1 + shifts[k][j])
+            after = time >= end
+            value[after] = settled * (1 + 0.5 * np.exp(-(time[after] - end) / delays[k][j]))
+            level_now = settled
+        outputs.append(value)
+    return time, supply, outputs
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_droop_worst_case_output_and_shift(order):
+    droops = [(0.9, 3e-6), (1.2, 1e-6), (1.5, 10e-6)]
+    base = np.array([1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7])[::order] * 1e-6
+    delays = [base, base * 2, base * 0.5]
+    shifts = [np.zeros(8), np.array([0, 0, 0.004, 0, 0, 0, -0.003, 0])[::order], np.zeros(8)]
+    time, supply, outputs = droop_run(droops, delays, shifts)
+    figures = figures_of(droop_figures(time, supply, outputs, 1.8))
+
+    # The slowest output is 1.7 us, twice as slow after the 1.2 V droop
+    assert figures["recovery_us"] == pytest.approx(3.4 * np.log(50), rel=2e-3)
+    assert figures["recovery_0v90_3us_us"] == pytest.approx(1.7 * np.log(50), rel=2e-3)
+    assert figures["recovery_1v50_10us_us"] == pytest.approx(0.85 * np.log(50), rel=2e-3)
+    assert figures["shift_pct"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["cases"] == 3
+
+
+def test_droop_name_formats():
+    assert droop_name(0.0, 1e-6) == "recovery_0v00_1us_us"
+    assert droop_name(1.35, 10.0002e-6) == "recovery_1v35_10us_us"
+    assert droop_name(0.9, 2.5e-6) == "recovery_0v90_2p5us_us"
+
+
+def test_droop_output_still_moving_takes_its_window():
+    droops = [(1.2, 3e-6)]
+    delays = [np.r_[np.full(7, 1e-6), 30e-6]]
+    time, supply, outputs = droop_run(droops, delays, [np.zeros(8)])
+    figures = figures_of(droop_figures(time, supply, outputs, 1.8))
+    assert figures["recovery_us"] == pytest.approx((time[-1] - 8.1e-6 + 2e-9) * 1e6, rel=1e-3)
+
+
+def test_droop_same_case_twice():
+    droops = [(1.2, 3e-6), (1.2, 3e-6)]
+    delays = [np.full(8, 1e-6)] * 2
+    time, supply, outputs = droop_run(droops, delays, [np.zeros(8)] * 2)
+    with pytest.raises(BenchError, match="both named"):
+        droop_figures(time, supply, outputs, 1.8)
+
+
+def test_droop_missing_or_flat_supply():
+    time = np.linspace(0, 50e-6, 5001)
+    outputs = [np.full(time.size, 10e-6)] * 8
+    with pytest.raises(MeasurementError, match="never falls"):
+        droop_figures(time, 1.8 + 0 * time, outputs, 1.8)
+
+
+def test_droop_reader_missing_and_garbled(tmp_path):
+    setup = SimpleNamespace(vdd=1.8)
+    path = tmp_path / "droop.dat"
+    path.write_text("time src0 src1 src2 src3 snk0 snk1 snk2 snk3\n" + "0 1 1 1 1 1 1 1 1\n")
+    with pytest.raises(BenchError, match="no column supply"):
+        read_droop(tmp_path, setup, None)
+    path.write_text("time supply src0\n0 1.8 x\n")
+    with pytest.raises(SimulationError):
+        read_droop(tmp_path, setup, None)
+    with pytest.raises(BenchError, match="SIGNOFF_VDD"):
+        read_droop(tmp_path, SimpleNamespace(vdd=None), None)

@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from leeward.measure import (
-    MeasurementError, ac_ripple_pct, compliance_deviation_pct, edge_deviation_pct, phase_margin,
-    ripple_at_pct, ripple_pct, settle_time, spread_pct, tail_mean, value_at, worst_error_pct,
+    MeasurementError, ac_ripple_pct, compliance_deviation_pct, droop_recovery, edge_deviation_pct,
+    phase_margin, ripple_at_pct, ripple_pct, settle_time, spread_pct, supply_droops, tail_mean,
+    value_at, window_mean, worst_error_pct,
 )
 
 BAD_ARRAYS = [None, [], [1e-5, np.nan], [1e-5, np.inf], ["a", "b"], [[1e-5, 1e-5]]]
@@ -440,3 +441,123 @@ def test_edge_deviation_bad_delays(delays):
     time = np.linspace(0, 20e-6, 201)
     with pytest.raises(MeasurementError):
         edge_deviation_pct(time, 1e-5 + 0 * time, 5e-6, delays)
+
+
+# window_mean
+
+def test_window_mean_ramp_between_samples():
+    time = np.array([0.0, 1e-6, 3e-6, 4e-6])
+    value = time * 1e6
+    assert window_mean(time, value, 0.5e-6, 3.5e-6) == pytest.approx(2.0, rel=1e-12)
+
+
+def test_window_mean_outside_run():
+    time = np.linspace(0, 4e-6, 5)
+    with pytest.raises(MeasurementError, match="outside"):
+        window_mean(time, time, 1e-6, 5e-6)
+
+
+# supply_droops
+
+def trapezoids(droops, nominal=1.8, edge=100e-9, stop=60e-6, step=1e-9):
+    """Supply with droops given as (fall start, level, width at half depth)."""
+    points = [(0.0, nominal)]
+    for start, level, width in droops:
+        points += [(start, nominal), (start + edge, level), (start + width, level),
+                   (start + width + edge, nominal)]
+    points.append((stop, nominal))
+    time = np.arange(0, stop + step / 2, step)
+    return time, np.interp(time, *zip(*points))
+
+
+def test_droops_known_edges_levels_and_widths():
+    time, supply = trapezoids([(5e-6, 0.9, 3e-6), (30e-6, 1.5, 1e-6)])
+    (start, end, level, width), second = supply_droops(time, supply, 1.8, 0.01)
+
+    # The 1 % threshold is met 2 ns into the 0.9 V fall and 2 ns before the rise ends
+    assert start == pytest.approx(5e-6 + 2e-9, abs=1e-12)
+    assert end == pytest.approx(5e-6 + 3.1e-6 - 2e-9, abs=1e-12)
+    assert level == pytest.approx(0.9)
+    assert width == pytest.approx(3e-6, abs=1e-12)
+    assert second[0] == pytest.approx(30e-6 + 6e-9, abs=1e-12)
+    assert second[1] == pytest.approx(31.1e-6 - 6e-9, abs=1e-12)
+    assert second[2:] == pytest.approx((1.5, 1e-6))
+
+
+def test_droops_to_zero():
+    time, supply = trapezoids([(5e-6, 0.0, 10e-6)])
+    ((start, end, level, width),) = supply_droops(time, supply, 1.8, 0.01)
+    assert level == 0.0
+    assert width == pytest.approx(10e-6, abs=1e-12)
+    assert end - start == pytest.approx(10.1e-6 - 2e-9, abs=1e-12)
+
+
+def test_droops_none_found():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasurementError, match="never falls"):
+        supply_droops(time, 1.8 + 0 * time, 1.8, 0.01)
+
+
+@pytest.mark.parametrize("cut", ["start", "end"])
+def test_droops_cut_by_the_run(cut):
+    time, supply = trapezoids([(5e-6, 1.2, 3e-6)], stop=20e-6)
+    if cut == "start":
+        supply[time < 6e-6] = 1.2
+    else:
+        supply[time > 6e-6] = 1.2
+    with pytest.raises(MeasurementError, match="nominal"):
+        supply_droops(time, supply, 1.8, 0.01)
+
+
+@pytest.mark.parametrize("supply", BAD_ARRAYS)
+def test_droops_bad_input(supply):
+    with pytest.raises(MeasurementError):
+        supply_droops(np.linspace(0, 1e-6, 2), supply, 1.8, 0.01)
+
+
+# droop_recovery
+
+def recovery_wave(time, end, before, settled, kick, delay):
+    """Output at before until a droop ends at end, then settling onto settled."""
+    after = settled * (1 + kick * np.exp(-np.clip(time - end, 0, None) / delay))
+    return np.where(time < end, before, after)
+
+
+@pytest.mark.parametrize("kick", [0.5, -0.5])
+def test_recovery_known_exit_and_shift(kick):
+    time = np.linspace(0, 60e-6, 60001)
+    value = recovery_wave(time, 10e-6, 10e-6, 10.2e-6, kick, 2e-6)
+    seconds, settled, before, steady = droop_recovery(time, value, 8e-6, 10e-6, 60e-6, 0.01, 1e-6)
+    assert seconds == pytest.approx(2e-6 * np.log(50), rel=1e-3)
+    assert settled == pytest.approx(10.2e-6, rel=1e-9)
+    assert before == pytest.approx(10e-6, rel=1e-12)
+    assert steady
+
+
+def test_recovery_ignores_what_follows_the_window():
+    time = np.linspace(0, 60e-6, 60001)
+    value = recovery_wave(time, 10e-6, 10e-6, 10e-6, 0.5, 2e-6)
+    value[time > 40e-6] = 5e-6
+    seconds, settled, _, steady = droop_recovery(time, value, 8e-6, 10e-6, 40e-6, 0.01, 1e-6)
+    assert seconds == pytest.approx(2e-6 * np.log(50), rel=1e-3)
+    assert settled == pytest.approx(10e-6, rel=1e-6)
+    assert steady
+
+
+def test_recovery_still_moving():
+    time = np.linspace(0, 60e-6, 60001)
+    value = recovery_wave(time, 10e-6, 10e-6, 10e-6, 0.5, 20e-6)
+    *_, steady = droop_recovery(time, value, 8e-6, 10e-6, 60e-6, 0.01, 1e-6)
+    assert not steady
+
+
+def test_recovery_window_too_short():
+    time = np.linspace(0, 60e-6, 601)
+    with pytest.raises(MeasurementError, match="shorter"):
+        droop_recovery(time, 1e-5 + 0 * time, 8e-6, 10e-6, 15.5e-6, 0.01, 1e-6)
+
+
+@pytest.mark.parametrize("value", BAD_ARRAYS + [[1e-5] * 3])
+def test_recovery_bad_input(value):
+    with pytest.raises(MeasurementError):
+        droop_recovery(np.linspace(0, 60e-6, 2), value, 8e-6, 10e-6, 60e-6, 0.01, 1e-6)
