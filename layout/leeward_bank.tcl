@@ -46,6 +46,14 @@ array set size {
     MBOP  {w 0.42 l 0.15}
     MBPP  {w 2 l 0.15}
     MBNP  {w 2 l 0.15}
+    MDR   {w 0.42 l 10 nf 2}
+    MDO   {w 0.42 l 0.5 nf 2}
+    MDNAC {w 0.42 l 7 nf 2}
+    MDNB  {w 1.5 l 7}
+    MDND  {w 3.5 l 7}
+    MDPAC {w 1 l 4 nf 2}
+    MDPBD {w 1 l 6 nf 2}
+    MBYP  {w 1 l 2 nf 3}
 }
 set filter_segments 12
 
@@ -123,16 +131,23 @@ set row_pcap {
 
 # Bypass block rows; the release stack is one three-finger device whose
 # strips are hold, by1, by2 and vss in turn. Its top finger (MBYR0) has a
-# gate of its own on vgn, so the release waits for the loop current.
+# gate of its own on vgn, so the release waits for the loop current. The
+# detector's devices follow the bypass devices in every row, each pair of
+# alike devices drawn as one device of two fingers.
 set row_release {
     MBYR nfet_01v8 {vgn vbn vbn} {hold by1 by2 vss}
+    MDR  nfet_01v8 {rtop rtop} {gpf_trip_b rtop_mid vss}
 }
 set row_nswitch {
-    MSTN nfet_01v8 st {stb vss}
-    MBIN nfet_01v8 hold {bypb vss}
-    MBON nfet_01v8 bypb {byp vss}
-    MBP  nfet_01v8_lvt byp {gp gpf}
-    MBN  nfet_01v8_lvt byp {vgn vgnf}
+    MSTN  nfet_01v8 st {stb vss}
+    MBIN  nfet_01v8 hold {bypb vss}
+    MBON  nfet_01v8 bypb {byp vss}
+    MBP   nfet_01v8_lvt byp {gp gpf}
+    MBN   nfet_01v8_lvt byp {vgn vgnf}
+    MDO   nfet_01v8 {gpf_low vgnf_low} {gpf_trip_b vss vgnf_trip_b}
+    MDNAC nfet_01v8 {vgn vgnf} {gpf_trip_b vss vgnf_trip_b}
+    MDNB  nfet_01v8 vgn {gpf_low vss}
+    MDND  nfet_01v8 vgnf {vgnf_low vss}
 }
 set row_pswitch {
     MCBY pfet_01v8 hold {vdd vdd}
@@ -143,6 +158,9 @@ set row_pswitch {
     MBOP pfet_01v8 bypb {byp vdd}
     MBPP pfet_01v8 bypb {gp gpf}
     MBNP pfet_01v8 bypb {vgn vgnf}
+    MDPAC pfet_01v8 {gpf gp} {gpf_trip_b vdd vgnf_trip_b}
+    MDPBD pfet_01v8 {gpf gp} {gpf_low vdd vgnf_low}
+    MBYP pfet_01v8 {gpf gpf_trip_b vgnf_trip_b} {vdd hold_feed hold hold_feed}
 }
 
 # Channel tracks, bottom up; filtered gate lines sit between supply tracks
@@ -153,11 +171,11 @@ set filter_tracks {gp vgn vss gpf vss vgnf vss vcn}
 set pbias_gate_tracks {pdb pd vcp gp}
 set pbias_tracks {pr pb ps vcn sense st pdb vcp gp vdd gpf}
 set pcap_tracks {vdd gpf vdd vcp}
-set release_tracks {vbn vgn}
-set nswitch_gate_tracks {hold st bypb byp}
-set nswitch_tracks {stb bypb byp vss gp vgn vss gpf vss vgnf vss}
-set pswitch_gate_tracks {hold pdb stb st bypb}
-set pswitch_tracks {hold stb bypb byp vdd gp vgn vdd gpf vdd vgnf vdd}
+set release_tracks {vbn vgn rtop}
+set nswitch_gate_tracks {hold/vgn st bypb/vgnf byp/gpf_low vgnf_low}
+set nswitch_tracks {stb/gpf_trip_b bypb/vgnf_trip_b byp/gpf_low vss gp vgn vss gpf vss vgnf vss vgnf_low}
+set pswitch_gate_tracks {hold/gpf_trip_b pdb stb/gpf st bypb/gp vgnf_trip_b}
+set pswitch_tracks {hold stb/gpf_trip_b bypb/vgnf_trip_b byp/gpf_low vdd gp vgn vdd gpf vdd vgnf vdd vgnf_low hold_feed}
 
 # Spine column
 set spine_nets {vdd gp gpf vcp pd pdb st sense vcn vgn vgnf vss}
@@ -171,6 +189,7 @@ set output_width 0.16
 set shield_pitch 0.5
 set device_gap 1.5
 set spine_pitch 1.0
+set bypass_width 58.6
 
 set build build/layout
 file mkdir $build
@@ -582,11 +601,22 @@ proc channel_height {lower upper} {
 # lower tracks, terminals from the row above on the upper ones, so their
 # m1 stubs never cross. The region's rail spans the whole region. Spine
 # nets reach the spines on m4 from a region on the right and on m2 from
-# one on the left; local nets of a left region run to their riser.
+# one on the left; local nets of a left region run to their riser. Two
+# nets may share a track position (written a/b) when their spans do not
+# meet, as a net local to the left end and a net of the detector does.
+proc slot_of {group net} {
+    set k 0
+    foreach entry $group {
+        if {$net in [split $entry /]} {return $k}
+        incr k
+    }
+    return -1
+}
+
 proc channel {y_bottom lower upper below above region} {
     dict with region {}
-    set nets [concat $lower $upper]
-    set n [llength $nets]
+    set slots [concat $lower $upper]
+    set n [llength $slots]
     set split [llength $lower]
     for {set k 0} {$k < $n} {incr k} {
         set y_of($k) [expr {$y_bottom + 0.75 + $::track_pitch * $k + ($k >= $split && $split ? 1.0 : 0.0)}]
@@ -601,42 +631,50 @@ proc channel {y_bottom lower upper below above region} {
     foreach group {lower upper} terms [list $below $above] offset [list 0 $split] {
         foreach term $terms {
             lassign $term net x y
-            set k [lsearch -exact [set $group] $net]
+            set k [slot_of [set $group] $net]
             if {$k < 0} {error "no $group track for $net"}
             set k [expr {$offset + $k}]
             vwire m1 $x $y $y_of($k) 0.23
             via1 $x $y_of($k)
-            if {![info exists span($k)]} {set span($k) [list $x $x]}
-            set span($k) [list [expr {min([lindex $span($k) 0], $x)}] [expr {max([lindex $span($k) 1], $x)}]]
+            if {![info exists span($k,$net)]} {set span($k,$net) [list $x $x]}
+            set span($k,$net) [list [expr {min([lindex $span($k,$net) 0], $x)}] \
+                [expr {max([lindex $span($k,$net) 1], $x)}]]
         }
     }
 
     # Draw the tracks
     for {set k 0} {$k < $n} {incr k} {
-        set net [lindex $nets $k]
         set y $y_of($k)
-        if {$net eq $rail} {
-            via1 [expr {$left + 0.5}] $y
-            via1 [expr {$right - 0.5}] $y
-            set a [expr {$left + 0.1}]
-            set b [expr {$right - 0.1}]
-        } elseif {[info exists span($k)]} {
-            lassign $span($k) a b
-            set a [expr {$a - 0.5}]
-            set b [expr {$b + 0.5}]
-        } else {
-            error "track $net has no terminal"
+        set taken {}
+        foreach net [split [lindex $slots $k] /] {
+            if {$net eq $rail} {
+                via1 [expr {$left + 0.5}] $y
+                via1 [expr {$right - 0.5}] $y
+                set a [expr {$left + 0.1}]
+                set b [expr {$right - 0.1}]
+            } elseif {[info exists span($k,$net)]} {
+                lassign $span($k,$net) a b
+                set a [expr {$a - 0.5}]
+                set b [expr {$b + 0.5}]
+            } else {
+                error "track $net has no terminal"
+            }
+            if {$net in $::spine_nets && $side eq "right"} {
+                feeder $net $y
+                set a [expr {$::spine_right + 1.2}]
+            } elseif {$net in $::spine_nets} {
+                set b [expr {[dict get $::spine_x $net] + 0.5}]
+            } elseif {[dict exists $::riser_x $net]} {
+                set a [expr {min($a, [dict get $::riser_x $net] - 0.3)}]
+                set b [expr {max($b, [dict get $::riser_x $net] + 0.3)}]
+            }
+            foreach other $taken {
+                lassign $other other_net c d
+                if {$a < $d + 0.5 && $c < $b + 0.5} {error "tracks $other_net and $net meet at y $y"}
+            }
+            lappend taken [list $net $a $b]
+            track $net $y $a $b
         }
-        if {$net in $::spine_nets && $side eq "right"} {
-            feeder $net $y
-            set a [expr {$::spine_right + 1.2}]
-        } elseif {$net in $::spine_nets} {
-            set b [expr {[dict get $::spine_x $net] + 0.5}]
-        } elseif {[dict exists $::riser_x $net]} {
-            set a [expr {min($a, [dict get $::riser_x $net] - 0.3)}]
-            set b [expr {max($b, [dict get $::riser_x $net] + 0.3)}]
-        }
-        track $net $y $a $b
     }
 }
 
@@ -661,8 +699,11 @@ proc to_ring {terms y_ring} {
     }
 }
 
-# Place the banks
-set spine_left [expr {2 * $ring_width + 4.0 + [llength [dict get $pmos_bank order_a]] * [dict get $pmos_bank pitch] + 2.0}]
+# Place the banks. The bypass block fills the gap that the narrower NMOS
+# bank leaves under the PMOS bank, and the spines move right if it needs more.
+set pmos_right [expr {2 * $ring_width + 4.0 + [llength [dict get $pmos_bank order_a]] * [dict get $pmos_bank pitch]}]
+set nmos_right [expr {2 * $ring_width + 4.0 + [llength [dict get $nmos_bank order_a]] * [dict get $nmos_bank pitch]}]
+set spine_left [expr {max($pmos_right + 2.0, $nmos_right + 1.0 + $bypass_width + 0.2)}]
 set spine_right [expr {$spine_left + [llength $spine_order] * $spine_pitch + 0.5}]
 
 # Find the first spine of every net
@@ -679,6 +720,7 @@ set port_ends {}
 
 puts "placing the NMOS bank"
 set nbox [bank $nmos_bank 0 0 $spine_right]
+if {[lindex $nbox 2] != $nmos_right} {error "NMOS bank ends at [lindex $nbox 2], not $nmos_right"}
 puts "placing the PMOS bank"
 set pbox [bank $pmos_bank 0 [expr {[lindex $nbox 3] + 3.0}] $spine_right]
 
@@ -691,30 +733,40 @@ set x_row [expr {$x_block + $ring_width + 0.8}]
 set y_bias [lindex $nbox 4]
 
 # Start the release stack clear of the bank's gate tracks overhead. Its
-# hold strip leaves on a pad for the riser; by1 and by2 stay in the diffusion.
+# hold strip and the detector's drain leave on pads for their risers; by1,
+# by2 and rtop_mid stay in the diffusion.
 lassign [mos_row $row_release $x_row 4.8 1] release_gates release_strips
+if {$row_end - $device_gap > $x_block_right - $ring_width - 0.8} {error "release row reaches its ring"}
 foreach term $release_strips {
     lassign $term net x y
     if {$net eq "vss"} {
         to_ring [list $term] 0.5
-    } elseif {$net eq "hold"} {
+    } elseif {$net in {hold gpf_trip_b}} {
         set y_pad [expr {$y + 0.21}]
         via1 $x $y_pad
-        track hold $y_pad [expr {$x - 0.2}] [expr {$x + 0.2}]
-        dict set riser_x hold $x
+        track $net $y_pad [expr {$x - 0.2}] [expr {$x + 0.2}]
+        dict set riser_x $net $x
     }
 }
 
 # Keep the control risers at the left end, away from the filtered tracks
-# that start at the switches on the right
+# that start at the switches on the right. The detector's risers stand at
+# the right end, and rtop comes down from the PMOS bank on the link of its
+# reference unit.
 foreach net {stb bypb byp} offset {0.8 1.6 2.4} {
     dict set riser_x $net [expr {[dict get $riser_x hold] + $offset}]
 }
+foreach net {vgnf_trip_b gpf_low vgnf_low} offset {2.0 2.8 3.6} {
+    dict set riser_x $net [expr {$x_block_right - $ring_width - $offset}]
+}
+set reference_columns [lsearch -all [dict get $pmos_bank order_a] 0]
+dict set riser_x rtop [expr {$ring_width + 2.0 + [dict get $pmos_bank pitch] * ([lindex $reference_columns end] + 0.5) + [dict get $pmos_bank join_out]}]
 set y_channel1 [expr {$row_top + 0.435}]
 
 # Place the switch row over the shared gate channel
 set y_row [expr {$y_channel1 + [channel_height $release_tracks $nswitch_gate_tracks] + 0.435}]
 lassign [mos_row $row_nswitch $x_row $y_row -1] nswitch_gates nswitch_strips
+if {$row_end - $device_gap > $x_block_right - $ring_width - 0.8} {error "switch row reaches its ring"}
 set y_channel2 $row_top
 set n_block_top [expr {$y_channel2 + [channel_height $nswitch_tracks {}] + $ring_width}]
 if {$n_block_top > $y_bias - 0.5} {error "bypass NMOS rows reach the bias track"}

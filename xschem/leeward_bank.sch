@@ -788,3 +788,161 @@ N -220 210 -260 210 {lab=vcn}
 C {lab_pin.sym} -260 210 0 0 {name=l151 lab=vcn}
 T {decouples vcn against
 cascode Cgd} -160 110 0 0 0.25 0.25 {}
+
+T {bypass detector} -3620 420 0 0 0.4 0.4 {}
+N -3640 560 -1600 560 {lab=vdd}
+C {lab_pin.sym} -3640 560 0 0 {name=l181 lab=vdd}
+N -3640 1280 -1600 1280 {lab=vss}
+C {lab_pin.sym} -3640 1280 0 0 {name=l182 lab=vss}
+
+C {sky130_fd_pr/pfet_01v8.sym} -3500 640 0 0 {name=MDPA model=pfet_01v8 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 spiceprefix=X}
+N -3480 610 -3480 560 {lab=vdd}
+N -3480 640 -3440 640 {lab=vdd}
+C {lab_pin.sym} -3440 640 0 1 {name=l183 lab=vdd}
+N -3520 640 -3560 640 {lab=gpf}
+C {lab_pin.sym} -3560 640 0 0 {name=l184 lab=gpf}
+N -3480 670 -3480 930 {lab=gpf_trip_b}
+N -3480 930 -3480 1150 {lab=gpf_trip_b}
+C {lab_wire.sym} -3480 800 0 0 {name=l185 lab=gpf_trip_b}
+T {loop copy on gpf,
+W=1 tracks the unit} -3460 672 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -3500 1180 0 0 {name=MDNA model=nfet_01v8 W=0.42 L=7 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+N -3480 1210 -3480 1280 {lab=vss}
+N -3480 1180 -3440 1180 {lab=vss}
+C {lab_pin.sym} -3440 1180 0 1 {name=l186 lab=vss}
+N -3520 1180 -3560 1180 {lab=vgn}
+C {lab_pin.sym} -3560 1180 0 0 {name=l187 lab=vgn}
+T {0.36x MDPA, falls
+at gpf 70 to 110 mV high} -3460 1212 0 0 0.25 0.25 {}
+
+N -3480 930 -3280 930 {lab=gpf_trip_b}
+N -3280 930 -3080 930 {lab=gpf_trip_b}
+C {sky130_fd_pr/nfet_01v8.sym} -3300 1040 0 0 {name=MDR0 model=nfet_01v8 W=0.42 L=10 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+N -3280 1010 -3280 930 {lab=gpf_trip_b}
+N -3280 1040 -3240 1040 {lab=vss}
+C {lab_pin.sym} -3240 1040 0 1 {name=l188 lab=vss}
+N -3320 1040 -3360 1040 {lab=rtop}
+C {lab_pin.sym} -3360 1040 0 0 {name=l189 lab=rtop}
+N -3280 1070 -3280 1150 {lab=rtop_mid}
+C {lab_wire.sym} -3280 1110 0 0 {name=l190 lab=rtop_mid}
+T {pulls once rtop passes
+about 0.9 V, the loop
+has lost regulation} -3260 962 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -3300 1180 0 0 {name=MDR1 model=nfet_01v8 W=0.42 L=10 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+N -3280 1210 -3280 1280 {lab=vss}
+N -3280 1180 -3240 1180 {lab=vss}
+C {lab_pin.sym} -3240 1180 0 1 {name=l191 lab=vss}
+N -3320 1180 -3360 1180 {lab=rtop}
+C {lab_pin.sym} -3360 1180 0 0 {name=l192 lab=rtop}
+T {two L=10 in series, L=20
+fails the op at ss} -3260 1212 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} -3100 1180 0 0 {name=MDOB model=nfet_01v8 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+N -3080 1150 -3080 930 {lab=gpf_trip_b}
+N -3080 1210 -3080 1280 {lab=vss}
+N -3080 1180 -3040 1180 {lab=vss}
+C {lab_pin.sym} -3040 1180 0 1 {name=l193 lab=vss}
+N -3120 1180 -3160 1180 {lab=gpf_low}
+C {lab_pin.sym} -3160 1180 0 0 {name=l194 lab=gpf_low}
+T {minimum,
+gpf low trips too} -3060 1212 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} -2860 640 0 0 {name=MDPB model=pfet_01v8 W=1 L=6 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 spiceprefix=X}
+N -2840 610 -2840 560 {lab=vdd}
+N -2840 640 -2800 640 {lab=vdd}
+C {lab_pin.sym} -2800 640 0 1 {name=l195 lab=vdd}
+N -2880 640 -2920 640 {lab=gpf}
+C {lab_pin.sym} -2920 640 0 0 {name=l196 lab=gpf}
+N -2840 670 -2840 1150 {lab=gpf_low}
+C {lab_wire.sym} -2840 900 0 0 {name=l197 lab=gpf_low}
+T {L=6 keeps the node
+near 0.2 uA} -2820 672 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -2860 1180 0 0 {name=MDNB model=nfet_01v8 W=1.5 L=7 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193333 nrs=0.193333 sa=0 sb=0 sd=0 spiceprefix=X}
+N -2840 1210 -2840 1280 {lab=vss}
+N -2840 1180 -2800 1180 {lab=vss}
+C {lab_pin.sym} -2800 1180 0 1 {name=l198 lab=vss}
+N -2880 1180 -2920 1180 {lab=vgn}
+C {lab_pin.sym} -2920 1180 0 0 {name=l199 lab=vgn}
+T {2.1x MDPB, rises
+at gpf 70 to 110 mV low} -2820 1212 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} -2600 640 0 0 {name=MDPC model=pfet_01v8 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 spiceprefix=X}
+N -2580 610 -2580 560 {lab=vdd}
+N -2580 640 -2540 640 {lab=vdd}
+C {lab_pin.sym} -2540 640 0 1 {name=l200 lab=vdd}
+N -2620 640 -2660 640 {lab=gp}
+C {lab_pin.sym} -2660 640 0 0 {name=l201 lab=gp}
+N -2580 670 -2580 930 {lab=vgnf_trip_b}
+N -2580 930 -2580 1150 {lab=vgnf_trip_b}
+C {lab_wire.sym} -2580 800 0 0 {name=l202 lab=vgnf_trip_b}
+T {loop copy on gp} -2560 672 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -2600 1180 0 0 {name=MDNC model=nfet_01v8 W=0.42 L=7 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+N -2580 1210 -2580 1280 {lab=vss}
+N -2580 1180 -2540 1180 {lab=vss}
+C {lab_pin.sym} -2540 1180 0 1 {name=l203 lab=vss}
+N -2620 1180 -2660 1180 {lab=vgnf}
+C {lab_pin.sym} -2660 1180 0 0 {name=l204 lab=vgnf}
+T {0.36x MDPC, pulls
+at vgnf 80 to 120 mV high} -2560 1212 0 0 0.25 0.25 {}
+
+N -2580 930 -2380 930 {lab=vgnf_trip_b}
+C {sky130_fd_pr/nfet_01v8.sym} -2400 1180 0 0 {name=MDOD model=nfet_01v8 W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+N -2380 1150 -2380 930 {lab=vgnf_trip_b}
+N -2380 1210 -2380 1280 {lab=vss}
+N -2380 1180 -2340 1180 {lab=vss}
+C {lab_pin.sym} -2340 1180 0 1 {name=l205 lab=vss}
+N -2420 1180 -2460 1180 {lab=vgnf_low}
+C {lab_pin.sym} -2460 1180 0 0 {name=l206 lab=vgnf_low}
+T {minimum,
+vgnf low trips too} -2360 1212 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} -2160 640 0 0 {name=MDPD model=pfet_01v8 W=1 L=6 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 spiceprefix=X}
+N -2140 610 -2140 560 {lab=vdd}
+N -2140 640 -2100 640 {lab=vdd}
+C {lab_pin.sym} -2100 640 0 1 {name=l207 lab=vdd}
+N -2180 640 -2220 640 {lab=gp}
+C {lab_pin.sym} -2220 640 0 0 {name=l208 lab=gp}
+N -2140 670 -2140 1150 {lab=vgnf_low}
+C {lab_wire.sym} -2140 900 0 0 {name=l209 lab=vgnf_low}
+T {L=6 as MDPB} -2120 672 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -2160 1180 0 0 {name=MDND model=nfet_01v8 W=3.5 L=7 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0828571 nrs=0.0828571 sa=0 sb=0 sd=0 spiceprefix=X}
+N -2140 1210 -2140 1280 {lab=vss}
+N -2140 1180 -2100 1180 {lab=vss}
+C {lab_pin.sym} -2100 1180 0 1 {name=l210 lab=vss}
+N -2180 1180 -2220 1180 {lab=vgnf}
+C {lab_pin.sym} -2220 1180 0 0 {name=l211 lab=vgnf}
+T {5x MDPD, rises
+at vgnf 75 to 105 mV low} -2120 1212 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} -1900 640 0 0 {name=MBYL model=pfet_01v8 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 spiceprefix=X}
+N -1880 610 -1880 560 {lab=vdd}
+N -1880 640 -1840 640 {lab=vdd}
+C {lab_pin.sym} -1840 640 0 1 {name=l212 lab=vdd}
+N -1920 640 -1960 640 {lab=gpf}
+C {lab_pin.sym} -1960 640 0 0 {name=l213 lab=gpf}
+N -1880 670 -1880 720 {lab=hold_feed}
+N -1880 720 -1680 720 {lab=hold_feed}
+C {lab_wire.sym} -1780 720 0 0 {name=l214 lab=hold_feed}
+T {about 0.6 uA, so hold needs
+0.4 us to cross mid-supply
+and a supply spike cannot
+close the bypass} -1820 420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1900 780 0 0 {name=MBYA model=pfet_01v8 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 spiceprefix=X}
+N -1880 720 -1880 750 {lab=hold_feed}
+N -1880 780 -1840 780 {lab=vdd}
+C {lab_pin.sym} -1840 780 0 1 {name=l215 lab=vdd}
+N -1920 780 -1960 780 {lab=gpf_trip_b}
+C {lab_pin.sym} -1960 780 0 0 {name=l216 lab=gpf_trip_b}
+N -1880 810 -1880 860 {lab=hold}
+N -1880 860 -1680 860 {lab=hold}
+C {sky130_fd_pr/pfet_01v8.sym} -1700 780 0 0 {name=MBYC model=pfet_01v8 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 spiceprefix=X}
+N -1680 720 -1680 750 {lab=hold_feed}
+N -1680 780 -1640 780 {lab=vdd}
+C {lab_pin.sym} -1640 780 0 1 {name=l217 lab=vdd}
+N -1720 780 -1760 780 {lab=vgnf_trip_b}
+C {lab_pin.sym} -1760 780 0 0 {name=l218 lab=vgnf_trip_b}
+N -1680 810 -1680 860 {lab=hold}
+N -1680 860 -1600 860 {lab=hold}
+C {lab_pin.sym} -1600 860 0 1 {name=l219 lab=hold}
+T {switches into hold
+beside MBYS} -1860 892 0 0 0.25 0.25 {}
