@@ -203,3 +203,21 @@ schematic netlists unless the row says otherwise.
        random error is common to all outputs and trimmed out.
      - project stretch row ``drift`` (``drift`` bench) at every corner, and
        ``trim_low``, ``trim_high`` and ``accuracy``.
+   * - 20
+     - A droop of VDD to 0.9 to 1.2 V for a few microseconds does not reset
+       the block but leaves the bypass open while the loop is out of
+       regulation, so ``gpf`` and ``vgnf`` lag their source lines by 0.1 to
+       0.7 V and settle through R_f·C_f. The outputs took 21 to 25 us to
+       come back within 1 % at tt, ss_cold, ff_hot and 85 C with res high
+       (extracted).
+     - high
+     - A detector pulls ``hold`` high beside MBYS. Four current comparators
+       set a loop copy on a filtered line against a copy on the other
+       polarity's source line (PMOS on ``gpf`` against NMOS on ``vgn``, PMOS
+       on ``gp`` against NMOS on ``vgnf``), one for each direction, and trip
+       at 55 to 120 mV. Two series NMOS on ``rtop`` pull the same node when
+       the loop has lost regulation. A limiter on ``gpf`` feeds ``hold``
+       with about 0.6 uA, so a single supply spike cannot close the bypass.
+       Only gates sit on ``gpf`` and ``vgnf``.
+     - project rows ``droop_recovery`` and ``droop_shift`` (``droop``
+       bench) at every corner, and the crossing ``ss_hot_high_rc``.

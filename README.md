@@ -25,7 +25,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), tells you how to integrate,
 
 The OTA drives the gate line `gp` of every PMOS mirror unit. The reference branch carries the loop current into `rref`, whose top node `rtop` goes back to the OTA's non-inverting input, so in regulation `rtop` equals `vhalf` and the current is 0.6 V over the trimmed resistance. The cascode gates `vcp` and `vcn` come from diode replicas of the cascodes, running denser than the cascodes and stacked on triode replicas of the mirror units, so they track the output current. Both lines are decoupled to their rails inside the bank. Each self-biased block has a start-up device that senses current and is off once the loop runs.
 
-The source units MP1 to MP4 hang on `gpf`, which follows `gp` through about 300 kOhm of res_high_po and is held to VDD by the unit gates and a MOS capacitor, and the sink units MN1 to MN4 hang on `vgnf` in the same way. No DC current flows in either resistor, so accuracy and matching are those of the unfiltered mirror. The filter corner lies near 55 kHz, so ripple between the loop's bandwidth and tens of MHz is divided by the filter. A transmission gate across each resistor is closed while `pd` is high and while the bank start-up runs, and it is released a few microseconds after the loop current flows, so after power-up or wake-up the filtered lines start from their source lines instead of settling through the filter's time constant.
+The source units MP1 to MP4 hang on `gpf`, which follows `gp` through about 300 kOhm of res_high_po and is held to VDD by the unit gates and a MOS capacitor, and the sink units MN1 to MN4 hang on `vgnf` in the same way. No DC current flows in either resistor, so accuracy and matching are those of the unfiltered mirror. The filter corner lies near 55 kHz, so ripple between the loop's bandwidth and tens of MHz is divided by the filter. A transmission gate across each resistor is closed while `pd` is high and while the bank start-up runs, and it is released a few microseconds after the loop current flows, so after power-up or wake-up the filtered lines start from their source lines instead of settling through the filter's time constant. A detector in the bank also closes the bypass while a filtered line is more than about 55 to 120 mV from its source line, or while `rtop` stands well above 0.6 V because the loop has lost regulation, so the block also recovers from a supply droop within a few microseconds.
 
 ## Ports
 

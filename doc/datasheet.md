@@ -148,6 +148,21 @@ While `pd` is high every output is off and the block draws well under 1 uA from 
 
 ![Wake-up waveforms](wakeup.png)
 
+## Supply droops
+
+A droop of vdd that does not reset the block takes the regulation loop out of regulation, and the filtered gate lines `gpf` and `vgnf` can then follow their source lines only through the filters. A detector in the bank closes the filter bypass while a filtered line is more than about 55 to 120 mV from its source line, or while `rtop` is above about 0.9 V, and the slow release of the bypass keeps the lines together while the loop settles again. The detector draws about 0.6 uA from vdd. A single supply spike of 0.3 V for up to 100 ns does not close the bypass, and neither does 20 mV of supply ripple at any frequency from 100 kHz to 100 MHz, so the filters keep working in normal operation.
+
+Recovery is the last exit of any output from 1 % of its settled value, counted from the moment vdd is back within 1 % of its supply. The `droop` bench drops vdd from the corner's supply to 0, 0.6, 0.9, 1.05, 1.2, 1.35, 1.45 and 1.5 V for 1, 3 and 10 us (width at half depth, 100 ns edges), and each droop starts from a settled state.
+
+| Corner | Worst recovery | Worst case | Settled shift |
+|---|---|---|---|
+| tt | 2.24 us | 1.05 V, 10 us | 0.002 % |
+| ss_cold | 9.02 us | 1.5 V, 10 us | 0.010 % |
+| ff_hot | 1.89 us | 0.9 V, 10 us | 0.001 % |
+| ss_hot_high_rc | 8.25 us | 1.45 V, 10 us | 0.005 % |
+
+These are extracted figures from `python3 -m leeward.bench droop --extracted` at each corner, 2026-12-25. The slowest cases are shallow droops, which leave the lines inside the detector's window to settle through the filters. A droop to 0 V resets the block, which then recovers as from a power-up in 1 to 2 us. If your supply can droop below 1.62 V, allow for these times before you rely on the bias currents again.
+
 ## Quiescent current
 
 The block draws about 67 uA from vdd at tt on top of the four sourced currents. The budget behind it is 10 uA in the reference branch, 10 uA feeding the NMOS reference, 2.5 uA in each cascode-bias branch, 35 uA in the OTA and 5 uA in the self-biased reference. The figure is taken from a transient, so a self-biased block cannot sit at zero current in it.

@@ -42,6 +42,20 @@ With those shields on vdd in the PMOS bank, every source output and `rtop` had a
 ### Isolation peak still over 1 % (third attempt)
 The same change was the third attempt at `isolation_peak`: the sinks now leave the bank in an order that no drain stub crosses, which took the sink-to-sink coupling under 0.1 fF. The peak fell to 1.9 to 2.25 % (`python3 -m leeward.bench isolation --extracted`, tt, ss_cold and ff_hot), and it lasts about a nanosecond, while the edge itself rises. What remains couples through each output's own cascode (about 7 fF from the output to its cascode source and 5 fF to `vcp`), which the cascode cell sets. One femtofarad between two outputs is already 6 % of 10 uA at 0.6 V/ns, so the row is left open with its best figure in `signoff/pending`. The deviation 1 us after the edge, which the filtered lines and the decoupled cascode lines govern, is 0.05 % at worst against its 0.1 % row.
 
+## Supply droops
+
+### Filtered lines lag after a droop
+With the bypass closed only in power-down and during start-up, a droop of vdd that keeps the block alive left `gpf` and `vgnf` up to 0.5 V from their source lines once vdd returned, and the outputs took 23.5 us at tt (0.9 V for 10 us), 21.6 us at ss_cold and 21.2 us at ff_hot (1.2 V and 0.9 V for 10 us) and 25.0 us at 85 C with res high to come back within 1 % (`python3 -m leeward.bench droop --extracted`). A detector now closes the bypass, see below.
+
+### One pull-up for both comparators
+The first detector joined the two comparator outputs through an NMOS with its gate at vdd and drove one pull-up into `hold`. A tripping comparator then had to overcome the other comparator's source as well, so its output fell only to about 0.8 V, `hold` did not pass mid-supply, and recovery was still 14 to 15 us at 1.35 V for 10 us (droop deck with the detector added to the extracted bank, tt and ss_cold). Each comparator now has its own switch into `hold`.
+
+### Lag left below the comparator threshold
+With the four comparators alone, recovery at ss_cold reached 18.0 us after a droop to 1.45 V for 3 us. The loop returns out of regulation (`rtop` near 1.5 V for about half a microsecond) and slews `gp` back by about 0.17 V, which leaves `gpf` about 70 mV behind, under the comparator's threshold. One percent of the output is only about 0.5 mV on `gpf` at ss_cold, so the filter needs about 17 us to settle from there. Two series NMOS on `rtop` now pull the same comparator node when the loop has lost regulation, and the worst recovery at ss_cold fell to 3.3 us.
+
+### Supply spikes closed the bypass
+A pull-up switch of W = 0.42 um, L = 1 um fed from vdd closed the bypass after a single 0.3 V, 20 ns step of vdd at ff_hot, because the loop leaves regulation for about 0.1 us after such a step and the `rtop` devices trip. The switches are now fed through a limiter on `gpf` of about 0.6 uA, so `hold` needs about 0.4 us of a tripped comparator to pass mid-supply. Steps of 0.3 V up or down and 0.5 V down lasting up to 100 ns now leave `hold` under 0.4 V at ss_cold and ff_hot, and the droop recovery is unchanged.
+
 ## Drift over temperature
 
 ### Drift stretch row missed at ss_cold
