@@ -17,17 +17,17 @@ array set size {
     MKNF  {w 0.42 l 0.15}
     MIP   {w 1 l 0.15}
     MIN   {w 0.42 l 0.15}
-    MPR   {w 10 l 4 nf 4}
+    MPR   {w 8 l 6 nf 4}
     MPCR  {w 0.8 l 1}
-    MPB   {w 10 l 4 nf 2}
+    MPB   {w 8 l 6 nf 2}
     MPCB  {w 10 l 0.5}
-    MPS   {w 4 l 4}
+    MPS   {w 3.2 l 6}
     MPCS  {w 2 l 0.5}
-    MPI   {w 0.42 l 4}
+    MPI   {w 0.42 l 7.5}
     MNCB  {w 5 l 0.5}
-    MNB   {w 7.5 l 7}
+    MNB   {w 7.5 l 9}
     MNCR  {w 0.5 l 2}
-    MNR   {w 7.5 l 7 nf 2}
+    MNR   {w 7.5 l 9 nf 2}
     MNS   {w 1 l 1}
     MNI   {w 1 l 0.5}
     MNP   {w 0.42 l 0.15}
@@ -62,11 +62,11 @@ set filter_segments 12
 # passes under another sink's track.
 set pmos_bank {
     prefix_m mp prefix_c mpc tap n rail vdd bias vcp
-    mirror_type sky130_fd_pr__pfet_01v8 mirror_w 10 mirror_l 4
+    mirror_type sky130_fd_pr__pfet_01v8 mirror_w 8 mirror_l 6
     cascode_type sky130_fd_pr__pfet_01v8_lvt cascode_w 10 cascode_l 1
     order_a {D 0 1 2 3 4 5 5 4 3 2 1 0 D}
     order_b {D 0 1 2 3 4 5 5 4 3 2 1 0 D}
-    pitch 10.0 join_out 0.65
+    pitch 14.0 join_out 0.65
     gate_plain gp gate_filtered gpf gates {gp gpf gpf gpf gpf gp}
     inner {p0 p1 p2 p3 p4 p5}
     drains {rtop src0 src1 src2 src3 vgn}
@@ -75,11 +75,11 @@ set pmos_bank {
 
 set nmos_bank {
     prefix_m mn prefix_c mnc tap p rail vss bias vcn
-    mirror_type sky130_fd_pr__nfet_01v8 mirror_w 7.5 mirror_l 7
+    mirror_type sky130_fd_pr__nfet_01v8 mirror_w 7.5 mirror_l 9
     cascode_type sky130_fd_pr__nfet_01v8 cascode_w 5 cascode_l 0.5
     order_a {D 0 1 2 3 4 D}
     order_b {D 4 3 2 1 0 D}
-    pitch 16.0 join_out 8.0
+    pitch 20.0 join_out 8.0
     gate_plain vgn gate_filtered vgnf gates {vgn vgnf vgnf vgnf vgnf}
     inner {n0 n1 n2 n3 n4}
     drains {vgn snk0 snk1 snk2 snk3}

@@ -38,7 +38,7 @@ C {iopin.sym} 6060 120 0 0 {name=p13 lab=snk3}
 N -3860 -480 5900 -480 {lab=vdd}
 N -3860 300 5900 300 {lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 400 -380 0 0 {name=MPR model=pfet_01v8 W=40 L=4 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -380 0 0 {name=MPR model=pfet_01v8 W=32 L=6 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0.0090625 nrs=0.0090625 sa=0 sb=0 sd=0 spiceprefix=X}
 N 420 -410 420 -480 {lab=vdd}
 N 380 -380 340 -380 {lab=gp}
 C {lab_pin.sym} 340 -380 0 0 {name=l1 lab=gp}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 460 60 0 1 {name=l7 lab=vss}
 N 420 90 420 170 {lab=nb}
 C {lab_wire.sym} 420 130 0 0 {name=l8 lab=nb}
 T {quarter cascode} 440 92 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MNB model=nfet_01v8 W=7.5 L=7 nf=1 mult=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0.0386667 nrs=0.0386667 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MNB model=nfet_01v8 W=7.5 L=9 nf=1 mult=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0.0386667 nrs=0.0386667 sa=0 sb=0 sd=0 spiceprefix=X}
 N 380 200 340 200 {lab=vgn}
 C {lab_pin.sym} 340 200 0 0 {name=l9 lab=vgn}
 N 420 200 460 200 {lab=vss}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 460 200 0 1 {name=l10 lab=vss}
 N 420 230 420 300 {lab=vss}
 T {quarter unit, 2.5 uA} 440 232 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 800 -380 0 0 {name=MPB model=pfet_01v8 W=20 L=4 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -380 0 0 {name=MPB model=pfet_01v8 W=16 L=6 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 spiceprefix=X}
 N 820 -410 820 -480 {lab=vdd}
 N 780 -380 740 -380 {lab=gp}
 C {lab_pin.sym} 740 -380 0 0 {name=l11 lab=gp}
@@ -103,7 +103,7 @@ N 820 90 820 170 {lab=nr}
 C {lab_wire.sym} 820 130 0 0 {name=l18 lab=nr}
 T {dense diode sets
 VDS(MN) near 0.25 V} 840 92 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MNR model=nfet_01v8 W=15 L=7 nf=2 mult=1 ad=2.175 as=4.35 pd=15.58 ps=31.16 nrd=0.0193333 nrs=0.0193333 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MNR model=nfet_01v8 W=15 L=9 nf=2 mult=1 ad=2.175 as=4.35 pd=15.58 ps=31.16 nrd=0.0193333 nrs=0.0193333 sa=0 sb=0 sd=0 spiceprefix=X}
 N 780 200 740 200 {lab=vgn}
 C {lab_pin.sym} 740 200 0 0 {name=l19 lab=vgn}
 N 820 200 860 200 {lab=vss}
@@ -112,7 +112,7 @@ N 820 230 820 300 {lab=vss}
 T {triode replica, 2x the
 width 2.5 uA needs} 840 232 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -380 0 0 {name=MPS model=pfet_01v8 W=4 L=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -380 0 0 {name=MPS model=pfet_01v8 W=3.2 L=6 nf=1 mult=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 nrd=0.090625 nrs=0.090625 sa=0 sb=0 sd=0 spiceprefix=X}
 N 1220 -410 1220 -480 {lab=vdd}
 N 1180 -380 1140 -380 {lab=gp}
 C {lab_pin.sym} 1140 -380 0 0 {name=l21 lab=gp}
@@ -142,7 +142,7 @@ N 1220 100 1540 100 {lab=sense}
 N 1540 100 1540 200 {lab=sense}
 N 1540 200 1580 200 {lab=sense}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -380 0 0 {name=MPI model=pfet_01v8 W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -380 0 0 {name=MPI model=pfet_01v8 W=0.42 L=7.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
 N 1620 -410 1620 -480 {lab=vdd}
 N 1580 -380 1540 -380 {lab=gp}
 C {lab_pin.sym} 1540 -380 0 0 {name=l28 lab=gp}
@@ -151,8 +151,8 @@ C {lab_pin.sym} 1660 -380 0 1 {name=l29 lab=vdd}
 N 1620 -350 1620 120 {lab=st}
 N 1620 120 1620 170 {lab=st}
 C {lab_wire.sym} 1620 -100 0 0 {name=l30 lab=st}
-T {weak pull-up, gp copy
-near 0.1 uA} 1640 -348 0 0 0.25 0.25 {}
+T {weak pull-up, gp copy near 0.1 uA,
+longer than a unit at minimum W} 1640 -348 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MNI model=nfet_01v8 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 spiceprefix=X}
 N 1620 200 1660 200 {lab=vss}
 C {lab_pin.sym} 1660 200 0 1 {name=l31 lab=vss}
@@ -237,7 +237,7 @@ N 3220 170 3220 120 {lab=vcn}
 C {lab_pin.sym} 3220 120 0 1 {name=l51 lab=vcn}
 T {vcn to vss} 3240 232 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 3600 -380 0 0 {name=MPD0 model=pfet_01v8 W=80 L=4 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -380 0 0 {name=MPD0 model=pfet_01v8 W=64 L=6 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.00453125 nrs=0.00453125 sa=0 sb=0 sd=0 spiceprefix=X}
 N 3620 -410 3620 -480 {lab=vdd}
 N 3620 -380 3660 -380 {lab=vdd}
 C {lab_pin.sym} 3660 -380 0 1 {name=l52 lab=vdd}
@@ -247,7 +247,7 @@ N 3540 -330 3540 -480 {lab=vdd}
 N 3580 -380 3540 -380 {lab=vdd}
 T {dummy} 3640 -348 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 3920 -380 0 0 {name=MP0 model=pfet_01v8 W=80 L=4 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3920 -380 0 0 {name=MP0 model=pfet_01v8 W=64 L=6 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.00453125 nrs=0.00453125 sa=0 sb=0 sd=0 spiceprefix=X}
 N 3940 -410 3940 -480 {lab=vdd}
 N 3900 -380 3860 -380 {lab=gp}
 C {lab_pin.sym} 3860 -380 0 0 {name=l53 lab=gp}
@@ -255,7 +255,8 @@ N 3940 -380 3980 -380 {lab=vdd}
 C {lab_pin.sym} 3980 -380 0 1 {name=l54 lab=vdd}
 N 3940 -350 3940 -270 {lab=p0}
 C {lab_wire.sym} 3940 -310 0 0 {name=l55 lab=p0}
-T {unit, 320 um2 for 0.3% sigma} 3960 -348 0 0 0.25 0.25 {}
+T {unit, 384 um2, long so gm/I
+is near 11 and sigma 0.32%} 3960 -348 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3920 -240 0 0 {name=MPC0 model=pfet_01v8_lvt W=80 L=1 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 spiceprefix=X}
 N 3900 -240 3860 -240 {lab=vcp}
 C {lab_pin.sym} 3860 -240 0 0 {name=l56 lab=vcp}
@@ -266,7 +267,7 @@ C {lab_pin.sym} 3940 -150 0 1 {name=l58 lab=rtop}
 T {LVT cascode, low VSG
 for headroom} 3960 -208 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 4240 -380 0 0 {name=MP5 model=pfet_01v8 W=80 L=4 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4240 -380 0 0 {name=MP5 model=pfet_01v8 W=64 L=6 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.00453125 nrs=0.00453125 sa=0 sb=0 sd=0 spiceprefix=X}
 N 4260 -410 4260 -480 {lab=vdd}
 N 4220 -380 4180 -380 {lab=gp}
 C {lab_pin.sym} 4180 -380 0 0 {name=l59 lab=gp}
@@ -293,14 +294,14 @@ C {lab_pin.sym} 4300 60 0 1 {name=l66 lab=vss}
 N 4260 90 4260 170 {lab=n0}
 C {lab_wire.sym} 4260 130 0 0 {name=l67 lab=n0}
 T {cascode} 4280 92 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4240 200 0 0 {name=MN0 model=nfet_01v8 W=30 L=7 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4240 200 0 0 {name=MN0 model=nfet_01v8 W=30 L=9 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
 N 4260 200 4300 200 {lab=vss}
 C {lab_pin.sym} 4300 200 0 1 {name=l68 lab=vss}
 N 4260 230 4260 300 {lab=vss}
-T {unit, 210 um2 for 0.3% sigma,
+T {unit, 270 um2 for 0.25% sigma,
 4 fingers to interleave in pairs} 4280 232 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 3920 200 0 0 {name=MND0 model=nfet_01v8 W=30 L=7 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3920 200 0 0 {name=MND0 model=nfet_01v8 W=30 L=9 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
 N 3940 230 3940 300 {lab=vss}
 N 3940 200 3980 200 {lab=vss}
 C {lab_pin.sym} 3980 200 0 1 {name=l69 lab=vss}
@@ -310,7 +311,7 @@ N 3860 150 3860 300 {lab=vss}
 N 3900 200 3860 200 {lab=vss}
 T {dummy} 3960 232 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 4560 -380 0 0 {name=MP1 model=pfet_01v8 W=80 L=4 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4560 -380 0 0 {name=MP1 model=pfet_01v8 W=64 L=6 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.00453125 nrs=0.00453125 sa=0 sb=0 sd=0 spiceprefix=X}
 N 4580 -410 4580 -480 {lab=vdd}
 N 4540 -380 4500 -380 {lab=gpf}
 C {lab_pin.sym} 4500 -380 0 0 {name=l70 lab=gpf}
@@ -334,14 +335,14 @@ N 4580 30 4580 -20 {lab=snk0}
 C {lab_pin.sym} 4580 -20 0 1 {name=l78 lab=snk0}
 N 4580 90 4580 170 {lab=n1}
 C {lab_wire.sym} 4580 130 0 0 {name=l79 lab=n1}
-C {sky130_fd_pr/nfet_01v8.sym} 4560 200 0 0 {name=MN1 model=nfet_01v8 W=30 L=7 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4560 200 0 0 {name=MN1 model=nfet_01v8 W=30 L=9 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
 N 4540 200 4500 200 {lab=vgnf}
 C {lab_pin.sym} 4500 200 0 0 {name=l80 lab=vgnf}
 N 4580 200 4620 200 {lab=vss}
 C {lab_pin.sym} 4620 200 0 1 {name=l81 lab=vss}
 N 4580 230 4580 300 {lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 4880 -380 0 0 {name=MP2 model=pfet_01v8 W=80 L=4 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4880 -380 0 0 {name=MP2 model=pfet_01v8 W=64 L=6 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.00453125 nrs=0.00453125 sa=0 sb=0 sd=0 spiceprefix=X}
 N 4900 -410 4900 -480 {lab=vdd}
 N 4860 -380 4820 -380 {lab=gpf}
 C {lab_pin.sym} 4820 -380 0 0 {name=l82 lab=gpf}
@@ -365,14 +366,14 @@ N 4900 30 4900 -20 {lab=snk1}
 C {lab_pin.sym} 4900 -20 0 1 {name=l90 lab=snk1}
 N 4900 90 4900 170 {lab=n2}
 C {lab_wire.sym} 4900 130 0 0 {name=l91 lab=n2}
-C {sky130_fd_pr/nfet_01v8.sym} 4880 200 0 0 {name=MN2 model=nfet_01v8 W=30 L=7 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4880 200 0 0 {name=MN2 model=nfet_01v8 W=30 L=9 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
 N 4860 200 4820 200 {lab=vgnf}
 C {lab_pin.sym} 4820 200 0 0 {name=l92 lab=vgnf}
 N 4900 200 4940 200 {lab=vss}
 C {lab_pin.sym} 4940 200 0 1 {name=l93 lab=vss}
 N 4900 230 4900 300 {lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 5200 -380 0 0 {name=MP3 model=pfet_01v8 W=80 L=4 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 -380 0 0 {name=MP3 model=pfet_01v8 W=64 L=6 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.00453125 nrs=0.00453125 sa=0 sb=0 sd=0 spiceprefix=X}
 N 5220 -410 5220 -480 {lab=vdd}
 N 5180 -380 5140 -380 {lab=gpf}
 C {lab_pin.sym} 5140 -380 0 0 {name=l94 lab=gpf}
@@ -396,14 +397,14 @@ N 5220 30 5220 -20 {lab=snk2}
 C {lab_pin.sym} 5220 -20 0 1 {name=l102 lab=snk2}
 N 5220 90 5220 170 {lab=n3}
 C {lab_wire.sym} 5220 130 0 0 {name=l103 lab=n3}
-C {sky130_fd_pr/nfet_01v8.sym} 5200 200 0 0 {name=MN3 model=nfet_01v8 W=30 L=7 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 200 0 0 {name=MN3 model=nfet_01v8 W=30 L=9 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
 N 5180 200 5140 200 {lab=vgnf}
 C {lab_pin.sym} 5140 200 0 0 {name=l104 lab=vgnf}
 N 5220 200 5260 200 {lab=vss}
 C {lab_pin.sym} 5260 200 0 1 {name=l105 lab=vss}
 N 5220 230 5220 300 {lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 5520 -380 0 0 {name=MP4 model=pfet_01v8 W=80 L=4 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5520 -380 0 0 {name=MP4 model=pfet_01v8 W=64 L=6 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.00453125 nrs=0.00453125 sa=0 sb=0 sd=0 spiceprefix=X}
 N 5540 -410 5540 -480 {lab=vdd}
 N 5500 -380 5460 -380 {lab=gpf}
 C {lab_pin.sym} 5460 -380 0 0 {name=l106 lab=gpf}
@@ -427,14 +428,14 @@ N 5540 30 5540 -20 {lab=snk3}
 C {lab_pin.sym} 5540 -20 0 1 {name=l114 lab=snk3}
 N 5540 90 5540 170 {lab=n4}
 C {lab_wire.sym} 5540 130 0 0 {name=l115 lab=n4}
-C {sky130_fd_pr/nfet_01v8.sym} 5520 200 0 0 {name=MN4 model=nfet_01v8 W=30 L=7 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5520 200 0 0 {name=MN4 model=nfet_01v8 W=30 L=9 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
 N 5500 200 5460 200 {lab=vgnf}
 C {lab_pin.sym} 5460 200 0 0 {name=l116 lab=vgnf}
 N 5540 200 5580 200 {lab=vss}
 C {lab_pin.sym} 5580 200 0 1 {name=l117 lab=vss}
 N 5540 230 5540 300 {lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 5840 -380 0 0 {name=MPD1 model=pfet_01v8 W=80 L=4 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5840 -380 0 0 {name=MPD1 model=pfet_01v8 W=64 L=6 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.00453125 nrs=0.00453125 sa=0 sb=0 sd=0 spiceprefix=X}
 N 5860 -410 5860 -480 {lab=vdd}
 N 5860 -380 5900 -380 {lab=vdd}
 C {lab_pin.sym} 5900 -380 0 1 {name=l118 lab=vdd}
@@ -443,7 +444,7 @@ N 5860 -330 5780 -330 {lab=vdd}
 N 5780 -330 5780 -480 {lab=vdd}
 N 5820 -380 5780 -380 {lab=vdd}
 T {dummy} 5880 -348 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5840 200 0 0 {name=MND1 model=nfet_01v8 W=30 L=7 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5840 200 0 0 {name=MND1 model=nfet_01v8 W=30 L=9 nf=4 mult=1 ad=4.35 as=6.525 pd=31.16 ps=46.74 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 spiceprefix=X}
 N 5860 230 5860 300 {lab=vss}
 N 5860 200 5900 200 {lab=vss}
 C {lab_pin.sym} 5900 200 0 1 {name=l119 lab=vss}
