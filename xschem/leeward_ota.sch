@@ -123,9 +123,10 @@ N 760 130 760 300 {lab=vss}
 N 760 100 860 100 {lab=vss}
 N 860 100 860 300 {lab=vss}
 
-C {sky130_fd_pr/res_high_po.sym} 970 -120 3 1 {name=RZ model=res_high_po W=1.41 L=14 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 970 -120 3 1 {name=RZ model=res_high_po W=1.41 L=20 mult=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -120 1 0 {name=CC model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
-T {nulling, about 3.5k} 1000 -200 0 0 0.25 0.25 {}
+T {nulling, about 4.8k, zero near
+the loop crossover} 1000 -200 0 0 0.25 0.25 {}
 T {sets GBW near 500 kHz} 1245 -100 0 0 0.25 0.25 {}
 N 940 -20 940 -120 {lab=x}
 N 1000 -120 1080 -120 {lab=z}
