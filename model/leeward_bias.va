@@ -14,13 +14,13 @@ module leeward_bias(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4, pd,
     // (python3 -m leeward.model --extracted). Fit each corner with the model bench.
 
     // reference divider
-    parameter real ratio = 0.5 from (0:1);
-    parameter real rdiv = 238.1e3 from (0:inf);
+    parameter real ratio = 0.50002 from (0:1);
+    parameter real rdiv = 237.50e3 from (0:inf);
 
     // loop offset at the trim supply, and its supply slope
     parameter real vnom = 1.8 from (0:inf);
-    parameter real voffset = 76.8e-6;
-    parameter real voffset_slope = 0.299e-3;
+    parameter real voffset = 62.7e-6;
+    parameter real voffset_slope = 0.306e-3;
 
     // ladder with every segment in, and the resistance that each trim bit shorts
     parameter real rladder = 76.590e3 from (0:inf);
@@ -31,29 +31,29 @@ module leeward_bias(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4, pd,
     parameter real rbit4 = 14.717e3;
 
     // mirror gain of each output over the reference branch, and its supply slope (1/V)
-    parameter real gain_src0 = 0.99974;
-    parameter real gain_src1 = 0.99974;
-    parameter real gain_src2 = 0.99974;
-    parameter real gain_src3 = 0.99974;
-    parameter real gain_snk0 = 1.00017;
-    parameter real gain_snk1 = 1.00017;
-    parameter real gain_snk2 = 1.00017;
-    parameter real gain_snk3 = 1.00017;
-    parameter real slope_src0 = -0.35e-3;
-    parameter real slope_src1 = -0.35e-3;
-    parameter real slope_src2 = -0.35e-3;
-    parameter real slope_src3 = -0.35e-3;
-    parameter real slope_snk0 = 0.45e-3;
-    parameter real slope_snk1 = 0.45e-3;
-    parameter real slope_snk2 = 0.45e-3;
-    parameter real slope_snk3 = 0.45e-3;
+    parameter real gain_src0 = 0.99964;
+    parameter real gain_src1 = 0.99964;
+    parameter real gain_src2 = 0.99964;
+    parameter real gain_src3 = 0.99964;
+    parameter real gain_snk0 = 1.00013;
+    parameter real gain_snk1 = 1.00013;
+    parameter real gain_snk2 = 1.00013;
+    parameter real gain_snk3 = 1.00013;
+    parameter real slope_src0 = -0.48e-3;
+    parameter real slope_src1 = -0.48e-3;
+    parameter real slope_src2 = -0.48e-3;
+    parameter real slope_src3 = -0.48e-3;
+    parameter real slope_snk0 = 0.49e-3;
+    parameter real slope_snk1 = 0.49e-3;
+    parameter real slope_snk2 = 0.49e-3;
+    parameter real slope_snk3 = 0.49e-3;
 
     // relative output conductance about mid-rail (1/V of headroom)
-    parameter real lambda_src = 0.92e-3;
-    parameter real lambda_snk = 0.86e-3;
+    parameter real lambda_src = 1.27e-3;
+    parameter real lambda_snk = 0.92e-3;
 
     // supply current without the sourced outputs
-    parameter real iq = 66.17e-6 from [0:inf);
+    parameter real iq = 67.11e-6 from [0:inf);
     parameter real iq_slope = 5.6e-6;
     parameter real ioff = 10e-9 from [0:inf);
 
