@@ -61,6 +61,17 @@ With the four comparators alone, recovery at ss_cold reached 18.0 us after a dro
 ### Supply spikes closed the bypass
 A pull-up switch of W = 0.42 um, L = 1 um fed from vdd closed the bypass after a single 0.3 V, 20 ns step of vdd at ff_hot, because the loop leaves regulation for about 0.1 us after such a step and the `rtop` devices trip. The switches are now fed through a limiter on `gpf` of about 0.6 uA, so `hold` needs about 0.4 us of a tripped comparator to pass mid-supply. Steps of 0.3 V up or down and 0.5 V down lasting up to 100 ns now leave `hold` under 0.4 V at ss_cold and ff_hot, and the droop recovery is unchanged.
 
+## Matching margin
+
+### Matching margin too thin to stand on another draw
+The row's 30-sample mean was 0.453 % on the extracted bank against 0.5 %, and 100 draws gave 0.4655 % with a per-sample standard deviation of 0.172 % (`signoff sim signoff/leeward_bias.toml matching --corner tt --samples 100`). The PMOS units carried about two thirds of the variance (0.43 % per unit against 0.31 % for the NMOS units, gm/I 13.2 /V and 13.4 /V at tt). More PMOS gate area at the same W/L loads `gp`, the loop's own node, and a PMOS unit of W = 80 um, L = 5 um with an NMOS unit of L = 9 um cost 4.5 degrees of phase margin at ss_cold with low passives (57.4 deg, extracted wiring with the new sizes). The PMOS unit was therefore made longer and narrower (W = 64 um, L = 6 um, gm/I 10.8 /V), which lowers its spread to about 0.32 % at nearly the same gate load, and the NMOS unit was only lengthened (W = 30 um, L = 9 um). Each replica keeps its ratio to a unit (MPI, at minimum width, takes L = 7.5 um). 300 draws then gave 0.3503 % extracted and 0.3335 % on the schematic.
+
+### Wider array raised the isolation peak
+The first layout of the larger units (PMOS pitch 14 um, NMOS pitch 20 um) raised the coupling between neighbouring inner tracks from 17.8 to 24.6 fF, and the isolation peak, then still open, rose from 2.26 % to 2.44 % at ss_cold (`python3 -m leeward.bench isolation --extracted`). The rail shields between the inner tracks (fourth isolation attempt above) removed that path, and the larger units were drawn on that layout.
+
+### Phase margin eaten by the larger units and the detector
+With the larger units and the droop detector together, the phase margin at ss_cold with low passives fell from 61.9 to 55.4 degrees, and at ff_hot from 70.1 to 62.5 degrees (`python3 -m leeward.bench stability --extracted`). The wider array and the detector's `rtop` riser raised the wiring on `rtop` from 80 fF to 119 fF, which lowers the `rtop` pole, and the two detector gates on `rtop` cost another 1.2 degrees (scratch runs of the extracted netlist with those capacitances removed gave 64.2 degrees). The OTA's nulling resistor was lengthened from L = 14 um to L = 20 um (about 3.4 to 4.8 kOhm), which moves the zero of the Miller network down towards the loop's crossover. The phase margin is now at least 66.2 degrees at every corner and crossing, with the loop's unity-gain frequency between 2.4 and 5.3 MHz.
+
 ## Drift over temperature
 
 ### Drift stretch row missed at ss_cold
