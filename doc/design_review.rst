@@ -238,3 +238,50 @@ schematic netlists unless the row says otherwise.
        Only gates sit on ``gpf`` and ``vgnf``.
      - project rows ``droop_recovery`` and ``droop_shift`` (``droop``
        bench) at every corner, and the crossing ``ss_hot_high_rc``.
+   * - 22
+     - The matching row read 0.453 % on the extracted bank against 0.401 %
+       on the bank's schematic with the same 30 seeds, as if extraction
+       cost matching, and another draw of seeds could move a 30-sample mean
+       by several hundredths of a percent.
+     - medium
+     - No loss from extraction. 100 draws gave 0.428 % (per-sample standard
+       deviation 0.144 %) on the schematic and 0.466 % (0.172 %) extracted,
+       1.7 standard errors apart. The kit draws each instance's threshold
+       with a spread of A/sqrt(W·L·mult), where W is the total width and nf
+       does not enter, so one device of eight fingers and eight one-finger
+       devices spread alike (0.448 % against 0.440 % on 300 copies of a
+       unit). The extracted netlist has more instances in another order, so
+       each seed gives it other values. The PMOS units, two thirds of the
+       variance, are now W = 64 um, L = 6 um (gm/I 10.8 /V), and the NMOS
+       units W = 30 um, L = 9 um.
+     - ``matching`` row: 0.343 % (30 samples), 0.315 % with ``--seed 2``,
+       0.337 % on 100 draws with a per-sample standard deviation of
+       0.120 %, extracted.
+   * - 23
+     - The larger units and the droop detector took the phase margin at
+       ss_cold with low passives from 61.9 to 55.4 degrees, because the
+       wiring on ``rtop`` grew from 80 to 119 fF.
+     - medium
+     - The OTA's nulling resistor is 4.8 kOhm (L = 20 um), which moves the
+       Miller zero towards the crossover.
+     - ``stability`` row, and the stability runs of ``make crossings``:
+       66.2 degrees at worst.
+   * - 24
+     - LVS of the whole drawn block would fail on the estimated wire loads,
+       which the top level carries as ideal capacitors.
+     - high
+     - Open until the top level is drawn. The loads will move into an
+       include file that every bench reads, so that the netlist compared
+       by LVS holds none.
+     - Not built yet. The top level is not drawn.
+   * - 25
+     - No bench judges the top-level output routes. 13 fF from a source
+       route to VDD would use up the rest of the ripple row below 10 MHz,
+       and 1 fF between two outputs is 6 % of the current at a 0.6 V/ns
+       edge.
+     - medium
+     - Open until the top level is drawn. The outputs will leave as inside
+       the bank, with vss shields between them and no VDD metal beside a
+       source route, and the ripple and isolation rows will run on the
+       whole block extracted.
+     - Not built yet. The top level is not drawn.

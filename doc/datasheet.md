@@ -51,36 +51,37 @@ Drive the trim and pd pins to 0 or vdd from logic on the same supply. Intermedia
 
 ## Results
 
-Every figure in this table comes from one run of `.ci/run` on a clean clone on 2026-12-25 (`signoff run signoff/leeward_bias.toml`, which ended SIGNOFF OPEN with the isolation peak open, and `signoff run signoff/leeward_bank.toml`, which ended SIGNOFF PASS). In those runs the output bank is its extracted layout (capacitance only) and the divider, self-biased reference, OTA and ladder are schematics with junction areas and estimated wire loads. Such figures are tagged extracted here, while the sign-off table calls them schematic because four of the five leaves have no layout. Typ is tt at 1.8 V and 27 C. Min and max are taken over tt, ss_cold and ff_hot, and over the supply range where the row names it. Accuracy is taken after the one-time trim, and matching before trim.
+Every figure in this table comes from `signoff run signoff/leeward_bias.toml` and `signoff run signoff/leeward_bank.toml` on the final circuit on 2026-12-25, which both ended SIGNOFF PASS, and `.ci/run` on a clean clone of the same commit gave the same figures. In those runs the output bank is its extracted layout (capacitance only) and the divider, self-biased reference, OTA and ladder are schematics with junction areas and estimated wire loads. Such figures are tagged extracted here, while the sign-off table calls them schematic because four of the five leaves have no layout. Typ is tt at 1.8 V and 27 C. Min and max are taken over tt, ss_cold and ff_hot, and over the supply range where the row names it. Accuracy is taken after the one-time trim, and matching before trim.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Tag |
 |---|---|---|---|---|---|---|---|
-| Output current after trim | any output, mid-rail, 27 C, 1.62 to 1.98 V | 9.981 | 9.983 | 10.048 | | uA | extracted |
-| Accuracy after trim | worst output against 10 uA, 27 C, 1.62 to 1.98 V | 0.12 | 0.17 | 0.48 | at most 3 | % | extracted |
-| Matching before trim | sigma of the eight outputs, mean of 30 mismatch samples, tt | | 0.453 | | at most 0.5 | % | extracted |
+| Output current after trim | any output, mid-rail, 27 C, 1.62 to 1.98 V | 9.980 | 9.982 | 10.047 | | uA | extracted |
+| Accuracy after trim | worst output against 10 uA, 27 C, 1.62 to 1.98 V | 0.13 | 0.18 | 0.47 | at most 3 | % | extracted |
+| Matching before trim | sigma of the eight outputs, mean of 30 mismatch samples, tt | | 0.343 | | at most 0.5 | % | extracted |
 | Current at code 0 | tt | | 7.83 | | at most 8.0 | uA | extracted |
 | Current at code 31 | tt | | 12.44 | | at least 12.0 | uA | extracted |
-| Supply rejection | ripple over DC, 20 mV at 100 kHz on vdd, transient | 0.33 | 0.38 | 0.45 | at most 1 (0.5 stretch) | % | extracted |
-| Ripple, 1 kHz to 10 MHz | worst output, 20 mV on vdd, AC | 0.47 | 0.55 | 0.73 | at most 1 (project) | % | extracted |
-| Ripple at 100 MHz | worst output, 20 mV on vdd, AC | 5.60 | 5.70 | 5.70 | | % | extracted |
-| Compliance | departure from the mid-rail current over the output range | 0.075 | 0.075 | 0.111 | at most 1 | % | extracted |
-| Saturation margin | every mirror unit and cascode, outputs at mid-rail | 104.5 | 113.2 | 116.6 | at least 50 (project) | mV | extracted |
-| Phase margin | OTA loop with the reference branch and R(code) | 70.1 | 73.5 | 75.8 | at least 55 | deg | extracted |
-| Loop unity-gain frequency | | 3.64 | 4.00 | 4.57 | | MHz | extracted |
-| Start-up time | to within 1 %, after a 1 us vdd ramp | 1.18 | 1.38 | 2.51 | at most 20 | us | extracted |
+| Supply rejection | ripple over DC, 20 mV at 100 kHz on vdd, transient | 0.29 | 0.34 | 0.41 | at most 1 (0.5 stretch) | % | extracted |
+| Ripple, 1 kHz to 10 MHz | worst output, 20 mV on vdd, AC | 0.44 | 0.48 | 0.60 | at most 1 (project) | % | extracted |
+| Ripple at 100 MHz | worst output, 20 mV on vdd, AC | 5.93 | 6.08 | 6.12 | | % | extracted |
+| Compliance | departure from the mid-rail current over the output range | 0.094 | 0.094 | 0.124 | at most 1 | % | extracted |
+| Saturation margin | every mirror unit and cascode, outputs at mid-rail | 92.4 | 102.9 | 102.9 | at least 50 (project) | mV | extracted |
+| Phase margin | OTA loop with the reference branch and R(code) | 72.8 | 78.3 | 82.8 | at least 55 | deg | extracted |
+| Loop unity-gain frequency | | 3.13 | 3.45 | 3.93 | | MHz | extracted |
+| Start-up time | to within 1 %, after a 1 us vdd ramp | 1.65 | 1.65 | 2.74 | at most 20 | us | extracted |
 | Start-up time | after a 1 ms vdd ramp | 0 | 0 | 0 | at most 20 | us | extracted |
-| Wake-up time | to within 1 %, after pd falls | 3.31 | 5.06 | 7.78 | at most 20 | us | extracted |
-| Quiescent current | vdd current less the sourced outputs, tt | | 66.9 | | at most 90 | uA | extracted |
-| Output current in power-down | largest output | 0.010 | 0.015 | 0.044 | at most 10 (project) | nA | extracted |
-| Supply current in power-down | vdd | 0.12 | 0.52 | 63.7 | at most 500 (project) | nA | extracted |
-| Isolation, peak | other outputs during 0.6 V, 1 ns edges on src0 and snk0 | 1.92 | 2.11 | 2.26 | at most 1 (project), missed | % | extracted |
-| Isolation, 1 us after the edge | | 0.033 | 0.033 | 0.053 | at most 0.1 (project) | % | extracted |
-| Drift after the 27 C trim | worst output against 10 uA, −40 to 85 C, 1.8 V | 1.80 | 1.81 | 1.88 | at most 3 (project stretch) | % | extracted |
-| Model error | model against the transistors, 32 codes at mid-rail, 1.62 to 1.98 V | 0.009 | 0.009 | 0.051 | at most 1 | % | model against extracted |
-| Area, output bank | drawn | | 36 774 | | | um2 | layout |
-| Area, whole block | bank drawn, rest from device footprints | | 50 600 | | | um2 | estimate |
+| Wake-up time | to within 1 %, after pd falls | 4.14 | 5.18 | 8.07 | at most 20 | us | extracted |
+| Droop recovery | to within 1 %, vdd droops to 0 to 1.5 V for 1 to 10 us | 1.85 | 2.23 | 9.77 | at most 20 (project) | us | extracted |
+| Quiescent current | vdd current less the sourced outputs, tt | | 67.9 | | at most 90 | uA | extracted |
+| Output current in power-down | largest output | 0.010 | 0.015 | 0.041 | at most 10 (project) | nA | extracted |
+| Supply current in power-down | vdd | 0.13 | 0.52 | 63.7 | at most 500 (project) | nA | extracted |
+| Isolation, peak | other outputs during 0.6 V, 1 ns edges on src0 and snk0 | 0.54 | 0.56 | 0.59 | at most 1 (project) | % | extracted |
+| Isolation, 1 us after the edge | | 0.037 | 0.037 | 0.063 | at most 0.1 (project) | % | extracted |
+| Drift after the 27 C trim | worst output against 10 uA, −40 to 85 C, 1.8 V | 1.81 | 1.82 | 1.87 | at most 3 (project stretch) | % | extracted |
+| Model error | model against the transistors, 32 codes at mid-rail, 1.62 to 1.98 V | 0.009 | 0.009 | 0.052 | at most 1 | % | model against extracted |
+| Area, output bank | drawn | | 47 772 | | | um2 | layout |
+| Area, whole block | bank drawn, rest from device footprints | | 63 100 | | | um2 | estimate |
 
-The same benches were run once at the crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors, sf and fs at both temperature ends, and start-up and wake-up at 85 C with resistors high), outside CI. Every row is met there except the isolation peak (1.94 % to 2.26 %), and the closest to its limit is the phase margin at ss with low passives and −40 C, 61.9 deg (`doc/crossings.md`). A start-up time of 0 means that the outputs were already within 1 % of their final value when the 1 ms ramp ended. The start-up devices carry under 0.006 nA 20 us after start-up or wake-up at every corner, against a 25 nA project row. Limits marked project are the project's own rows, and the others are the specification's.
+The same benches were run once at the crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors, sf and fs at both temperature ends, and start-up, wake-up and droops at 85 C with resistors high), outside CI (`make crossings`, 2026-12-25, `doc/crossings.md`). Every row is met there. The closest to its limit are the isolation rows at sf_cold (0.64 % peak and 0.067 % 1 us after the edge), and the phase margin is at least 66.2 deg. A start-up time of 0 means that the outputs were already within 1 % of their final value when the 1 ms ramp ended. The start-up devices carry under 0.005 nA 20 us after start-up or wake-up at every corner, against a 25 nA project row. Limits marked project are the project's own rows, and the others are the specification's.
 
 ## Trim
 
@@ -104,7 +105,7 @@ Accuracy is taken after the one-time trim at 27 C and 1.8 V. It is the worst out
 
 ## Matching
 
-Matching is taken before trim, because the trim is common to all eight outputs and does not remove the difference between them. It is the standard deviation of the eight untrimmed outputs about their mean at code 16, averaged over 30 fixed-seed mismatch samples at tt. Each mirror unit is about 170 um2 (PMOS) and 100 um2 (NMOS), drawn common-centroid with dummies, and the figure is close to its 0.5 % limit.
+Matching is taken before trim, because the trim is common to all eight outputs and does not remove the difference between them. It is the standard deviation of the eight untrimmed outputs about their mean at code 16, averaged over 30 fixed-seed mismatch samples at tt. Each PMOS mirror unit is W = 64 um, L = 6 um (384 um2) and each NMOS unit W = 30 um, L = 9 um (270 um2), drawn common-centroid with dummies. The PMOS unit is long for its area, so it runs at a gm/I of about 10.8 /V and its threshold spread costs less current. The row's own 30 samples give 0.343 %, a second draw of seeds 0.315 % (`--seed 2`) and 100 draws 0.337 %, with a standard deviation of 0.120 % from one sample to the next (`signoff sim signoff/leeward_bias.toml matching --corner tt`, extracted). The extracted bank matches as well as its schematic, because the kit draws each device's threshold with a spread that scales with its total gate area whether it is drawn as one device of several fingers or as one device per finger.
 
 ## Drift over temperature
 
@@ -114,17 +115,17 @@ After the 27 C trim the output current falls with temperature by about 0.025 % p
 
 | Process corner | Code | At −40 C | At 85 C | Worst | Span |
 |---|---|---|---|---|---|
-| tt | 18 | +1.32 % | −1.81 % | 1.81 % | 3.09 % |
-| ss, resistors high | 25 | +1.36 % | −1.80 % | 1.80 % | 3.13 % |
-| ff, resistors low | 9 | +1.88 % | −1.24 % | 1.88 % | 3.07 % |
+| tt | 18 | +1.31 % | −1.82 % | 1.82 % | 3.09 % |
+| ss, resistors high | 25 | +1.35 % | −1.81 % | 1.81 % | 3.13 % |
+| ff, resistors low | 9 | +1.87 % | −1.25 % | 1.87 % | 3.06 % |
 
-These are extracted figures from `python3 -m leeward.bench drift --extracted` in the same `make plots` run. The specification binds accuracy at 27 C only, and the project holds the drift to 3 % in a stretch row, which is met at every corner with 1.88 % at worst.
+These are extracted figures from `python3 -m leeward.bench drift --extracted` in the same `make plots` run. The specification binds accuracy at 27 C only, and the project holds the drift to 3 % in a stretch row, which is met at every corner with 1.87 % at worst.
 
-Every code at every temperature is too long a record for CI, so it comes from the model, fitted from the block simulations at each of 12 temperatures from −40 to 85 C (`python3 -m leeward.model --record --extracted`, same run, model). Relative to its own value at 27 C, the current at any code rises by at most 1.50 % at −40 C and falls by at most 1.74 % at 85 C, with a temperature coefficient of −239 to −260 ppm/K over the codes and the three process corners. At the code that it picks, the model gives the same worst drift as the transistors to the second decimal (1.81 %, 1.80 % and 1.88 %).
+Every code at every temperature is too long a record for CI, so it comes from the model, fitted from the block simulations at each of 12 temperatures from −40 to 85 C (`python3 -m leeward.model --record --extracted`, same run, model). Relative to its own value at 27 C, the current at any code rises by at most 1.50 % at −40 C and falls by at most 1.74 % at 85 C, with a temperature coefficient of −238 to −257 ppm/K from end to end over the codes and the three process corners. At the code that it picks, the model gives the same worst drift as the transistors to the second decimal (1.82 %, 1.81 % and 1.87 %).
 
 ## Supply rejection
 
-With a 20 mV, 100 kHz sine on vdd, the worst output's ripple amplitude is a fraction of a percent of its DC value (`psrr` in the table, transient). The AC response from 1 kHz to 100 MHz is plotted below (`ripple_ac` bench, `make plots`, 2026-12-25, extracted). Below 10 MHz the worst case is 0.73 % near 1.4 MHz at ss_cold, where the loop's gain has run out and the gate filters are not yet steep. Above about 10 MHz the junction capacitance of each source output's drain to its N-well, which sits on vdd, passes the ripple straight to the output, and at 100 MHz the ripple on the sources reaches about 5.7 % of the current at every corner whatever the gates do. The sinks stay under 0.1 % there (tt). If vdd carries that much ripple at such frequencies, filter it locally or bias the sensitive stage from a sink output.
+With a 20 mV, 100 kHz sine on vdd, the worst output's ripple amplitude is a fraction of a percent of its DC value (`psrr` in the table, transient). The AC response from 1 kHz to 100 MHz is plotted below (`ripple_ac` bench, `make plots`, 2026-12-25, extracted). Below 10 MHz the worst case is 0.60 % near 0.9 MHz at ss_cold, where the loop's gain has run out and the gate filters are not yet steep. Above about 10 MHz the junction capacitance of each source output's drain to its N-well, which sits on vdd, passes the ripple straight to the output, and at 100 MHz the ripple on the sources reaches about 6 % of the current at every corner whatever the gates do. The sinks stay under 0.1 % there (tt). If vdd carries that much ripple at such frequencies, filter it locally or bias the sensitive stage from a sink output.
 
 ![Output ripple against frequency](ripple.png)
 
@@ -136,7 +137,7 @@ Each source holds its current within 1 % of its mid-rail value from 0 to vdd −
 
 ## Stability
 
-The OTA loop, with the reference branch and R(code) in it, is stable with the phase margin in the table at every corner, and its unity-gain frequency is 3.6 to 4.6 MHz. The loop gain is taken with a Tian probe between the OTA output and `gp`. The output lines see none of this loop, since the units hang on the filtered lines `gpf` and `vgnf`, so no load capacitance on the outputs is needed for stability.
+The OTA loop, with the reference branch and R(code) in it, is stable with the phase margin in the table at every corner, and its unity-gain frequency is 3.1 to 3.9 MHz. The OTA's nulling resistor (about 4.8 kOhm) puts the Miller zero near the crossover, which keeps at least 66 degrees at every crossing of the ranges. The loop gain is taken with a Tian probe between the OTA output and `gp`. The output lines see none of this loop, since the units hang on the filtered lines `gpf` and `vgnf`, so no load capacitance on the outputs is needed for stability.
 
 ## Start-up, power-down and wake-up
 
@@ -144,7 +145,7 @@ Both self-biased blocks start by themselves on a vdd ramp, and each start-up dev
 
 ![Start-up waveforms](startup.png)
 
-While `pd` is high every output is off and the block draws well under 1 uA from vdd, but the divider still draws about 5 uA from vref, which you can switch off at the reference if needed. When `pd` falls the outputs are back within 1 % in under 8 us at every corner.
+While `pd` is high every output is off and the block draws well under 1 uA from vdd, but the divider still draws about 5 uA from vref, which you can switch off at the reference if needed. When `pd` falls the outputs are back within 1 % in about 8 us at worst (ss_cold).
 
 ![Wake-up waveforms](wakeup.png)
 
@@ -156,20 +157,20 @@ Recovery is the last exit of any output from 1 % of its settled value, counted f
 
 | Corner | Worst recovery | Worst case | Settled shift |
 |---|---|---|---|
-| tt | 2.24 us | 1.05 V, 10 us | 0.002 % |
-| ss_cold | 9.02 us | 1.5 V, 10 us | 0.010 % |
-| ff_hot | 1.89 us | 0.9 V, 10 us | 0.001 % |
-| ss_hot_high_rc | 8.25 us | 1.45 V, 10 us | 0.005 % |
+| tt | 2.23 us | 1.05 V, 10 us | 0.002 % |
+| ss_cold | 9.77 us | 1.5 V, 10 us | 0.012 % |
+| ff_hot | 1.85 us | 0 V, 1 us | 0.002 % |
+| ss_hot_high_rc | 8.46 us | 1.45 V, 10 us | 0.006 % |
 
-These are extracted figures from `python3 -m leeward.bench droop --extracted` at each corner, 2026-12-25. The slowest cases are shallow droops, which leave the lines inside the detector's window to settle through the filters. A droop to 0 V resets the block, which then recovers as from a power-up in 1 to 2 us. If your supply can droop below 1.62 V, allow for these times before you rely on the bias currents again.
+The first three rows come from the `droop` bench of the sign-off run in the results table, and the last from `python3 -m leeward.bench droop --corner ss_hot_high_rc --extracted`, 2026-12-25, all extracted. The slowest cases are shallow droops, which leave the lines inside the detector's window to settle through the filters. A droop to 0 V resets the block, which then recovers as from a power-up in 1 to 2 us. If your supply can droop below 1.62 V, allow for these times before you rely on the bias currents again.
 
 ## Quiescent current
 
-The block draws about 67 uA from vdd at tt on top of the four sourced currents. The budget behind it is 10 uA in the reference branch, 10 uA feeding the NMOS reference, 2.5 uA in each cascode-bias branch, 35 uA in the OTA and 5 uA in the self-biased reference. The figure is taken from a transient, so a self-biased block cannot sit at zero current in it.
+The block draws about 68 uA from vdd at tt on top of the four sourced currents. The budget behind it is 10 uA in the reference branch, 10 uA feeding the NMOS reference, 2.5 uA in each cascode-bias branch, 35 uA in the OTA, 5 uA in the self-biased reference and about 0.6 uA in the droop detector. The figure is taken from a transient, so a self-biased block cannot sit at zero current in it.
 
 ## Output isolation
 
-A fast edge on one output disturbs the others. With 0.6 V, 1 ns edges on src0 and snk0, the other outputs move by up to 2.25 % of their current for about a nanosecond while the edge rises, which misses the project's 1 % row. The charge couples through the capacitance of each output's own cascode, and three layout and decoupling attempts did not bring it lower (doc/failures.md). One microsecond after the edge every other output is within 0.053 %, so a circuit that samples its bias current more than a microsecond after a neighbour switches sees no disturbance.
+A fast edge on one output disturbs the others. With 0.6 V, 1 ns edges on src0 and snk0, the other sources move by up to 0.44 % and the other sinks by up to 0.59 % of their current for about a nanosecond while the edge rises (ss_cold, `isolation` in the table). The charge couples through each cascode's gate-drain capacitance onto its shared cascode line, which is decoupled by an inverted pfet_01v8_lvt of about 7.4 pF in all on `vcp` and by an nfet_01v8 of about 4.7 pF in all on `vcn`. Each unit's inner node is shielded from the others and every riser that crosses the output channel runs under a grounded screen, so no other path remains. One microsecond after the edge every other output is within 0.063 %, where the filtered gate lines and the decoupled cascode lines govern.
 
 ## Behavioural model
 
@@ -181,19 +182,19 @@ where R(code) = rladder − Σ bit_i · rbit_i, the bits are read from the trim 
 
 `make` compiles the model to `build/leeward_bias.osdi` with OpenVAF. Load it in ngspice with `pre_osdi build/leeward_bias.osdi` in a `.control` block and instantiate it as `N1 vdd vss vref trim0 trim1 trim2 trim3 trim4 pd src0 src1 src2 src3 snk0 snk1 snk2 snk3 fit` with `.model fit leeward_bias`. The default parameters are the fit at tt with the extracted bank (`python3 -m leeward.model --extracted --corner tt`, 2026-12-25, after the revision of the bank). For another corner, run `python3 -m leeward.model --extracted --corner ss_cold`, which prints the fitted parameters.
 
-The model bench fits the parameters from block simulations at the corner: the divider alone gives `ratio` and its load, the regulation loop with the bank and a forced `vhalf` gives the offset, each output's gain over the reference branch and the supply slopes at 1.62, 1.8 and 1.98 V, and the outputs moved by ±0.2 V give `lambda`. The ladder alone, forced at the loop's voltage, gives R at every code, which the model holds as the full ladder less the resistance that each bit shorts (the fit's worst residual is 0.004 %). The bench then runs the model and the whole transistor circuit, with the bank extracted, at mid-rail over all 32 codes, and prints the worst difference as `error_pct`. Its worst figure over the corners and supplies is in the table. At the crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors, sf and fs at both ends of temperature) the worst error was 0.051 %, fast and hot at 1.62 V (`python3 -m leeward.model --extracted` with `--corner` set to each of eight crossings, 2026-12-25, not part of CI).
+The model bench fits the parameters from block simulations at the corner: the divider alone gives `ratio` and its load, the regulation loop with the bank and a forced `vhalf` gives the offset, each output's gain over the reference branch and the supply slopes at 1.62, 1.8 and 1.98 V, and the outputs moved by ±0.2 V give `lambda`. The ladder alone, forced at the loop's voltage, gives R at every code, which the model holds as the full ladder less the resistance that each bit shorts (the fit's worst residual is 0.004 %). The bench then runs the model and the whole transistor circuit, with the bank extracted, at mid-rail over all 32 codes, and prints the worst difference as `error_pct`. Its worst figure over the corners and supplies is in the table. At the crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors, sf and fs at both ends of temperature) the worst error was 0.052 %, fast and hot at 1.62 V (`python3 -m leeward.model --extracted` with `--corner` set to each of eight crossings at its own supply, 2026-12-25, not part of CI).
 
 ## Area
 
 | Part | Area | Source |
 |---|---|---|
-| Output bank `leeward_bank`, drawn | 258.6 um × 142.2 um = 36 774 um2 | layout (`leeward_bank.area_um2`) |
-| Divider, self-biased reference, OTA and trim ladder | about 13 800 um2 | estimate |
+| Output bank `leeward_bank`, drawn | 321.0 um × 148.8 um = 47 772 um2 | layout (`leeward_bank.area_um2`) |
+| Divider, self-biased reference, OTA and trim ladder | about 15 300 um2 | estimate |
 | OTA compensation capacitor (MIM, 70 um × 70 um) | 4 900 um2, can be placed over the blocks above | estimate |
-| Whole block | about 50 600 um2 | estimate |
+| Whole block | about 63 100 um2 | estimate |
 
-The undrawn blocks are estimated from their device footprints (gate with its source and drain strips, resistor body with its heads and spacing) multiplied by 4.05, the ratio of the drawn bank's layout area to its own device footprints, which counts wells, guard rings, dummies and wiring (`python3 -m leeward.area --drawn-area 36774`). The divider (7 200 um2) and the trim ladder (4 700 um2) make up most of it.
+The undrawn blocks are estimated from their device footprints (gate with its source and drain strips, resistor body with its heads and spacing) multiplied by the ratio of the drawn bank's layout area to its own device footprints, which counts wells, guard rings, dummies and wiring (`python3 -m leeward.area --drawn-area 47772`). The divider and the trim ladder make up most of it.
 
 ## Open items
 
-One project row is missed and listed in `signoff/pending`, the output isolation peak (2.25 % against 1 %). The rows of the specification are met, as the results table shows.
+Every row of the specification and every project row is met, as the results table shows. The per-output enables, the layout of the divider, self-biased reference, OTA and trim ladder, and the drawn top level with its LEF abstract are not built yet, and they are listed in `signoff/pending`.
