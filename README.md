@@ -41,7 +41,7 @@ The source units MP1 to MP4 hang on `gpf`, which follows `gp` through about 300 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/leeward_bias.toml` and `signoff run signoff/leeward_bank.toml` on the final circuit on 2026-12-25, which ended SIGNOFF PASS, and `.ci/run` on a clean clone of the same commit gave the same figures (CIRUNNOTE). The output bank is simulated as its extracted layout (capacitance only) and the divider, selfbias, OTA and rref as schematics with junction areas and estimated wire loads. Such figures are tagged extracted, although the sign-off table calls them schematic because four of the five leaves have no layout. The model row compares the Verilog-A model with that circuit. Accuracy is taken after trim, and matching before trim. The margin is the distance to the limit as a share of the limit. The datasheet gives minimum, typical and maximum over the corners.
+Every figure below comes from `signoff run signoff/leeward_bias.toml` and `signoff run signoff/leeward_bank.toml` on the final circuit on 2026-12-25, which ended SIGNOFF PASS, and `.ci/run` on a clean clone of that commit (469d49c), with an empty HOME and PATH reduced to the system's directories, gave the same figures in 17 minutes on 8 cores. The output bank is simulated as its extracted layout (capacitance only) and the divider, selfbias, OTA and rref as schematics with junction areas and estimated wire loads. Such figures are tagged extracted, although the sign-off table calls them schematic because four of the five leaves have no layout. The model row compares the Verilog-A model with that circuit. Accuracy is taken after trim, and matching before trim. The margin is the distance to the limit as a share of the limit. The datasheet gives minimum, typical and maximum over the corners.
 
 | Row | Limit | Worst figure | Margin | Where | Source |
 |---|---|---|---|---|---|
@@ -71,7 +71,7 @@ The project's own rows in the same run:
 | droop_recovery, VDD droops to 0 to 1.5 V for 1 to 10 us | at most 20 us | 9.77 us | ss_cold, 1.5 V for 10 us | extracted |
 | droop_shift, settled value against the value before | at most 1 % | 0.012 % | ss_cold | extracted |
 | drift, −40 to 85 C after the 27 C trim (stretch) | at most 3 % | 1.87 % | ff_hot | extracted |
-| bank_compliance, the bank alone with a 10 uA reference | at most 1 % | BANKCOMP | ff_hot | extracted |
+| bank_compliance, the bank alone with a 10 uA reference | at most 1 % | 0.13 % | ss_cold | extracted |
 | saturation_margin of every mirror unit and cascode | at least 50 mV | 92.4 mV | ff_hot | extracted |
 | start-up devices 20 us after every event | at most 25 nA | 0.005 nA | ff_hot | extracted |
 | live final state of start-up and wake-up | 9 to 11 uA | 9.88 to 10.13 uA | ff_hot, ss_cold | extracted |
@@ -80,7 +80,7 @@ The project's own rows in the same run:
 
 The isolation peak is the current that a 1 ns edge on one output pushes into the others while the edge rises. Each unit's inner node is shielded from its neighbours, every riser that crosses the output channel runs under a grounded screen, and `vcp` is decoupled by an inverted pfet_01v8_lvt of 960 um2, so what remains is the kick through each cascode's gate-drain capacitance onto its cascode line. A droop of VDD that does not reset the block trips a detector that closes the filter bypass, so the outputs recover within 10 us. At 100 MHz the supply ripple on the source outputs is about 6 % of the current, because each source output's drain sits in the N-well on VDD, and that figure is printed but bound by no row.
 
-The drawn bank is 321.0 um by 148.8 um (47772 um2, `leeward_bank.area_um2` of the same run). Its layout is plotted in `doc/leeward_bank_layout.png`. The rest of the block is estimated at about 15 300 um2 from its device footprints (see the datasheet). The crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors, sf and fs at both temperature ends, and start-up, wake-up and droops at 85 C with res high) are recorded in `doc/crossings.md`, from `make crossings` on the same circuit. Every row is met there. Apart from the window on the live final state (10.14 uA against 11 uA at ss_cold_high_vdd), the rows closest to their limits are isolation_1us (0.067 % against 0.1 %) and the isolation peak (0.64 % against 1 %), both at sf_cold, and the phase margin is at least 66.2 deg (ss_cold_low_rc). The droop bench recovers in 9.2 us at worst there (ss_cold_low_rc). The model row was run at eight of the crossings outside CI (`python3 -m leeward.model --extracted --corner CROSSING`, each at its own supply), with 0.052 % at worst (ff_hot_low_vdd).
+The drawn bank is 321.0 um by 148.8 um (47772 um2, `leeward_bank.area_um2` of the same run), with 5.8 pF of extracted wiring capacitance (`leeward_bank.wiring_fF`). Its layout is plotted in `doc/leeward_bank_layout.png`. The rest of the block is estimated at about 15 300 um2 from its device footprints (see the datasheet). The crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors, sf and fs at both temperature ends, and start-up, wake-up and droops at 85 C with res high) are recorded in `doc/crossings.md`, from `make crossings` on the same circuit. Every row is met there. Apart from the window on the live final state (10.14 uA against 11 uA at ss_cold_high_vdd), the rows closest to their limits are isolation_1us (0.067 % against 0.1 %) and the isolation peak (0.64 % against 1 %), both at sf_cold, and the phase margin is at least 66.2 deg (ss_cold_low_rc). The droop bench recovers in 9.2 us at worst there (ss_cold_low_rc). The model row was run at eight of the crossings outside CI (`python3 -m leeward.model --extracted --corner CROSSING`, each at its own supply), with 0.052 % at worst (ff_hot_low_vdd).
 
 The per-output enables, the drawing of the other four leaves and the top level with its LEF abstract are not built yet, and they are listed in `signoff/pending`.
 

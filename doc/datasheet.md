@@ -51,7 +51,7 @@ Drive the trim and pd pins to 0 or vdd from logic on the same supply. Intermedia
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/leeward_bias.toml` and `signoff run signoff/leeward_bank.toml` on the final circuit on 2026-12-25, which both ended SIGNOFF PASS, and `.ci/run` on a clean clone of the same commit gave the same figures. In those runs the output bank is its extracted layout (capacitance only) and the divider, self-biased reference, OTA and ladder are schematics with junction areas and estimated wire loads. Such figures are tagged extracted here, while the sign-off table calls them schematic because four of the five leaves have no layout. Typ is tt at 1.8 V and 27 C. Min and max are taken over tt, ss_cold and ff_hot, and over the supply range where the row names it. Accuracy is taken after the one-time trim, and matching before trim.
+Every figure in this table comes from `signoff run signoff/leeward_bias.toml` and `signoff run signoff/leeward_bank.toml` on the final circuit on 2026-12-25, which both ended SIGNOFF PASS, and `.ci/run` on a clean clone of that commit (469d49c) gave the same figures. In those runs the output bank is its extracted layout (capacitance only) and the divider, self-biased reference, OTA and ladder are schematics with junction areas and estimated wire loads. Such figures are tagged extracted here, while the sign-off table calls them schematic because four of the five leaves have no layout. Typ is tt at 1.8 V and 27 C. Min and max are taken over tt, ss_cold and ff_hot, and over the supply range where the row names it. Accuracy is taken after the one-time trim, and matching before trim.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Tag |
 |---|---|---|---|---|---|---|---|
