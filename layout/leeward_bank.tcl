@@ -341,6 +341,7 @@ proc bank {spec x0 y0 spine_end} {
     for {set i 0} {$i < $nunit} {incr i} {
         set columns [lsearch -all $order_a $i]
         set x_link($i) [expr {[lindex $xc [lindex $columns end]] + $join_out}]
+        dict set ::link_x [lindex $drains $i] $x_link($i)
         set x_inner_join($i) [expr {$units_right + $::join_pitch * (2 * ($nunit - $i))}]
     }
     set riser_offset [expr {$cascode_l + 0.29}]
@@ -784,6 +785,7 @@ foreach net $spine_order {
     incr k
 }
 set riser_x [dict create]
+set link_x [dict create]
 set port_ends {}
 
 puts "placing the NMOS bank"
@@ -820,15 +822,14 @@ foreach term $release_strips {
 # Keep the control risers at the left end, away from the filtered tracks
 # that start at the switches on the right. The detector's risers stand at
 # the right end, and rtop comes down from the PMOS bank on the link of its
-# reference unit.
+# reference unit, which the bank records in link_x.
 foreach net {stb bypb byp} offset {0.8 1.6 2.4} {
     dict set riser_x $net [expr {[dict get $riser_x hold] + $offset}]
 }
 foreach net {vgnf_trip_b gpf_low vgnf_low} offset {2.0 2.8 3.6} {
     dict set riser_x $net [expr {$x_block_right - $ring_width - $offset}]
 }
-set reference_columns [lsearch -all [dict get $pmos_bank order_a] 0]
-dict set riser_x rtop [expr {$ring_width + 2.0 + [dict get $pmos_bank pitch] * ([lindex $reference_columns end] + 0.5) + [dict get $pmos_bank join_out]}]
+dict set riser_x rtop [dict get $link_x rtop]
 set y_channel1 [expr {$row_top + 0.435}]
 
 # Place the switch row over the shared gate channel
