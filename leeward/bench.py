@@ -192,7 +192,6 @@ def droop_figures(time, supply, outputs, nominal):
     droops = measure.supply_droops(time, supply, nominal, DROOP_DEPTH)
     ends = [start for start, *_ in droops[1:]] + [float(np.asarray(time)[-1])]
 
-    recoveries = []
     shifts = []
     cases = {}
     for (start, end, level, width), window_end in zip(droops, ends):
@@ -212,9 +211,8 @@ def droop_figures(time, supply, outputs, nominal):
         if case in cases:
             raise BenchError(f"two droops are both named {case}")
         cases[case] = worst * 1e6
-        recoveries.append(worst * 1e6)
 
-    figures = [("recovery_us", max(recoveries)), ("shift_pct", max(shifts)),
+    figures = [("recovery_us", max(cases.values())), ("shift_pct", max(shifts)),
                ("cases", len(droops))]
     return figures + list(cases.items())
 
