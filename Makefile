@@ -8,10 +8,12 @@ BUILD = build
 # top_is_subckt makes the netlist a .subckt, with the ports in the order of the leaf's .sym.
 # The undo buffer stays in memory and the kit's viewer TCP port is off, because parallel
 # runs would share them.
-XSCHEM_TCL = set undo_type memory; set top_is_subckt 1; set bespice_listen_port {}
+XSCHEM_TCL = set undo_type memory; set top_is_subckt 1; set bespice_listen_port {}; append XSCHEM_LIBRARY_PATH :$(abspath xschem)
 XSCHEM_FLAGS = -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)'
 
-LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+# the steering cells are parts of the bank, netlisted inside it
+PARTS := leeward_steer_src leeward_steer_snk
+LEAVES := $(filter-out $(PARTS),$(basename $(notdir $(wildcard xschem/*.sch))))
 NETLISTS := $(LEAVES:%=$(BUILD)/%.spice)
 
 .PHONY: all netlist schematics model sim test clean
@@ -25,6 +27,8 @@ netlist: $(NETLISTS)
 schematics:
 	$(PYTHON) xschem/rref_string.py
 	$(PYTHON) xschem/divider_string.py
+
+$(BUILD)/leeward_bank.spice: $(PARTS:%=xschem/%.sch) $(PARTS:%=xschem/%.sym)
 
 # Without X, xschem writes undriven nets only to its --log file (and exits 10). It exits 0
 # when a symbol is missing, so the netlist is searched for that warning.

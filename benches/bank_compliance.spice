@@ -3,7 +3,9 @@
 .param srcmid={vdd/2/(vdd-0.45)}
 .param snkmid={(vdd/2-0.45)/(vdd-0.45)}
 
-xbank vdd vss pd vbn ref ref src0 src1 src2 src3 snk0 snk1 snk2 snk3 leeward_bank
+* every output enabled
+xbank vdd vss pd vbn ref ref src0 src1 src2 src3 snk0 snk1 snk2 snk3
++ vdd vdd vdd vdd vdd vdd vdd vdd leeward_bank
 
 * supplies and pins
 vsupply vsupply 0 {vdd}

@@ -12,7 +12,9 @@
 xselfbias vdd vss pd vbp vbn leeward_selfbias
 xota vdd vss pd rtop vhalf vbp gp leeward_ota
 xrref rtop vss trim0 trim1 trim2 trim3 trim4 leeward_rref
-xbank vdd vss pd vbn gp rbank src0 src1 src2 src3 snk0 snk1 snk2 snk3 leeward_bank
+* every output enabled
+xbank vdd vss pd vbn gp rbank src0 src1 src2 src3 snk0 snk1 snk2 snk3
++ vdd vdd vdd vdd vdd vdd vdd vdd leeward_bank
 vsense rbank rtop 0
 
 * supplies and pins, trim levels follow the supply

@@ -14,7 +14,9 @@ xota vdd vss pd rtop vhalf vbp gpo leeward_ota
 vprobe gp gpo dc 0 ac 1
 iprobe 0 gp dc 0 ac 0
 xrref rtop vss trim0 trim1 trim2 trim3 trim4 leeward_rref
-xbank vdd vss pd vbn gp rtop src0 src1 src2 src3 snk0 snk1 snk2 snk3 leeward_bank
+* every output enabled
+xbank vdd vss pd vbn gp rtop src0 src1 src2 src3 snk0 snk1 snk2 snk3
++ vdd vdd vdd vdd vdd vdd vdd vdd leeward_bank
 
 * wire loads as in the top level
 cwire_vhalf vhalf vss 6f

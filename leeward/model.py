@@ -157,9 +157,11 @@ def model_deck(text, card, osdi, name="leeward_bias_fit"):
     # The model stands in for the top-level subcircuit under the same name
     ports = ("vdd vss vref trim0 trim1 trim2 trim3 trim4 pd "
              "src0 src1 src2 src3 snk0 snk1 snk2 snk3")
+    enables = "en_src0 en_src1 en_src2 en_src3 en_snk0 en_snk1 en_snk2 en_snk3"
+    top_ports = ports.replace("pd ", f"pd {enables} ")
     replacement = [
         f"* top level replaced by the Verilog-A model",
-        f".subckt leeward_bias {ports}",
+        f".subckt leeward_bias {top_ports}",
         f"nmodel {ports} {name}",
         card.rstrip("\n"),
         ".ends leeward_bias",

@@ -1,6 +1,7 @@
 * Leeward-Bias top level
 
 .subckt leeward_bias vdd vss vref trim0 trim1 trim2 trim3 trim4 pd
++ en_src0 en_src1 en_src2 en_src3 en_snk0 en_snk1 en_snk2 en_snk3
 + src0 src1 src2 src3 snk0 snk1 snk2 snk3
 
 * reference and loop
@@ -10,7 +11,8 @@ xota vdd vss pd rtop vhalf vbp gp leeward_ota
 xrref rtop vss trim0 trim1 trim2 trim3 trim4 leeward_rref
 
 * output bank
-xbank vdd vss pd vbn gp rtop src0 src1 src2 src3 snk0 snk1 snk2 snk3 leeward_bank
+xbank vdd vss pd vbn gp rtop src0 src1 src2 src3 snk0 snk1 snk2 snk3
++ en_src0 en_src1 en_src2 en_src3 en_snk0 en_snk1 en_snk2 en_snk3 leeward_bank
 
 * Wire loads, 0.1 fF per um of route. The routes inside the drawn bank are
 * extracted with it, so gp, rtop, vbn and pd keep only the stretch between
@@ -26,5 +28,13 @@ cwire_trim2 trim2 vss 10f
 cwire_trim3 trim3 vss 10f
 cwire_trim4 trim4 vss 10f
 cwire_pd pd vss 15f
+cwire_en_src0 en_src0 vss 10f
+cwire_en_src1 en_src1 vss 10f
+cwire_en_src2 en_src2 vss 10f
+cwire_en_src3 en_src3 vss 10f
+cwire_en_snk0 en_snk0 vss 10f
+cwire_en_snk1 en_snk1 vss 10f
+cwire_en_snk2 en_snk2 vss 10f
+cwire_en_snk3 en_snk3 vss 10f
 
 .ends leeward_bias

@@ -218,7 +218,8 @@ vsrc3 src3 0 0.95
 vsnk0 snk0 0 0.95
 vsnk1 snk1 0 0.95
 vsnk3 snk3 0 0.95
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 pd src0 src1 src2 src3 snk0 snk1 snk2 snk3 leeward_bias
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 pd vdd vdd vdd vdd vdd vdd vdd vdd
++ src0 src1 src2 src3 snk0 snk1 snk2 snk3 leeward_bias
 .control
 op
 print i(vsrc1) i(vsnk2)
