@@ -57,6 +57,37 @@ array set size {
 }
 set filter_segments 12
 
+# Steering cell device sizes, w per finger. Each series pair of equal size
+# in a driver is drawn as one device of two fingers (MPP, MPD, MNP, MND).
+array set steer_src {
+    MNEN   {w 0.42 l 0.15}
+    MNP1   {w 0.42 l 15}
+    MNP2   {w 0.42 l 0.15}
+    MND1   {w 0.42 l 15}
+    MND2   {w 0.42 l 0.15}
+    MPEN   {w 0.42 l 0.15}
+    MPP    {w 0.42 l 2.5 nf 2}
+    MPD    {w 0.42 l 2.5 nf 2}
+    MCP    {w 6 l 8}
+    MCD    {w 6 l 10}
+    MPDUMP {w 4 l 0.5}
+    MPPASS {w 8 l 2 nf 2}
+}
+array set steer_snk {
+    MNEN   {w 0.42 l 0.15}
+    MNP    {w 0.42 l 7 nf 2}
+    MND    {w 0.42 l 7 nf 2}
+    MCP    {w 6 l 10}
+    MCD    {w 6 l 10}
+    MNPASS {w 2 l 0.5}
+    MNDUMP {w 1 l 1}
+    MPEN   {w 0.42 l 0.15}
+    MPP1   {w 0.42 l 3}
+    MPP2   {w 0.42 l 0.15}
+    MPD1   {w 0.42 l 3}
+    MPD2   {w 0.42 l 0.15}
+}
+
 # Mirror banks. The slots place each output in the channel, counted from
 # the ring side per half; the sinks are ordered so that no drain stub
 # passes under another sink's track.
@@ -69,7 +100,7 @@ set pmos_bank {
     pitch 14.0 join_out 0.65
     gate_plain gp gate_filtered gpf gates {gp gpf gpf gpf gpf gp}
     inner {p0 p1 p2 p3 p4 p5}
-    drains {rtop src0 src1 src2 src3 vgn}
+    drains {rtop dsrc0 dsrc1 dsrc2 dsrc3 vgn}
     slots_a {0 1 2 3 4 5} slots_b {0 1 2 3 4 5}
 }
 
@@ -82,7 +113,7 @@ set nmos_bank {
     pitch 20.0 join_out 8.0
     gate_plain vgn gate_filtered vgnf gates {vgn vgnf vgnf vgnf vgnf}
     inner {n0 n1 n2 n3 n4}
-    drains {vgn snk0 snk1 snk2 snk3}
+    drains {vgn dsnk0 dsnk1 dsnk2 dsnk3}
     slots_a {0 4 3 2 1} slots_b {1 3 4 2 0}
 }
 
@@ -163,6 +194,46 @@ set row_pswitch {
     MBYP pfet_01v8 {gpf gpf_trip_b vgnf_trip_b} {vdd hold_feed hold hold_feed}
 }
 
+# Steering cell rows, NMOS then PMOS, each in the format of the periphery
+# rows. The switches sit at the right end of their row, nearest the bank,
+# and the enable inverter beside the risers between the two rows.
+set steer_rows(src) {
+    {
+        MNP1 nfet_01v8 en {gpass vss}
+        MNP2 nfet_01v8 gdump {gpass vss}
+        MND1 nfet_01v8 enb {gdump vss}
+        MND2 nfet_01v8 gpass {gdump vss}
+        MNEN nfet_01v8 en {vss enb}
+    }
+    {
+        MPEN pfet_01v8 en {enb vdd}
+        MPP pfet_01v8 {en gdump} {vdd net1 gpass}
+        MPD pfet_01v8 {enb gpass} {vdd net2 gdump}
+        MCP pfet_01v8 gpass {vdd vdd}
+        MCD pfet_01v8 gdump {vdd vdd}
+        MPDUMP pfet_01v8_lvt gdump {vss drain}
+        MPPASS pfet_01v8_lvt gpass {drain out}
+    }
+}
+set steer_rows(snk) {
+    {
+        MNP nfet_01v8 {enb gdump} {gpass net1 vss}
+        MND nfet_01v8 {en gpass} {gdump net2 vss}
+        MCP nfet_01v8 gpass {vss vss}
+        MCD nfet_01v8 gdump {vss vss}
+        MNPASS nfet_01v8 gpass {out drain}
+        MNDUMP nfet_01v8 gdump {drain vdd}
+        MNEN nfet_01v8 en {vss enb}
+    }
+    {
+        MPEN pfet_01v8 en {enb vdd}
+        MPP1 pfet_01v8 enb {gpass vdd}
+        MPP2 pfet_01v8 gdump {gpass vdd}
+        MPD1 pfet_01v8 en {gdump vdd}
+        MPD2 pfet_01v8 gpass {gdump vdd}
+    }
+}
+
 # Channel tracks, bottom up; filtered gate lines sit between supply tracks
 set ncap_tracks {vss vgnf vss vcn}
 set nbias_gate_tracks {vcn vgn sense pd st}
@@ -191,6 +262,7 @@ set join_pitch 0.7
 set device_gap 1.5
 set spine_pitch 1.0
 set bypass_width 58.6
+set fan_pitch 1.4
 
 set build build/layout
 file mkdir $build
@@ -583,22 +655,24 @@ proc screen {x y1 y2 y_shields} {
 # at y_edge; facing -1 puts the gate contacts below, +1 above. Returns the
 # gate terminals and the strip terminals, each as {net x y}. Two strip nets
 # alternate over the fingers; a longer list names every strip. A list of
-# gate nets gives every finger a gate bar of its own.
-proc mos_row {devices x_start y_edge facing {gap 0}} {
+# gate nets gives every finger a gate bar of its own. Sizes come from the
+# named table, and the prefix keeps instance names apart.
+proc mos_row {devices x_start y_edge facing {gap 0} {table size} {prefix ""}} {
+    upvar #0 $table sizes
     if {$gap == 0} {set gap $::device_gap}
     set gates {}
     set strips {}
     set x $x_start
     set top $y_edge
     foreach {name type gate nets} $devices {
-        set params $::size($name)
+        set params $sizes($name)
         set w [dict get $params w]
         set l [dict get $params l]
         set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
         set half [expr {$nf / 2.0 * ($l + 0.29) + 0.145}]
         set xc [expr {$x + $half}]
         set yc [expr {$y_edge + $w / 2.0}]
-        device [string tolower $name] sky130_fd_pr__$type $xc $yc {*}$params \
+        device [string tolower $prefix$name] sky130_fd_pr__$type $xc $yc {*}$params \
             topc [expr {$facing > 0}] botc [expr {$facing < 0}]
         if {[llength $gate] > 1} {
             for {set k 0} {$k < $nf} {incr k} {
@@ -967,9 +1041,278 @@ foreach net $spine_order {
     incr k
 }
 
-# Label the ports and the bias nets
+# Place the steering cells in a column left of the banks, where the outputs
+# leave. The enable pair runs between vss shields at the bottom of every
+# cell and the drain and output between vss shields at its top, so no
+# full-swing line of one cell faces another cell's output, and none comes
+# near the filtered gate or cascode lines.
+puts "placing the steering cells"
+set steer_gap 3.0
+set steer_gate_slots {en 1 enb 2 gdump 4 gpass 5}
+set steer_strip_slots {enb 1 gpass 2 gdump 3}
+
+# Measure a row of devices as mos_row places them
+proc row_width {devices table} {
+    upvar #0 $table sizes
+    set width [expr {-$::device_gap}]
+    foreach {name type gate nets} $devices {
+        set params $sizes($name)
+        set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
+        set width [expr {$width + $nf * ([dict get $params l] + 0.29) + 0.29 + $::device_gap}]
+    }
+    return $width
+}
+
+proc row_height {devices table} {
+    upvar #0 $table sizes
+    set height 0
+    foreach {name type gate nets} $devices {
+        set height [expr {max($height, [dict get $sizes($name) w])}]
+    }
+    return $height
+}
+
+# Size a steering cell from its two rows
+proc steer_width {kind} {
+    lassign $::steer_rows($kind) nrow prow
+    set margin [expr {2 * ($::ring_width + 0.8)}]
+    return [expr {2 * $margin + $::steer_gap + [row_width $nrow steer_$kind] + [row_width $prow steer_$kind]}]
+}
+
+proc steer_height {kind} {
+    lassign $::steer_rows($kind) nrow prow
+    set rows [expr {max([row_height $nrow steer_$kind], [row_height $prow steer_$kind])}]
+    return [expr {2 * $::ring_width + 1.5 + 5 * $::track_pitch + 0.435 + $rows \
+        + 1.5 + 4 * $::track_pitch + 4 * $::shield_pitch}]
+}
+
+# Draw one cell with its right ring edge at x_right and its bottom at y0.
+# The drain leaves on the right to its fan-out riser at x_fan, the output
+# and the enable on the left to the boundary at x_edge.
+proc steer_cell {kind tag x_right y0 x_fan x_edge} {
+    lassign $::steer_rows($kind) nrow prow
+    set table steer_$kind
+    set rw $::ring_width
+    set tp $::track_pitch
+    set sp $::shield_pitch
+
+    # Plan the rings and the tracks
+    set xp1 [expr {$x_right - [steer_width $kind]}]
+    set xp2 [expr {$xp1 + 2 * ($rw + 0.8) + [row_width $nrow $table]}]
+    set xn1 [expr {$xp2 + $::steer_gap}]
+    set xn2 $x_right
+    for {set k 0} {$k < 6} {incr k} {
+        set g($k) [expr {$y0 + $rw + 0.75 + $tp * $k}]
+    }
+    set y_edge [expr {$g(5) + 0.75 + 0.435}]
+    set y_top [expr {$y_edge + max([row_height $nrow $table], [row_height $prow $table])}]
+    for {set k 0} {$k < 4} {incr k} {
+        set s($k) [expr {$y_top + 0.75 + $tp * $k}]
+    }
+    for {set k 0} {$k < 5} {incr k} {
+        set b($k) [expr {$s(3) + $tp + $sp * $k}]
+    }
+    set y1 [expr {$b(4) + 0.75 + $rw}]
+    set riser_x [dict create enb [expr {$xp2 + 0.75}] gpass [expr {$xp2 + 1.5}] gdump [expr {$xp2 + 2.25}]]
+
+    ring p $xp1 $y0 $xp2 $y1
+    ring n $xn1 $y0 $xn2 $y1
+    lassign [mos_row $nrow [expr {$xp1 + $rw + 0.8}] $y_edge -1 0 $table ${tag}_] ngates nstrips
+    lassign [mos_row $prow [expr {$xn1 + $rw + 0.8}] $y_edge -1 0 $table ${tag}_] pgates pstrips
+
+    # Drop the gates onto the gate channel
+    foreach term [concat $ngates $pgates] {
+        lassign $term net x y
+        set k [dict get $::steer_gate_slots $net]
+        vwire m1 $x $y $g($k) 0.23
+        via1 $x $g($k)
+        lappend xs($net,gate) $x
+    }
+
+    # The vdd rail starts at the first vdd strip, which in the sink cell is
+    # the dump switch's in the p-ring; vss strips beyond the vss rail go to
+    # the lowest shield of the output group instead
+    set vdd_start [expr {$xn1 + 0.1}]
+    foreach term [concat $nstrips $pstrips] {
+        lassign $term net x y
+        if {$net eq "vdd"} {set vdd_start [expr {min($vdd_start, $x - 0.5)}]}
+    }
+    set vss_end [expr {min($xp2 - 0.1, $vdd_start - 0.5)}]
+
+    # Lift the strips onto the strip channel
+    foreach term [concat $nstrips $pstrips] {
+        lassign $term net x y
+        switch -- $net {
+            vdd {set y_track $s(0)}
+            vss {set y_track [expr {$x < $vss_end - 0.3 ? $s(0) : $b(0)}]}
+            enb - gpass - gdump {set y_track $s([dict get $::steer_strip_slots $net])}
+            drain {set y_track $b(1)}
+            out {set y_track $b(3)}
+            default continue
+        }
+        vwire m1 $x $y $y_track 0.23
+        via1 $x $y_track
+        lappend xs($net,strip) $x
+    }
+
+    # Lay the rails, tied to their rings
+    track vss $s(0) [expr {$xp1 + 0.1}] $vss_end
+    via1 [expr {$xp1 + $rw / 2.0}] $s(0)
+    if {$vss_end > $xp2 - 0.3} {via1 [expr {$xp2 - $rw / 2.0}] $s(0)}
+    track vdd $s(0) $vdd_start [expr {$xn2 - 0.1}]
+    via1 [expr {$xn1 + $rw / 2.0}] $s(0)
+    via1 [expr {$xn2 - $rw / 2.0}] $s(0)
+
+    # Join the driver nets of both channels with risers between the rings
+    dict for {net x} $riser_x {
+        set y_gate $g([dict get $::steer_gate_slots $net])
+        set y_strip $s([dict get $::steer_strip_slots $net])
+        vwire m3 $x $y_gate $y_strip 0.4
+        via2 $x $y_gate
+        via2 $x $y_strip
+        lappend xs($net,gate) $x
+        lappend xs($net,strip) $x
+    }
+    foreach net {gdump gpass} {
+        set k [dict get $::steer_gate_slots $net]
+        track $tag/$net $g($k) [expr {[tcl::mathfunc::min {*}$xs($net,gate)] - 0.5}] \
+            [expr {[tcl::mathfunc::max {*}$xs($net,gate)] + 0.5}]
+    }
+    foreach net {enb gpass gdump} {
+        set k [dict get $::steer_strip_slots $net]
+        track $tag/$net $s($k) [expr {[tcl::mathfunc::min {*}$xs($net,strip)] - 0.5}] \
+            [expr {[tcl::mathfunc::max {*}$xs($net,strip)] + 0.5}]
+    }
+
+    # Run en and enb side by side over the same span, between vss shields
+    set pair_end [expr {[tcl::mathfunc::max {*}$xs(en,gate) {*}$xs(enb,gate)] + 0.5}]
+    track $tag/en $g(1) $x_edge $pair_end
+    track $tag/enb $g(2) $x_edge $pair_end
+    foreach k {0 3} {
+        track vss $g($k) $x_edge [expr {$pair_end + 0.5}]
+    }
+
+    # Shield the drain and the output on vss. The drain's shields follow it
+    # out to the fan-out, where the riser shields pick them up.
+    foreach k {0 2} {
+        track vss $b($k) $x_edge [expr {$x_fan + 1.0}]
+    }
+    track vss $b(4) $x_edge [expr {$xn2 - 0.1}]
+    track $tag/drain $b(1) [expr {[tcl::mathfunc::min {*}$xs(drain,strip)] - 0.3}] $x_fan $::output_width
+    track $tag/out $b(3) $x_edge [expr {[tcl::mathfunc::max {*}$xs(out,strip)] + 0.3}] $::output_width
+    foreach k [list $g(0) $g(3) $b(0) $b(2) $b(4)] {
+        via1 [expr {$xp1 + $rw / 2.0}] $k
+        via1 [expr {$xp2 - $rw / 2.0}] $k
+    }
+
+    # Floor the output group in the n-well with grounded li
+    rect li [expr {$xn1 + 1.2}] [expr {$b(0) - 0.25}] [expr {$xn2 - 1.2}] [expr {$b(4) + 0.25}]
+    foreach x [list [expr {$xn1 + 1.4}] [expr {$xn2 - 1.4}]] {
+        pad {li m1} mcon $x $b(0) 0.15 0.085
+        via1 $x $b(0)
+    }
+    return [dict create left $xp1 top $y1 drain $b(1) out $b(3) en $g(1) \
+        fan_shields [list [list $b(0) $x_edge [expr {$x_fan + 1.0}]] [list $b(2) $x_edge [expr {$x_fan + 1.0}]]]]
+}
+
+# Plan the column. The risers of each group stand between m3 vss shields,
+# the farthest cell's nearest the bank, so that no drain crosses another.
+set fan_left [expr {[lindex $nbox 0] - 4.0 - 4 * $fan_pitch - 1.0}]
+set steer_right [expr {$fan_left - 1.0}]
+set steer_edge [expr {$steer_right - max([steer_width src], [steer_width snk]) - 3.0}]
+set exits [dict create]
 foreach end $port_ends {
-    label_net {*}[lindex $end 0] m2 {*}[lrange $end 1 2]
+    lassign $end net x y
+    dict set exits $net $y
+}
+set y_rtop [dict get $exits rtop]
+
+# Stack the sinks below the rtop exit and the sources above it, so that
+# rtop leaves straight between the groups
+set pins {}
+foreach kind {snk src} {
+    set height [steer_height $kind]
+    set order [lsort -real -index 1 [lmap net [dict keys $exits d$kind*] {list $net [dict get $exits $net]}]]
+    if {$kind eq "snk"} {
+        set y_cell [expr {$y_rtop - 1.3 - 4 * $height + 3 * $ring_width}]
+    } else {
+        set y_cell [expr {$y_rtop + 1.1}]
+    }
+    set vss_segments {}
+    set k 0
+    foreach exit $order {
+        lassign $exit net y_exit
+        set index [string index $net end]
+        set x_fan [expr {$fan_left + ($k + 0.5) * $fan_pitch}]
+        set cell [steer_cell $kind s$kind$index $steer_right $y_cell $x_fan $steer_edge]
+        dict set cells $kind$index $cell
+        lappend pins [list $kind$index [dict get $cell out]] [list en_$kind$index [dict get $cell en]]
+        lappend vss_segments {*}[dict get $cell fan_shields]
+
+        # Bring the drain from its exit up to the cell
+        track $net $y_exit $x_fan [expr {[lindex $nbox 0] - 2.9}] $output_width
+        vwire m3 $x_fan $y_exit [dict get $cell drain] 0.3
+        via2 $x_fan $y_exit
+        via2 $x_fan [dict get $cell drain]
+
+        # Carry the exit's shields out past its riser
+        foreach y [list [expr {$y_exit - $shield_pitch}] [expr {$y_exit + $shield_pitch}]] {
+            set x_start [expr {$x_fan - 1.0}]
+            track vss $y $x_start [expr {[lindex $nbox 0] - 2.9}]
+            lappend vss_segments [list $y $x_start [expr {[lindex $nbox 0] - 2.9}]]
+        }
+        if {$k == 0} {
+            set y_low [expr {$y_exit - $shield_pitch}]
+            set bottom_cell $cell
+        }
+        set y_high [expr {[dict get $cell drain] + $shield_pitch}]
+        set y_cell [expr {[dict get $cell top] - $ring_width}]
+        incr k
+    }
+    set group_top($kind) [dict get $cell top]
+    set group_bottom($kind) [expr {[dict get $bottom_cell top] - $height}]
+
+    # Shield the risers on m3, tied to every vss track that they cross
+    for {set k 0} {$k <= 4} {incr k} {
+        set x [expr {$fan_left + $k * $fan_pitch}]
+        vwire m3 $x $y_low $y_high 0.3
+        foreach segment $vss_segments {
+            lassign $segment y a b
+            if {$a <= $x - 0.2 && $x + 0.2 <= $b && $y_low <= $y && $y <= $y_high} {via2 $x $y}
+        }
+    }
+}
+
+# Take rtop and its shields out to the boundary between the groups
+track rtop $y_rtop $steer_edge [expr {[lindex $nbox 0] - 2.9}] $output_width
+lappend pins [list rtop $y_rtop]
+set x_link [expr {max([dict get $cells snk0 left], [dict get $cells src0 left]) + $ring_width / 2.0}]
+foreach y [list [expr {$y_rtop - $shield_pitch}] [expr {$y_rtop + $shield_pitch}]] {
+    track vss $y $steer_edge [expr {[lindex $nbox 0] - 2.9}]
+    via1 $x_link $y
+}
+
+# Join the rings of both groups across the rtop corridor
+foreach x [list $x_link [expr {$steer_right - $ring_width / 2.0}]] {
+    vwire m1 $x [expr {$group_top(snk) - $ring_width}] [expr {$group_bottom(src) + $ring_width}] 0.8
+}
+
+# Tie the column's p-rings to the NMOS bank's ring below the sinks, and its
+# n-rings to the PMOS bank's ring at the source cells' shared ring bands
+set y_tie [expr {$group_bottom(snk) - 1.5}]
+vwire m1 $x_link $y_tie [expr {$group_bottom(snk) + $ring_width}] 0.8
+hwire m1 $y_tie [expr {$x_link - 0.4}] [expr {[lindex $nbox 0] + $ring_width - 0.1}] 0.8
+for {set k 1} {$k < 4} {incr k} {
+    set y [expr {$group_bottom(src) + $k * ([steer_height src] - $ring_width) + $ring_width / 2.0}]
+    if {$y > [lindex $pbox 1] + 2.0 && $y < [lindex $pbox 3] - 2.0} {
+        hwire m1 $y [expr {$steer_right - $ring_width + 0.1}] [expr {[lindex $pbox 0] + $ring_width - 0.1}] 0.8
+    }
+}
+
+# Label the ports and the bias nets
+foreach pin $pins {
+    lassign $pin net y
+    label_net $net m2 [expr {$steer_edge + 0.5}] $y
 }
 foreach net {gp pd gpf vgn vgnf vcp vcn st sense pdb} {
     label_net $net m3 {*}$spine_label($net)
