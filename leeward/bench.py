@@ -33,6 +33,15 @@ EDGE_DELAYS = (1e-6, 5e-6)
 DRIFT_TEMPERATURES = (-40, 85)
 QUIET_OUTPUTS = ("src1", "src2", "src3", "snk1", "snk2", "snk3")
 DROOP_DEPTH = 0.01
+TOGGLES = (5e-6, 65e-6, 80e-6, 110e-6)
+PIN_MOVES = (20e-6, 35e-6, 50e-6, 95e-6)
+TURN_ONS = ((65e-6, 80e-6), (110e-6, 125e-6))
+SWITCHED_OUTPUTS = ("src0", "snk0")
+RAMP_LINES = ("src_pass", "src_dump", "snk_pass", "snk_dump")
+RAMP_WINDOW = 2e-6
+LIVE_CURRENT = 9e-6
+ENABLE_PATTERNS = (("all",) + tuple(f"only_{name}" for name in OUTPUTS)
+                   + ("sources", "sinks", "none"))
 DROOP_AVERAGE = 1e-6
 FIGURE_NAME = re.compile(r"^[A-Za-z0-9_]+$")
 
@@ -217,6 +226,91 @@ def droop_figures(time, supply, outputs, nominal):
     return figures + list(cases.items())
 
 
+def ramp_ns(time, value, edge):
+    """10 to 90 % time of a gate line's transition after an enable edge."""
+    before = measure.value_at(time, value, edge - 0.1e-6)
+    after = measure.value_at(time, value, edge + RAMP_WINDOW)
+    swing = after - before
+    if abs(swing) < 0.5:
+        raise BenchError(f"a gate line moves only {swing:.3f} V after the edge at {edge * 1e6:g} us")
+    window = (time >= edge) & (time <= edge + RAMP_WINDOW)
+    progress = (value[window] - before) / swing
+    times = time[window]
+    crossings = []
+    for level in (0.1, 0.9):
+        reached = np.nonzero(progress >= level)[0]
+        if reached.size == 0:
+            raise BenchError(f"a gate line does not reach {level:.0%} of its swing "
+                             f"within {RAMP_WINDOW * 1e6:g} us of the edge at {edge * 1e6:g} us")
+        crossings.append(times[reached[0]])
+    return (crossings[1] - crossings[0]) * 1e9
+
+
+def enables_figures(time, outputs, ramps):
+    """Kicks of the quiet outputs, turn-on time and gate ramps of the enable run."""
+    currents = dict(zip(OUTPUTS, outputs))
+    quiet = [name for name in OUTPUTS if name not in SWITCHED_OUTPUTS]
+    figures = []
+    for label, edges in (("toggle", TOGGLES), ("rail", PIN_MOVES)):
+        peaks = []
+        later = []
+        for edge in edges:
+            for name in quiet:
+                peak, values = measure.edge_deviation_pct(time, currents[name], edge, EDGE_DELAYS)
+                peaks.append(peak)
+                later.append(values[0])
+        figures += [(f"{label}_peak_pct", max(peaks)), (f"{label}_1us_pct", max(later))]
+
+    # Turn-on: last exit from 1 % of the value settled before the next edge
+    turn_on = []
+    for start, end in TURN_ONS:
+        for name in SWITCHED_OUTPUTS:
+            final = measure.window_mean(time, currents[name], end - 5e-6, end - 0.1e-6)
+            before_next = time < end - 0.1e-6
+            seconds, settled = measure.settle_time(time[before_next], currents[name][before_next],
+                                                   final, SETTLE_BAND, start)
+            if not settled or seconds > end - start - 5e-6:
+                raise BenchError(f"{name} is not settled {(end - start) * 1e6:g} us after it is enabled")
+            turn_on.append(seconds)
+    figures.append(("turn_on_us", max(turn_on) * 1e6))
+
+    # Gate ramps of the switched outputs at every enable edge
+    spans = [ramp_ns(time, ramps[line], edge) for line in RAMP_LINES for edge in TOGGLES]
+    figures += [("ramp_min_ns", min(spans)), ("ramp_max_ns", max(spans))]
+    return figures
+
+
+def off_figures(sweeps):
+    """Largest pin current of a disabled output over its pin sweep, beside a live output."""
+    worst = 0.0
+    for pin, (off, live) in sweeps.items():
+        if np.min(np.abs(live)) < LIVE_CURRENT:
+            raise BenchError(f"the output beside {pin} is not live during its off-current sweep")
+        worst = max(worst, float(np.max(np.abs(off))))
+    return [("off_na", worst * 1e9)]
+
+
+def pattern_figures(patterns):
+    """Each output alone against all enabled, and the supply current of every pattern.
+
+    The supply current takes in the next stages, which draw the sinks' currents
+    from the same VDD; the block's own pin current is given beside it.
+    """
+    every = patterns["all"]
+    if min(every[:len(OUTPUTS)]) < LIVE_CURRENT:
+        raise BenchError("an output is not live with every enable high")
+    own = [abs(patterns[f"only_{name}"][index] - every[index]) / every[index] * 100
+           for index, name in enumerate(OUTPUTS)]
+    supply = {name: values[-2] for name, values in patterns.items()}
+    block = {name: values[-1] for name, values in patterns.items()}
+    spread = (max(supply.values()) - min(supply.values())) / supply["all"] * 100
+    figures = [("own_pct", max(own))]
+    for name in ("all", "sources", "sinks", "none"):
+        figures += [(f"vdd_{name}_ua", supply[name] * 1e6), (f"block_{name}_ua", block[name] * 1e6)]
+    figures.append(("vdd_spread_pct", spread))
+    return figures
+
+
 def power_figures(time, vdd_current, sources):
     """Quiescent current, VDD current less the sourced outputs."""
     quiescent = vdd_current - np.sum(sources, axis=0)
@@ -327,6 +421,26 @@ def read_droop(folder, setup, ramp):
     return droop_figures(time, supply, outputs, setup.vdd)
 
 
+def read_enables(folder, setup, ramp):
+    path = folder / "enables.dat"
+    time, *rest = columns(read_wrdata(path), ("time",) + OUTPUTS + RAMP_LINES, path)
+    figures = enables_figures(time, rest[:len(OUTPUTS)], dict(zip(RAMP_LINES, rest[len(OUTPUTS):])))
+
+    # Off current of each switched output, with its neighbour live
+    sweeps = {}
+    for pin, live in (("src0", "src1"), ("snk0", "snk1")):
+        path = folder / f"enables_off_{pin[:3]}.dat"
+        sweeps[pin] = columns(read_wrdata(path), (pin, live), path)
+    figures += off_figures(sweeps)
+
+    # Enable patterns
+    patterns = {}
+    for name in ENABLE_PATTERNS:
+        path = folder / f"enables_{name}.dat"
+        patterns[name] = one_row(read_wrdata(path), OUTPUTS + ("supply", "block"), path)
+    return figures + pattern_figures(patterns)
+
+
 BENCHES = {
     "accuracy": (read_accuracy, ["accuracy.dat"]),
     "psrr": (read_psrr, ["psrr.dat"]),
@@ -339,6 +453,12 @@ BENCHES = {
     "ripple_ac": (read_ripple_ac, ["ripple_ac_op.dat", "ripple_ac.dat"]),
     "isolation": (read_isolation, ["isolation.dat"]),
     "droop": (read_droop, ["droop.dat"]),
+    "enables": (read_enables, ["enables.dat", "enables_off_src.dat", "enables_off_snk.dat"]),
+}
+
+# Benches that run a second deck in the same folder, with its outputs
+SECOND_DECKS = {
+    "enables": ("enables_op", [f"enables_{name}.dat" for name in ENABLE_PATTERNS]),
 }
 
 
@@ -389,6 +509,11 @@ def run(args):
                    code=code, params=setup.params, root=root)
     text = probes.fill(text, setup.netlist)
     run_deck(text, folder, outputs=outputs, name=f"{args.bench}.spice")
+    if args.bench in SECOND_DECKS:
+        deck, second_outputs = SECOND_DECKS[args.bench]
+        text = compose(root / "benches" / f"{deck}.spice", setup.header, setup.netlist,
+                       code=code, params=setup.params, root=root)
+        run_deck(text, folder, outputs=second_outputs, name=f"{deck}.spice")
 
     # Report figures
     for name, value in reader(folder, setup, ramp):

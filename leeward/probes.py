@@ -111,6 +111,87 @@ def start_currents(netlist_text):
             "start_bank": vector("xdut.xbank.", bank, "id")}
 
 
+def subcircuit_ports(text, cell):
+    """Port names of one subcircuit."""
+    for line in logical_lines(text):
+        tokens = line.split()
+        if tokens[0].lower() == ".subckt" and len(tokens) > 1 and tokens[1] == cell:
+            return [token for token in tokens[2:] if "=" not in token]
+    raise ProbeError(f"no subcircuit {cell} in the netlist")
+
+
+def instances(text, cell):
+    """Subcircuit instances of one subcircuit, as (name, nodes, subcircuit)."""
+    found = []
+    inside = False
+    for line in logical_lines(text):
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            inside = len(tokens) > 1 and tokens[1] == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] == "x":
+            plain = [token for token in tokens[1:] if "=" not in token]
+            if plain and not MOS_MODEL.match(plain[-1]):
+                found.append((tokens[0], plain[:-1], plain[-1]))
+    return found
+
+
+def steering_caps(devices, pin, side, path, label):
+    """Gate-voltage vectors of the pass and dump switches of one output.
+
+    Each switch gate carries a ramp capacitor with both ends on a rail (vdd for
+    a source, vss for a sink), so the capacitor's VGS is the gate ramp itself.
+    """
+    rail, far = ("vdd", "vss") if side == "src" else ("vss", "vdd")
+    passes = [device for device in devices if pin in device.ends()]
+    if not passes:
+        raise ProbeError(f"{label}: no pass switch on {pin}")
+    inner = {end for device in passes for end in device.ends()} - {pin}
+    gates = {device.gate for device in passes}
+    if len(inner) != 1 or len(gates) != 1:
+        raise ProbeError(f"{label}: the pass switch of {pin} is not one device")
+    inner = inner.pop()
+    dumps = [device for device in devices if inner in device.ends() and far in device.ends()]
+    if not dumps or len({device.gate for device in dumps}) != 1:
+        raise ProbeError(f"{label}: expected one dump switch on {inner}")
+
+    vectors = []
+    for gate in (gates.pop(), dumps[0].gate):
+        caps = [device for device in devices
+                if device.gate == gate and device.drain == rail and device.source == rail]
+        if not caps:
+            raise ProbeError(f"{label}: no ramp capacitor on the gate {gate}")
+        vectors.append(vector(path, caps[0], "vgs"))
+    return vectors
+
+
+def ramp_vectors(netlist_text):
+    """Pass and dump gate ramps of src0 and snk0, flat or inside steering cells."""
+    bank = read_mos(netlist_text, "leeward_bank")
+    found = {}
+    for pin in ("src0", "snk0"):
+        if any(pin in device.ends() for device in bank):
+            found[pin] = steering_caps(bank, pin, pin[:3], "xdut.xbank.", f"{pin} steering")
+            continue
+
+        # schematic: the switches sit in a steering cell
+        cells = [(name, nodes, cell) for name, nodes, cell in instances(netlist_text, "leeward_bank")
+                 if pin in nodes]
+        if len(cells) != 1:
+            raise ProbeError(f"{pin} steering: expected one cell on {pin}, found {len(cells)}")
+        name, nodes, cell = cells[0]
+        ports = subcircuit_ports(netlist_text, cell)
+        if len(ports) != len(nodes):
+            raise ProbeError(f"{pin} steering: {name} has {len(nodes)} nodes for {len(ports)} ports")
+        port = ports[nodes.index(pin)]
+        found[pin] = steering_caps(read_mos(netlist_text, cell), port, pin[:3],
+                                   f"xdut.xbank.{name.lower()}.", f"{pin} steering")
+    return {"src_pass": found["src0"][0], "src_dump": found["src0"][1],
+            "snk_pass": found["snk0"][0], "snk_dump": found["snk0"][1]}
+
+
 def fill(text, netlist):
     """Replace each '* probes: KIND' line of a deck with its generated lines."""
     netlist_text = Path(netlist).read_text(errors="replace")
@@ -124,6 +205,12 @@ def fill(text, netlist):
         kind = match.group(1)
         if kind == "margins":
             out += margin_lines(read_mos(netlist_text, "leeward_bank"), "xdut.xbank.")
+        elif kind in ("ramp_save", "ramp_read"):
+            ramps = ramp_vectors(netlist_text)
+            if kind == "ramp_save":
+                out.append("save " + " ".join(ramps.values()))
+            else:
+                out += [f"let {name} = {probe}" for name, probe in ramps.items()]
         elif kind in ("start_save", "start_read"):
             currents = currents or start_currents(netlist_text)
             if kind == "start_save":
