@@ -28,7 +28,11 @@ DECKS = {
     "ladder": ("model_ladder.spice", "model_ladder.dat"),
     "loop": ("model_loop.spice", "model_loop.dat"),
     "sweep": ("model_sweep.spice", "model_sweep.dat"),
+    "enables": ("model_enables.spice", "model_enables.dat"),
 }
+ENABLE_CODE = 16
+ENABLE_COLUMNS = ("pattern",) + OUTPUTS + ("supply",)
+MIN_PATTERNS = 8
 LOOP_COLUMNS = ("supply", "shift", "offset", "iref", "ivdd") + OUTPUTS
 TRIM_TEMPERATURE = 27
 RECORD_TEMPERATURES = (-40, -27.5, -15, -2.5, 10, 22.5, 27, 35, 47.5, 60, 72.5, 85)
@@ -156,12 +160,11 @@ def model_deck(text, card, osdi, name="leeward_bias_fit"):
 
     # The model stands in for the top-level subcircuit under the same name
     ports = ("vdd vss vref trim0 trim1 trim2 trim3 trim4 pd "
+             "en_src0 en_src1 en_src2 en_src3 en_snk0 en_snk1 en_snk2 en_snk3 "
              "src0 src1 src2 src3 snk0 snk1 snk2 snk3")
-    enables = "en_src0 en_src1 en_src2 en_src3 en_snk0 en_snk1 en_snk2 en_snk3"
-    top_ports = ports.replace("pd ", f"pd {enables} ")
     replacement = [
-        f"* top level replaced by the Verilog-A model",
-        f".subckt leeward_bias {top_ports}",
+        "* top level replaced by the Verilog-A model",
+        f".subckt leeward_bias {ports}",
         f"nmodel {ports} {name}",
         card.rstrip("\n"),
         ".ends leeward_bias",
@@ -188,6 +191,78 @@ def error_pct(model, transistors):
             raise ModelError(f"{name}: a transistor current is not positive")
         worst = max(worst, float(np.max(np.abs(fitted - reference) / reference) * 100))
     return worst
+
+
+# Enable patterns
+
+def read_patterns(path):
+    """Enable table, one row per pattern, with the sunk and sourced currents positive."""
+    data = read_wrdata(path)
+    if sorted(data) != sorted(ENABLE_COLUMNS):
+        raise ModelError(f"{path}: columns {' '.join(data)}, expected {' '.join(ENABLE_COLUMNS)}")
+    table = {name: _finite(data[name], f"{path}: {name}") for name in ENABLE_COLUMNS}
+    patterns = table["pattern"]
+    if np.any(patterns < 0):
+        raise ModelError(f"{path}: a pattern row never ran")
+    if not np.all(patterns == np.round(patterns)) or np.any(patterns >= 1 << len(OUTPUTS)):
+        raise ModelError(f"{path}: a pattern is not an {len(OUTPUTS)}-bit number")
+    if np.unique(patterns).size != patterns.size:
+        raise ModelError(f"{path}: a pattern appears twice")
+    return table
+
+
+def enabled(patterns, index):
+    """Rows in which output number index is enabled."""
+    return (np.asarray(patterns, dtype=int) >> index) & 1 == 1
+
+
+def _matched(model, transistors):
+    patterns = _finite(transistors["pattern"], "transistor patterns")
+    if not np.array_equal(_finite(model["pattern"], "model patterns"), patterns):
+        raise ModelError("model and transistors ran different enable patterns")
+    if patterns.size < MIN_PATTERNS:
+        raise ModelError(f"{patterns.size} enable patterns, at least {MIN_PATTERNS} are needed")
+    return patterns
+
+
+def enable_error_pct(model, transistors):
+    """Worst |I_model - I_transistors| / I_transistors of an enabled output, in percent."""
+    patterns = _matched(model, transistors)
+    worst = None
+    for index, name in enumerate(OUTPUTS):
+        rows = enabled(patterns, index)
+        if not np.any(rows):
+            continue
+        fitted = _finite(model[name], f"model {name}")[rows]
+        reference = _finite(transistors[name], f"transistor {name}")[rows]
+        if np.any(reference <= 0):
+            raise ModelError(f"{name}: an enabled transistor current is not positive")
+        error = float(np.max(np.abs(fitted - reference) / reference) * 100)
+        worst = error if worst is None else max(worst, error)
+    if worst is None:
+        raise ModelError("no pattern enables any output")
+    return worst
+
+
+def disabled_na(table):
+    """Largest pin current of a disabled output, in nA."""
+    patterns = _finite(table["pattern"], "patterns")
+    currents = [np.abs(_finite(table[name], name)[~enabled(patterns, index)])
+                for index, name in enumerate(OUTPUTS)]
+    currents = np.concatenate(currents)
+    if currents.size == 0:
+        raise ModelError("no pattern disables any output")
+    return float(np.max(currents) * 1e9)
+
+
+def supply_error_pct(model, transistors):
+    """Worst |I_vdd,model - I_vdd,transistors| / I_vdd,transistors over the patterns, in percent."""
+    _matched(model, transistors)
+    fitted = _finite(model["supply"], "model supply")
+    reference = _finite(transistors["supply"], "transistor supply")
+    if np.any(reference <= 0):
+        raise ModelError("a transistor supply current is not positive")
+    return float(np.max(np.abs(fitted - reference) / reference) * 100)
 
 
 # Runs
@@ -227,10 +302,11 @@ def read_sweep_column(path, name):
     return {"code": data["code"], name: data[name]}
 
 
-def _sweep_text(setup, root):
-    deck, _ = DECKS["sweep"]
+def _sweep_text(setup, root, key="sweep", code=None):
+    deck, _ = DECKS[key]
     params = {"vdd": setup.params.get("vdd", setup.vdd), "vref": setup.params.get("vref", "1.2")}
-    return compose(root / "benches" / deck, setup.header, setup.netlist, params=params, root=root)
+    return compose(root / "benches" / deck, setup.header, setup.netlist, code=code,
+                   params=params, root=root)
 
 
 def model_table(setup, parameters, folder, root=PROJECT_ROOT, osdi=None):
@@ -252,6 +328,23 @@ def compare(setup, parameters, folder, root=PROJECT_ROOT, osdi=None):
     run_deck(_sweep_text(setup, root), folder / "transistors", outputs=[output], name=deck)
     transistors = read_sweep(folder / "transistors" / output)
     return model_table(setup, parameters, folder, root, osdi), transistors
+
+
+def compare_enables(setup, parameters, folder, root=PROJECT_ROOT, osdi=None):
+    """Model and transistor tables over the enable patterns of the deck."""
+    root = Path(root)
+    osdi = Path(osdi) if osdi is not None else root / OSDI
+    if not osdi.is_file():
+        raise ModelError(f"{osdi} not found, run make first")
+    deck, output = DECKS["enables"]
+    text = _sweep_text(setup, root, "enables", ENABLE_CODE)
+
+    # Transistors, then the model on the same deck
+    run_deck(text, folder / "enables_transistors", outputs=[output], name=deck)
+    transistors = read_patterns(folder / "enables_transistors" / output)
+    run_deck(model_deck(text, model_card(parameters), osdi), folder / "enables_model",
+             outputs=[output], name=deck)
+    return read_patterns(folder / "enables_model" / output), transistors
 
 
 # Temperature record
@@ -313,6 +406,15 @@ def run(args):
          f"{setup.params.get('vdd', setup.vdd)} V")
     model, transistors = compare(setup, parameters, folder, root)
     emit("error_pct", error_pct(model, transistors))
+
+    # Enable patterns at one code
+    note(f"leeward.model: model and transistors over the enable patterns at code {ENABLE_CODE}")
+    model, transistors = compare_enables(setup, parameters, folder, root)
+    note(f"leeward.model: patterns {' '.join(str(int(value)) for value in transistors['pattern'])}")
+    emit("enable_error_pct", enable_error_pct(model, transistors))
+    emit("enable_off_model_na", disabled_na(model))
+    emit("enable_off_transistors_na", disabled_na(transistors))
+    emit("enable_supply_error_pct", supply_error_pct(model, transistors))
 
 
 def main(argv=None):

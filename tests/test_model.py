@@ -182,6 +182,14 @@ def test_model_deck_replaces_top_level():
     assert lines[lines.index(".control") + 1] == "pre_osdi /tmp/model.osdi"
 
 
+def test_model_deck_passes_the_enables_in_port_order():
+    text = model.model_deck(DECK, model.model_card({"ratio": 0.5}), "/tmp/model.osdi")
+    ports = ("vdd vss vref trim0 trim1 trim2 trim3 trim4 pd en_src0 en_src1 en_src2 en_src3 "
+             "en_snk0 en_snk1 en_snk2 en_snk3 src0 src1 src2 src3 snk0 snk1 snk2 snk3")
+    assert f".subckt leeward_bias {ports}" in text
+    assert f"nmodel {ports} leeward_bias_fit" in text
+
+
 def test_model_deck_needs_the_top_level_once():
     with pytest.raises(ModelError):
         model.model_deck(DECK.replace("spice/leeward_bias.spice", "other.spice"), "", "x.osdi")
@@ -241,6 +249,127 @@ print i(vsrc1) i(vsnk2)
     # A sourced current enters its meter at src1, a sunk one leaves it at snk2
     assert values["i(vsrc1)"] == pytest.approx(1.02 * iref * (1 + 0.01 * (1.1 - 0.95)), rel=1e-5)
     assert -values["i(vsnk2)"] == pytest.approx(0.97 * (1 + 0.05 * 0.1) * iref, rel=1e-5)
+
+
+def test_compiled_model_steers_disabled_outputs_into_the_supply(tmp_path):
+    osdi = tmp_path / "leeward_bias.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "leeward_bias.va"), "-o", str(osdi)],
+                   check=True, capture_output=True)
+    parameters = dict(LADDER, ratio=0.5, voffset=0, voffset_slope=0, iq=50e-6, iq_slope=0)
+    parameters.update({f"slope_{name}": 0 for name in OUTPUTS})
+    parameters.update(gain_src1=1.02, gain_snk2=0.97)
+
+    # Two models, all enabled and with src1 and snk2 disabled, outputs at mid-rail
+    outputs = "src0 src1 src2 src3 snk0 snk1 snk2 snk3"
+    lines = ["* enable check", ".include spice/leeward_bias.spice", "vref vref 0 1.2",
+             "vhigh high 0 1.8", "vlow low 0 0"]
+    for copy, enables in (("on", "high " * 8), ("off", "high low high high high high low high")):
+        lines.append(f"vdd{copy} vdd{copy} 0 1.8")
+        lines += [f"v{name}{copy} {name}{copy} 0 0.9" for name in outputs.split()]
+        pins = " ".join(f"{name}{copy}" for name in outputs.split())
+        lines.append(f"x{copy} vdd{copy} 0 vref low low low low low low {enables.strip()} "
+                     f"{pins} leeward_bias")
+    lines += [".control", "op", "print i(vddon) i(vddoff) i(vsrc1off) i(vsnk2off)", ".endc", ".end"]
+    (tmp_path / "check.spice").write_text(
+        model.model_deck("\n".join(lines) + "\n", model.model_card(parameters), osdi))
+    result = subprocess.run(["ngspice", "-b", "check.spice"], cwd=tmp_path,
+                            capture_output=True, text=True, check=True)
+    values = {}
+    for line in result.stdout.splitlines():
+        if line.strip().startswith("i(") and "=" in line:
+            name, value = line.split("=")
+            values[name.strip()] = float(value)
+
+    # The source's current stays in the supply, the sink's is added to it
+    iref = 0.5 * 1.2 / LADDER["rladder"]
+    assert abs(values["i(vsrc1off)"]) < 1e-15
+    assert abs(values["i(vsnk2off)"]) < 1e-15
+    assert values["i(vddon)"] - values["i(vddoff)"] == pytest.approx(0.97 * iref, rel=1e-4)
+
+
+# Enable patterns
+
+PATTERNS = np.array([255, 0, 1, 2, 4, 8, 16, 32, 64, 128, 85, 170, 15], dtype=float)
+
+
+def pattern_table(scale=1.0, leak=1e-12, patterns=PATTERNS):
+    """Enable table with 9.7 uA on each enabled pin and leak on each disabled one."""
+    table = {"pattern": np.array(patterns, dtype=float)}
+    for index, name in enumerate(OUTPUTS):
+        on = model.enabled(table["pattern"], index)
+        table[name] = np.where(on, 9.7e-6 * scale, leak)
+    disabled_sinks = sum(~model.enabled(table["pattern"], index) for index in range(4, 8))
+    table["supply"] = (106e-6 + 9.7e-6 * disabled_sinks) * scale
+    return table
+
+
+def test_enable_error_is_worst_enabled_output():
+    transistors = pattern_table()
+    fitted = pattern_table()
+    fitted["snk1"][0] *= 1.003
+    fitted["src2"][4] *= 0.995
+    assert model.enable_error_pct(fitted, transistors) == pytest.approx(0.5, rel=1e-6)
+    assert model.enable_error_pct(pattern_table(1.01), transistors) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_enable_error_ignores_disabled_outputs():
+    assert model.enable_error_pct(pattern_table(leak=0), pattern_table(leak=8e-9)) == 0
+
+
+def test_disabled_current_is_largest_disabled_pin_in_na():
+    table = pattern_table(leak=2e-12)
+    table["snk3"][1] = -7e-9
+    table["src0"][0] = 20e-6
+    assert model.disabled_na(table) == pytest.approx(7.0, rel=1e-9)
+
+
+def test_supply_error_over_patterns():
+    transistors = pattern_table()
+    fitted = pattern_table()
+    fitted["supply"][1] *= 1.002
+    assert model.supply_error_pct(fitted, transistors) == pytest.approx(0.2, rel=1e-6)
+
+
+def test_enable_figures_reject_bad_tables():
+    with pytest.raises(ModelError):
+        model.enable_error_pct(pattern_table(patterns=PATTERNS[:7]),
+                               pattern_table(patterns=PATTERNS[:7]))
+    with pytest.raises(ModelError):
+        model.enable_error_pct(pattern_table(patterns=PATTERNS[::-1]), pattern_table())
+    with pytest.raises(ModelError):
+        model.enable_error_pct(pattern_table(patterns=[0] * 8), pattern_table(patterns=[0] * 8))
+    with pytest.raises(ModelError):
+        model.disabled_na(pattern_table(patterns=[255] * 8))
+    garbled = pattern_table()
+    garbled["src3"][0] = np.nan
+    with pytest.raises(ModelError):
+        model.enable_error_pct(pattern_table(), garbled)
+    with pytest.raises(ModelError):
+        model.enable_error_pct(pattern_table(), pattern_table(-1.0))
+
+
+def write_patterns(path, table):
+    columns = ("pattern",) + OUTPUTS + ("supply",)
+    rows = [" ".join(columns)]
+    rows += [" ".join(f"{table[name][row]:.8e}" for name in columns)
+             for row in range(len(table["pattern"]))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_read_patterns_round_trip_and_bad_rows(tmp_path):
+    path = tmp_path / "model_enables.dat"
+    write_patterns(path, pattern_table())
+    table = model.read_patterns(path)
+    assert list(table["pattern"]) == list(PATTERNS)
+    assert table["snk0"][6] == pytest.approx(9.7e-6)
+
+    for patterns in (np.r_[PATTERNS[:-1], -1], np.r_[PATTERNS[:-1], 0], np.r_[PATTERNS[:-1], 256]):
+        write_patterns(path, pattern_table(patterns=patterns))
+        with pytest.raises(ModelError):
+            model.read_patterns(path)
+    path.write_text("pattern src0\n255 9.7e-6\n")
+    with pytest.raises(ModelError):
+        model.read_patterns(path)
 
 
 # Temperature record

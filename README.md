@@ -96,7 +96,7 @@ You need ngspice, OpenVAF, xschem, Magic, netgen and KLayout, the SKY130 kit und
 | `make sim` | builds the netlists and prints the eight output currents at tt after trim |
 | `make layout` | runs `layout/leeward_bank.tcl` in Magic and writes `build/layout/leeward_bank.gds` |
 | `make test` | runs pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
-| `python3 -m leeward.model --extracted --corner tt` | fits the model from block simulations at one corner, prints its parameters, and compares it with the transistors over the 32 codes |
+| `python3 -m leeward.model --extracted --corner tt` | fits the model from block simulations at one corner, prints its parameters, and compares it with the transistors over the 32 codes and 13 enable patterns |
 | `make plots` | runs the datasheet's benches on the extracted bank and the model's temperature record, and draws the plots in `doc/` |
 | `make crossings` | runs each row's bench once at the crossings of the ranges on the extracted bank, outside CI, and writes `doc/crossings.md` |
 

@@ -178,11 +178,11 @@ A fast edge on one output disturbs the others. With 0.6 V, 1 ns edges on src0 an
 
 I = gain · (1 + slope · (vdd − 1.8 V)) · (ratio · V(vref) + voffset + voffset_slope · (vdd − 1.8 V)) / R(code) · (1 + lambda · (headroom − vdd/2)),
 
-where R(code) = rladder − Σ bit_i · rbit_i, the bits are read from the trim pins against vdd/2 with a smooth threshold, and the headroom is vdd − V(src) for a source and V(snk) for a sink. An output loses its current smoothly within about 50 mV of its rail, and `pd` turns every output off smoothly. The model also draws the quiescent current from vdd and the divider's load from vref. It has no dynamics, so use the transistor netlist for start-up, wake-up and ripple.
+where R(code) = rladder − Σ bit_i · rbit_i, the bits are read from the trim pins against vdd/2 with a smooth threshold, and the headroom is vdd − V(src) for a source and V(snk) for a sink. An output loses its current smoothly within about 50 mV of its rail, and `pd` turns every output off smoothly. Each enable pin is read against vdd/2 in the same way. A disabled output carries no current at its pin, and its current flows from vdd to vss instead, as in the steering cells, so every disabled sink adds its current to the supply current. The model also draws the quiescent current from vdd and the divider's load from vref. It has no dynamics, so use the transistor netlist for start-up, wake-up and ripple.
 
-`make` compiles the model to `build/leeward_bias.osdi` with OpenVAF. Load it in ngspice with `pre_osdi build/leeward_bias.osdi` in a `.control` block and instantiate it as `N1 vdd vss vref trim0 trim1 trim2 trim3 trim4 pd src0 src1 src2 src3 snk0 snk1 snk2 snk3 fit` with `.model fit leeward_bias`. The default parameters are the fit at tt with the extracted bank (`python3 -m leeward.model --extracted --corner tt`, 2026-12-25, after the revision of the bank). For another corner, run `python3 -m leeward.model --extracted --corner ss_cold`, which prints the fitted parameters.
+`make` compiles the model to `build/leeward_bias.osdi` with OpenVAF. Load it in ngspice with `pre_osdi build/leeward_bias.osdi` in a `.control` block and instantiate it as `N1 vdd vss vref trim0 trim1 trim2 trim3 trim4 pd en_src0 en_src1 en_src2 en_src3 en_snk0 en_snk1 en_snk2 en_snk3 src0 src1 src2 src3 snk0 snk1 snk2 snk3 fit` with `.model fit leeward_bias`. The default parameters are the fit at tt with the extracted bank (`python3 -m leeward.model --extracted --corner tt`, 2026-12-25, after the revision of the bank). For another corner, run `python3 -m leeward.model --extracted --corner ss_cold`, which prints the fitted parameters.
 
-The model bench fits the parameters from block simulations at the corner: the divider alone gives `ratio` and its load, the regulation loop with the bank and a forced `vhalf` gives the offset, each output's gain over the reference branch and the supply slopes at 1.62, 1.8 and 1.98 V, and the outputs moved by ±0.2 V give `lambda`. The ladder alone, forced at the loop's voltage, gives R at every code, which the model holds as the full ladder less the resistance that each bit shorts (the fit's worst residual is 0.004 %). The bench then runs the model and the whole transistor circuit, with the bank extracted, at mid-rail over all 32 codes, and prints the worst difference as `error_pct`. Its worst figure over the corners and supplies is in the table. At the crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors, sf and fs at both ends of temperature) the worst error was 0.052 %, fast and hot at 1.62 V (`python3 -m leeward.model --extracted` with `--corner` set to each of eight crossings at its own supply, 2026-12-25, not part of CI).
+The model bench fits the parameters from block simulations at the corner: the divider alone gives `ratio` and its load, the regulation loop with the bank and a forced `vhalf` gives the offset, each output's gain over the reference branch and the supply slopes at 1.62, 1.8 and 1.98 V, and the outputs moved by ±0.2 V give `lambda`. The ladder alone, forced at the loop's voltage, gives R at every code, which the model holds as the full ladder less the resistance that each bit shorts (the fit's worst residual is 0.004 %). The bench then runs the model and the whole transistor circuit, with the bank extracted, at mid-rail over all 32 codes, and prints the worst difference as `error_pct`. Its worst figure over the corners and supplies is in the table. At the crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors, sf and fs at both ends of temperature) the worst error was 0.052 %, fast and hot at 1.62 V (`python3 -m leeward.model --extracted` with `--corner` set to each of eight crossings at its own supply, 2026-12-25, not part of CI). At code 16 it also runs both over 13 enable patterns (all on, all off, each output alone, alternate outputs and the sources alone, `benches/model_enables.spice`) and prints the worst error of an enabled output as `enable_error_pct`, the largest current of a disabled pin on the model and the transistors, and the worst error of the supply current.
 
 ## Area
 
