@@ -7,8 +7,8 @@ import pytest
 
 from leeward.bench import (
     BenchError, accuracy_figures, compliance_figures, drift_figures, droop_figures, droop_name,
-    emit, isolation_figures, one_row, power_figures, psrr_figures, read_droop, ripple_ac_figures,
-    settling_figures,
+    emit, enables_figures, isolation_figures, off_figures, one_row, pattern_figures, power_figures,
+    psrr_figures, read_droop, ripple_ac_figures, settling_figures,
 )
 from leeward.measure import MeasurementError
 from leeward.spice import SimulationError
@@ -287,3 +287,95 @@ def test_droop_reader_missing_and_garbled(tmp_path):
         read_droop(tmp_path, setup, None)
     with pytest.raises(BenchError, match="SIGNOFF_VDD"):
         read_droop(tmp_path, SimpleNamespace(vdd=None), None)
+
+
+def enable_run(kick=0.005, late=0.0005):
+    """Currents and gate lines of an enable run with a known kick on src2."""
+    time = np.linspace(0, 125e-6, 125001)
+    outputs = []
+    for name in ("src0", "src1", "src2", "src3", "snk0", "snk1", "snk2", "snk3"):
+        current = np.full(time.size, 10e-6)
+        if name in ("src0", "snk0"):
+            # off between each disabling edge and the next enabling one
+            for off, on in ((5e-6, 65e-6), (80e-6, 110e-6)):
+                current[(time >= off) & (time < on)] = 0.0
+                settling = time >= on
+                current[settling] = 10e-6 * (1 - np.exp(-(time[settling] - on) / 50e-9))
+        if name == "src2":
+            # a kick at the edge at 65 us, decaying to late at 1 us
+            after = time >= 65e-6
+            decay = np.log(kick / late) / 1e-6
+            current[after] *= 1 + kick * np.exp(-(time[after] - 65e-6) * decay)
+        outputs.append(current)
+    ramps = {}
+    for line in ("src_pass", "src_dump", "snk_pass", "snk_dump"):
+        level = np.zeros(time.size)
+        high = 0.0
+        for edge in (5e-6, 65e-6, 80e-6, 110e-6):
+            start = time >= edge
+            high = 1.8 - high
+            level[start] = high if high else 0.0
+            ramp = (time >= edge) & (time < edge + 200e-9)
+            progress = (time[ramp] - edge) / 200e-9
+            level[ramp] = progress * 1.8 if high else (1 - progress) * 1.8
+        ramps[line] = level
+    return time, outputs, ramps
+
+
+def test_enables_kicks_turn_on_and_ramps():
+    time, outputs, ramps = enable_run()
+    figures = figures_of(enables_figures(time, outputs, ramps))
+    assert figures["toggle_peak_pct"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["toggle_1us_pct"] == pytest.approx(0.05, rel=1e-2)
+    assert figures["rail_peak_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["turn_on_us"] == pytest.approx(50e-9 * np.log(100) * 1e6, rel=1e-2)
+    assert figures["ramp_min_ns"] == pytest.approx(160, abs=1.5)
+    assert figures["ramp_max_ns"] == pytest.approx(160, abs=1.5)
+
+
+def test_enables_output_never_settles():
+    time, outputs, ramps = enable_run()
+    outputs[0] = outputs[0] * (1 + 0.05 * np.sin(2 * np.pi * 1e6 * time))
+    with pytest.raises(BenchError, match="not settled"):
+        enables_figures(time, outputs, ramps)
+
+
+def test_enables_gate_line_that_does_not_move():
+    time, outputs, ramps = enable_run()
+    ramps["snk_dump"] = np.full(time.size, 0.9)
+    with pytest.raises(BenchError, match="gate line"):
+        enables_figures(time, outputs, ramps)
+
+
+def test_off_current_worst_pin():
+    sweep = np.linspace(0, 1.8, 19)
+    live = np.full(sweep.size, 10e-6)
+    figures = figures_of(off_figures({"src0": (sweep * 2e-9, live), "snk0": (-sweep * 1e-9, live)}))
+    assert figures["off_na"] == pytest.approx(3.6)
+
+
+def test_off_current_needs_a_live_neighbour():
+    sweep = np.linspace(0, 1.8, 19)
+    with pytest.raises(BenchError, match="not live"):
+        off_figures({"src0": (sweep * 0, np.full(sweep.size, 1e-12))})
+
+
+def test_patterns_own_enable_and_supply():
+    every = np.array([10e-6] * 8 + [150e-6, 110e-6])
+    patterns = {"all": every, "sources": every, "sinks": every, "none": every * 1.001}
+    for index, name in enumerate(("src0", "src1", "src2", "src3", "snk0", "snk1", "snk2", "snk3")):
+        alone = np.zeros(10)
+        alone[index] = 10e-6 * (1.002 if name == "snk1" else 1)
+        alone[8:] = every[8:]
+        patterns[f"only_{name}"] = alone
+    figures = figures_of(pattern_figures(patterns))
+    assert figures["own_pct"] == pytest.approx(0.2)
+    assert figures["vdd_all_ua"] == pytest.approx(150)
+    assert figures["block_all_ua"] == pytest.approx(110)
+    assert figures["vdd_spread_pct"] == pytest.approx(0.1)
+
+
+def test_patterns_need_live_outputs():
+    every = np.array([10e-6] * 7 + [0.0, 150e-6, 110e-6])
+    with pytest.raises(BenchError, match="not live"):
+        pattern_figures({"all": every})

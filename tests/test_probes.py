@@ -2,7 +2,7 @@
 
 import pytest
 
-from leeward.probes import ProbeError, fill, margin_lines, read_mos, start_currents
+from leeward.probes import ProbeError, fill, margin_lines, ramp_vectors, read_mos, start_currents
 
 BANK_PORTS = "vdd vss pd vbn gp rtop src0 src1 src2 src3 snk0 snk1 snk2 snk3"
 
@@ -98,3 +98,66 @@ def test_fill_unknown_kind(tmp_path):
     netlist.write_text(bank_netlist())
     with pytest.raises(ProbeError, match="unknown"):
         fill("* probes: nothing\n", netlist)
+
+
+def steering_netlist(flat):
+    lines = [f".subckt leeward_bank {BANK_PORTS} en_src0 en_snk0",
+             "XMPC1 dsrc0 vcp p1 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=80",
+             "XMNC1 dsnk0 vcn n1 vss sky130_fd_pr__nfet_01v8 L=0.5 W=20"]
+    cells = {
+        "leeward_steer_src": ["XMCP vdd gpass vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=6",
+                              "XMCD vdd gdump vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=6",
+                              "XMPPASS out gpass drain vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16",
+                              "XMPDUMP vss gdump drain vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4"],
+        "leeward_steer_snk": ["XMCP vss gpass vss vss sky130_fd_pr__nfet_01v8 L=10 W=6",
+                              "XMCD vss gdump vss vss sky130_fd_pr__nfet_01v8 L=10 W=6",
+                              "XMNPASS out gpass drain vss sky130_fd_pr__nfet_01v8 L=0.5 W=2",
+                              "XMNDUMP vdd gdump drain vss sky130_fd_pr__nfet_01v8 L=1 W=1"],
+    }
+    if flat:
+        # extracted: numbered devices, the pass switch in two fingers
+        lines += ["X10 vdd a_1# vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=8",
+                  "X11 src0 a_1# dsrc0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2",
+                  "X12 dsrc0 a_1# src0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2",
+                  "X13 vss a_2# dsrc0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5",
+                  "X14 vdd a_2# vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=10",
+                  "X20 vss a_3# vss vss sky130_fd_pr__nfet_01v8 w=6 l=10",
+                  "X21 snk0 a_3# dsnk0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5",
+                  "X22 vdd a_4# dsnk0 vss sky130_fd_pr__nfet_01v8 w=1 l=1",
+                  "X23 vss a_4# vss vss sky130_fd_pr__nfet_01v8 w=6 l=10",
+                  ".ends leeward_bank"]
+    else:
+        lines += ["XSS0 vdd vss en_src0 dsrc0 src0 leeward_steer_src",
+                  "XSK0 vdd vss en_snk0 dsnk0 snk0 leeward_steer_snk", ".ends"]
+        for cell, devices in cells.items():
+            lines += [f".subckt {cell} vdd vss en drain out"] + devices + [".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def test_ramp_vectors_inside_steering_cells():
+    ramps = ramp_vectors(steering_netlist(flat=False))
+    assert ramps["src_pass"] == "@m.xdut.xbank.xss0.xmcp.msky130_fd_pr__pfet_01v8[vgs]"
+    assert ramps["src_dump"] == "@m.xdut.xbank.xss0.xmcd.msky130_fd_pr__pfet_01v8[vgs]"
+    assert ramps["snk_pass"] == "@m.xdut.xbank.xsk0.xmcp.msky130_fd_pr__nfet_01v8[vgs]"
+    assert ramps["snk_dump"] == "@m.xdut.xbank.xsk0.xmcd.msky130_fd_pr__nfet_01v8[vgs]"
+
+
+def test_ramp_vectors_on_extracted_bank():
+    ramps = ramp_vectors(steering_netlist(flat=True))
+    assert ramps == {"src_pass": "@m.xdut.xbank.x10.msky130_fd_pr__pfet_01v8[vgs]",
+                     "src_dump": "@m.xdut.xbank.x14.msky130_fd_pr__pfet_01v8[vgs]",
+                     "snk_pass": "@m.xdut.xbank.x20.msky130_fd_pr__nfet_01v8[vgs]",
+                     "snk_dump": "@m.xdut.xbank.x23.msky130_fd_pr__nfet_01v8[vgs]"}
+
+
+def test_ramp_vectors_need_a_ramp_capacitor():
+    text = steering_netlist(flat=True).replace("X14 vdd a_2# vdd vdd", "X14 vdd a_2# vdd nx")
+    text = text.replace("X14 vdd a_2#", "X14 ny a_2#")
+    with pytest.raises(ProbeError, match="ramp capacitor"):
+        ramp_vectors(text)
+
+
+def test_ramp_vectors_need_a_dump_switch():
+    text = steering_netlist(flat=True).replace("X22 vdd a_4# dsnk0", "X22 vdd a_4# nz")
+    with pytest.raises(ProbeError, match="dump switch"):
+        ramp_vectors(text)
