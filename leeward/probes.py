@@ -141,10 +141,11 @@ def instances(text, cell):
 def steering_caps(devices, pin, side, path, label):
     """Gate-voltage vectors of the pass and dump switches of one output.
 
-    Each switch gate carries a ramp capacitor with both ends on a rail (vdd for
-    a source, vss for a sink), so the capacitor's VGS is the gate ramp itself.
+    Each switch gate carries an NMOS ramp capacitor with its other plate on vss,
+    so the capacitor's VGS is the gate ramp itself.
     """
-    rail, far = ("vdd", "vss") if side == "src" else ("vss", "vdd")
+    rail = "vss"
+    far = "vss" if side == "src" else "vdd"
     passes = [device for device in devices if pin in device.ends()]
     if not passes:
         raise ProbeError(f"{label}: no pass switch on {pin}")

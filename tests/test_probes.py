@@ -105,8 +105,8 @@ def steering_netlist(flat):
              "XMPC1 dsrc0 vcp p1 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=80",
              "XMNC1 dsnk0 vcn n1 vss sky130_fd_pr__nfet_01v8 L=0.5 W=20"]
     cells = {
-        "leeward_steer_src": ["XMCP vdd gpass vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=6",
-                              "XMCD vdd gdump vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=6",
+        "leeward_steer_src": ["XMCP vss gpass vss vss sky130_fd_pr__nfet_01v8 L=8 W=6",
+                              "XMCD vss gdump vss vss sky130_fd_pr__nfet_01v8 L=10 W=6",
                               "XMPPASS out gpass drain vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=16",
                               "XMPDUMP vss gdump drain vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4"],
         "leeward_steer_snk": ["XMCP vss gpass vss vss sky130_fd_pr__nfet_01v8 L=10 W=6",
@@ -116,11 +116,11 @@ def steering_netlist(flat):
     }
     if flat:
         # extracted: numbered devices, the pass switch in two fingers
-        lines += ["X10 vdd a_1# vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=8",
+        lines += ["X10 vss a_1# vss vss sky130_fd_pr__nfet_01v8 w=6 l=8",
                   "X11 src0 a_1# dsrc0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2",
                   "X12 dsrc0 a_1# src0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2",
                   "X13 vss a_2# dsrc0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5",
-                  "X14 vdd a_2# vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=10",
+                  "X14 vss a_2# vss vss sky130_fd_pr__nfet_01v8 w=6 l=10",
                   "X20 vss a_3# vss vss sky130_fd_pr__nfet_01v8 w=6 l=10",
                   "X21 snk0 a_3# dsnk0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5",
                   "X22 vdd a_4# dsnk0 vss sky130_fd_pr__nfet_01v8 w=1 l=1",
@@ -136,23 +136,22 @@ def steering_netlist(flat):
 
 def test_ramp_vectors_inside_steering_cells():
     ramps = ramp_vectors(steering_netlist(flat=False))
-    assert ramps["src_pass"] == "@m.xdut.xbank.xss0.xmcp.msky130_fd_pr__pfet_01v8[vgs]"
-    assert ramps["src_dump"] == "@m.xdut.xbank.xss0.xmcd.msky130_fd_pr__pfet_01v8[vgs]"
+    assert ramps["src_pass"] == "@m.xdut.xbank.xss0.xmcp.msky130_fd_pr__nfet_01v8[vgs]"
+    assert ramps["src_dump"] == "@m.xdut.xbank.xss0.xmcd.msky130_fd_pr__nfet_01v8[vgs]"
     assert ramps["snk_pass"] == "@m.xdut.xbank.xsk0.xmcp.msky130_fd_pr__nfet_01v8[vgs]"
     assert ramps["snk_dump"] == "@m.xdut.xbank.xsk0.xmcd.msky130_fd_pr__nfet_01v8[vgs]"
 
 
 def test_ramp_vectors_on_extracted_bank():
     ramps = ramp_vectors(steering_netlist(flat=True))
-    assert ramps == {"src_pass": "@m.xdut.xbank.x10.msky130_fd_pr__pfet_01v8[vgs]",
-                     "src_dump": "@m.xdut.xbank.x14.msky130_fd_pr__pfet_01v8[vgs]",
+    assert ramps == {"src_pass": "@m.xdut.xbank.x10.msky130_fd_pr__nfet_01v8[vgs]",
+                     "src_dump": "@m.xdut.xbank.x14.msky130_fd_pr__nfet_01v8[vgs]",
                      "snk_pass": "@m.xdut.xbank.x20.msky130_fd_pr__nfet_01v8[vgs]",
                      "snk_dump": "@m.xdut.xbank.x23.msky130_fd_pr__nfet_01v8[vgs]"}
 
 
 def test_ramp_vectors_need_a_ramp_capacitor():
-    text = steering_netlist(flat=True).replace("X14 vdd a_2# vdd vdd", "X14 vdd a_2# vdd nx")
-    text = text.replace("X14 vdd a_2#", "X14 ny a_2#")
+    text = steering_netlist(flat=True).replace("X14 vss a_2# vss vss", "X14 ny a_2# vss vss")
     with pytest.raises(ProbeError, match="ramp capacitor"):
         ramp_vectors(text)
 

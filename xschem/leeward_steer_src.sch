@@ -24,10 +24,7 @@ N 260 -400 500 -400 {lab=vdd}
 N 500 -400 560 -400 {lab=vdd}
 N 560 -400 840 -400 {lab=vdd}
 N 840 -400 900 -400 {lab=vdd}
-N 900 -400 1180 -400 {lab=vdd}
-N 1180 -400 1240 -400 {lab=vdd}
-N 1240 -400 1380 -400 {lab=vdd}
-N 1380 -400 1440 -400 {lab=vdd}
+N 900 -400 1440 -400 {lab=vdd}
 N 60 200 220 200 {lab=vss}
 N 220 200 260 200 {lab=vss}
 N 260 200 500 200 {lab=vss}
@@ -38,7 +35,11 @@ N 680 200 840 200 {lab=vss}
 N 840 200 900 200 {lab=vss}
 N 900 200 980 200 {lab=vss}
 N 980 200 1020 200 {lab=vss}
-N 1020 200 1840 200 {lab=vss}
+N 1020 200 1180 200 {lab=vss}
+N 1180 200 1240 200 {lab=vss}
+N 1240 200 1380 200 {lab=vss}
+N 1380 200 1440 200 {lab=vss}
+N 1440 200 1840 200 {lab=vss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MPEN model=pfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MNEN model=nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
@@ -59,8 +60,8 @@ N 140 -120 140 60 {lab=en}
 N 140 -300 180 -300 {lab=en}
 N 140 60 180 60 {lab=en}
 
-C {sky130_fd_pr/pfet_01v8.sym} 480 -300 0 0 {name=MPP1 model=pfet_01v8 W=0.42 L=2.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 480 -180 0 0 {name=MPP2 model=pfet_01v8 W=0.42 L=2.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -300 0 0 {name=MPP1 model=pfet_01v8 W=0.42 L=1.7 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -180 0 0 {name=MPP2 model=pfet_01v8 W=0.42 L=1.7 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 480 60 0 0 {name=MNP1 model=nfet_01v8 W=0.42 L=15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 620 60 0 0 {name=MNP2 model=nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
 T {long, slow rise} 300 -250 0 0 0.25 0.25 {}
@@ -95,8 +96,8 @@ N 600 60 590 60 {lab=gdump}
 N 590 60 590 130 {lab=gdump}
 C {lab_pin.sym} 590 130 0 0 {name=l6 lab=gdump}
 
-C {sky130_fd_pr/pfet_01v8.sym} 820 -300 0 0 {name=MPD1 model=pfet_01v8 W=0.42 L=2.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 820 -180 0 0 {name=MPD2 model=pfet_01v8 W=0.42 L=2.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 820 -300 0 0 {name=MPD1 model=pfet_01v8 W=0.42 L=1.7 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 820 -180 0 0 {name=MPD2 model=pfet_01v8 W=0.42 L=1.7 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 820 60 0 0 {name=MND1 model=nfet_01v8 W=0.42 L=15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 960 60 0 0 {name=MND2 model=nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
 T {as the pass gate driver} 860 -250 0 0 0.25 0.25 {}
@@ -127,32 +128,33 @@ N 940 60 930 60 {lab=gpass}
 N 930 60 930 130 {lab=gpass}
 C {lab_pin.sym} 930 130 0 0 {name=l11 lab=gpass}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1160 -180 0 0 {name=MCP model=pfet_01v8 W=6 L=8 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 -180 0 0 {name=MCD model=pfet_01v8 W=6 L=10 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 spiceprefix=X}
-T {inverted while gpass is low,
-smaller than MCD because
-the pass gate adds its own} 1100 -110 0 0 0.25 0.25 {}
-T {inverted while gdump is low} 1300 -20 0 0 0.25 0.25 {}
-N 1180 -400 1180 -210 {lab=vdd}
-N 1180 -180 1240 -180 {lab=vdd}
-N 1180 -150 1240 -150 {lab=vdd}
-N 1240 -150 1240 -180 {lab=vdd}
-N 1240 -180 1240 -400 {lab=vdd}
-N 1140 -180 1100 -180 {lab=gpass}
-C {lab_pin.sym} 1100 -180 0 0 {name=l12 lab=gpass}
-N 1380 -400 1380 -210 {lab=vdd}
-N 1380 -180 1440 -180 {lab=vdd}
-N 1380 -150 1440 -150 {lab=vdd}
-N 1440 -150 1440 -180 {lab=vdd}
-N 1440 -180 1440 -400 {lab=vdd}
-N 1340 -180 1300 -180 {lab=gdump}
-C {lab_pin.sym} 1300 -180 0 0 {name=l13 lab=gdump}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 40 0 0 {name=MCP model=nfet_01v8 W=6 L=8 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 40 0 0 {name=MCD model=nfet_01v8 W=6 L=8 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 spiceprefix=X}
+T {to vss, so gpass stays quiet
+while it holds the pass on,
+the same as MCD, as
+the pass gate is small} 1100 -110 0 0 0.25 0.25 {}
+N 1180 10 1240 10 {lab=vss}
+N 1180 40 1240 40 {lab=vss}
+N 1240 10 1240 40 {lab=vss}
+N 1240 40 1240 200 {lab=vss}
+N 1180 70 1180 200 {lab=vss}
+N 1140 40 1100 40 {lab=gpass}
+C {lab_pin.sym} 1100 40 0 0 {name=l12 lab=gpass}
+N 1380 10 1440 10 {lab=vss}
+N 1380 40 1440 40 {lab=vss}
+N 1440 10 1440 40 {lab=vss}
+N 1440 40 1440 200 {lab=vss}
+N 1380 70 1380 200 {lab=vss}
+N 1340 40 1300 40 {lab=gdump}
+C {lab_pin.sym} 1300 40 0 0 {name=l13 lab=gdump}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 -180 0 0 {name=MPPASS model=pfet_01v8_lvt W=16 L=2 nf=2 mult=1 ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 -180 0 0 {name=MPPASS model=pfet_01v8_lvt W=8 L=1.5 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 -180 0 0 {name=MPDUMP model=pfet_01v8_lvt W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 spiceprefix=X}
 T {LVT for a low VSG from 0 V out,
-L = 2 for under 10 nA off with out at vdd,
-20 mV on at the top of compliance} 1480 -40 0 0 0.25 0.25 {}
+L = 1.5 for under 10 nA off with out at vdd,
+45 mV on at the top of compliance, small
+for little well capacitance on the output} 1480 -40 0 0 0.25 0.25 {}
 T {holds drain near
 mid-rail when off} 1860 -130 0 0 0.25 0.25 {}
 N 1640 -210 1640 -260 {lab=drain}
