@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from leeward.spice import PROJECT_ROOT, SimulationError, read_wrdata
+from leeward.bench import TURN_ONS
 from leeward.model import TRIM_TEMPERATURE
 from leeward.trim import OUTPUTS, pick_code
 
@@ -27,7 +28,7 @@ def runs(root):
         commands.append(["python3", "-m", "leeward.model", "--record", "--extracted",
                          "--corner", corner])
         commands.append(["python3", "-m", "leeward.model", "--extracted", "--corner", corner])
-        for bench in ("drift", "ripple_ac", "startup", "wakeup"):
+        for bench in ("drift", "ripple_ac", "startup", "wakeup", "enables"):
             commands.append(["python3", "-m", "leeward.bench", bench, "--extracted",
                              "--corner", corner])
     return commands
@@ -168,6 +169,31 @@ def plot_settling(plt, root, out, bench, title, start):
     save(fig, out / f"{bench}.png")
 
 
+def plot_enables(plt, root, out):
+    start = TURN_ONS[1][0]
+    fig, (gates, currents) = plt.subplots(2, 1, sharex=True, figsize=(SIZE[0], SIZE[1] * 1.4),
+                                          dpi=DPI)
+    gates.set_title("Enabling src0 and snk0 (time from the enable edge)", fontsize=10)
+    gates.set_ylabel("switch gates (V)")
+    currents.set_ylabel("current (uA), extracted")
+    currents.set_xlabel("time (us)")
+    for corner in CORNERS:
+        data = read_wrdata(bench_file(root, "enables", corner, "enables.dat"))
+        time = (data["time"] - start) * 1e6
+        gates.plot(time, data["src_pass"], color=COLOURS[corner], label=f"{corner} src0 pass")
+        gates.plot(time, data["src_dump"], color=COLOURS[corner], ls="--", lw=1,
+                   label=f"{corner} src0 dump")
+        currents.plot(time, data["src0"] * 1e6, color=COLOURS[corner], label=f"{corner} src0")
+        currents.plot(time, data["snk0"] * 1e6, color=COLOURS[corner], ls="--", lw=1,
+                      label=f"{corner} snk0")
+    for axes in (gates, currents):
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=7, ncol=3)
+    currents.set_xlim(-0.2, 1.2)
+    currents.set_ylim(bottom=0)
+    save(fig, out / "enables.png")
+
+
 def draw(root, out):
     import matplotlib
     matplotlib.use("Agg")
@@ -180,6 +206,7 @@ def draw(root, out):
     plot_settling(plt, root, out, "startup", "Start-up, VDD ramped in 1 us (time from the ramp's end)",
                   2e-6)
     plot_settling(plt, root, out, "wakeup", "Wake-up (time from the fall of pd)", 10e-6)
+    plot_enables(plt, root, out)
 
 
 def main(argv=None):

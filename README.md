@@ -36,6 +36,7 @@ The source units MP1 to MP4 hang on `gpf`, which follows `gp` through about 300 
 | vref | input | 1.2 V | bench reference, loaded by the divider (about 5 uA) |
 | trim0..trim4 | input | 0 or vdd | trim code, trim0 is the LSB, code 0 gives the lowest current, static |
 | pd | input | 0 or vdd | power-down, active high, every output current off |
+| en_src0..en_src3, en_snk0..en_snk3 | input | 0 or vdd | output enable, active high, one for each output, from logic on vdd |
 | src0..src3 | output | 0 to vdd − 0.45 V | 10 uA sourced |
 | snk0..snk3 | output | 0.45 V to vdd | 10 uA sunk |
 

@@ -108,6 +108,29 @@ The wake-up bench showed every sink output alternating by about 1 % from one tim
 ### Loop gain read 2 % high
 A zero-ohm resistor placed in series with the Tian probe is not a short in ngspice, so the check circuit read a loop gain of 92.9 where 90.9 was expected. The probe is now placed with no series element, and the same check reads 90.90.
 
+## Output enables
+
+### Pass switch leaked 93 nA with its pin at VDD
+The first source pass switch that kept its drop near 10 mV was a pfet_01v8_lvt of W = 8 um, L = 0.5 um. Disabled at ff_hot with its pin pulled to VDD, its gate and source both sit at VDD, and it carried 93 nA from the pin into the dump (a toggle transient of the first cut at ff_hot, schematic, run before the `enables` bench was written). A pfet_01v8 of the same size leaks 4 pA there, but it needs 1.29 V of VSG for 10 uA at ss_cold, so with the pin near 0 V the cascode's drain would sit above VDD − 0.45 V and the stack would leave saturation. The switch stays LVT and is longer. L = 2 um (W = 16 um) leaked 4.6 nA, and the final W = 8 um, L = 1.5 um leaks 3.7 nA at ff_hot with a drop of 44 mV at the top of the range at ss_cold.
+
+### Driver of L = 20 um stops the simulator at ss_cold
+A driver NMOS of W = 0.42 um, L = 20 um made ngspice stop at the ss corner at −40 C, because the kit's model bin for that size gives a negative Pclm there and BSIM4 treats it as fatal. The long pull-downs are L = 15 um.
+
+### Gate ramps far outside 100 to 300 ns
+With L = 20 um for every slow device, the source drivers' rising edges took 1.66 us and the sink drivers' 1.16 us, while the falling edges took 250 to 700 ns, because the series PMOS stack is far weaker than the single NMOS and the NAND's series NMOS weaker than its PMOS (the same toggle transient at tt). Each pull-up and pull-down now has its own length, chosen from the ramp it must give.
+
+### Supply ripple on the source outputs at 10 MHz
+The first steering cell with the larger pass switch (W = 16 um, L = 2 um) and PMOS ramp capacitors to VDD raised the worst ripple below 10 MHz from 0.45 % to 0.78 %, at 10 MHz on the sources (`ripple_ac` at tt, schematic). The enables were not the path, because tying them to a quiet 1.8 V changed nothing. The capacitors held the pass gate to VDD, and the switch's channel and junctions sit in the N-well on VDD, so about 40 fF of well capacitance reached the output. Moving the capacitors to vss alone gave 0.75 %. With the pass switch shrunk to W = 8 um, L = 1.5 um the row is back at 0.454 %, the same as before the enables.
+
+### Source gate ramps too slow after the capacitors moved to vss
+An NMOS capacitor is inverted only near the top of the swing, so the source drivers' rising edges stretched to 459 ns at ss_cold (`enables` at ss_cold, schematic). The series pull-ups went from L = 2.5 um to L = 1.7 um and the dump gate's capacitor from L = 10 um to 8 um, which gives 144 to 275 ns over the three corners.
+
+### Enable bench started from the disabled state
+ngspice takes a transient's operating point from the DC values of its sources, not from their PWL values at time zero, so the enable bench first started with both switched outputs disabled and its first edge came before the outputs had settled. The deck now sets the DC values to the transient's starting state and restores them with `alter` after the off-current sweeps, which need the enables low.
+
+### Turn-on time read to the next edge
+The turn-on figure first counted the last exit from the 1 % band until the end of the run, so the next disabling edge counted as an exit and an output that settles in 0.3 us read 45 us. The search now ends at the next edge.
+
 ## Self-biased reference
 
 ### No restart after power-down without the start-up device
