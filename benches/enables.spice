@@ -42,13 +42,17 @@ vensrc en_src0 0 dc {vdd} pwl(0 {vdd} 5u {vdd} 5.001u 0 65u 0 65.001u {vdd} 80u 
 vensnk en_snk0 0 dc {vdd} pwl(0 {vdd} 5u {vdd} 5.001u 0 65u 0 65.001u {vdd} 80u {vdd} 80.001u 0
 + 110u 0 110.001u {vdd})
 
-* Switched pins, moved with 100 ns edges only while disabled: to the far rail
-* at 20 us and back at 35 us, to the near ends at 50 us and back at 95 us
+* Switched pins, moved with 100 ns edges while disabled: to the far rail at
+* 20 us and back at 35 us, to the near ends at 50 us and back at 95 us. At
+* 125 us they go to the far rail while enabled, as when a stage powers down
+* without disabling its output first, and come back at 140 us.
 vpinsrc pinsrc 0 dc {srclow} pwl(0 {srclow} 20u {srclow} 20.1u {vdd} 35u {vdd} 35.1u {srclow}
-+ 50u {srclow} 50.1u {srchigh} 95u {srchigh} 95.1u {srclow})
++ 50u {srclow} 50.1u {srchigh} 95u {srchigh} 95.1u {srclow} 125u {srclow} 125.1u {vdd} 140u {vdd}
++ 140.1u {srclow})
 vsrc0 src0 pinsrc 0
 vpinsnk pinsnk 0 dc {snkhigh} pwl(0 {snkhigh} 20u {snkhigh} 20.1u 0 35u 0 35.1u {snkhigh}
-+ 50u {snkhigh} 50.1u {snklow} 95u {snklow} 95.1u {snkhigh})
++ 50u {snkhigh} 50.1u {snklow} 95u {snklow} 95.1u {snkhigh} 125u {snkhigh} 125.1u 0 140u 0
++ 140.1u {snkhigh})
 vsnk0 pinsnk snk0 0
 
 * next stages on the other outputs: NMOS diodes on the sources, PMOS diodes on the sinks
@@ -100,7 +104,7 @@ alter vpinsnk dc = $top
 * edges
 save i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3)
 * probes: ramp_save
-tran 2n 125u 0 20n
+tran 2n 155u 0 20n
 let src0 = i(vsrc0)
 let src1 = i(vsrc1)
 let src2 = i(vsrc2)

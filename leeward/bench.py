@@ -36,6 +36,7 @@ DROOP_DEPTH = 0.01
 TOGGLES = (5e-6, 65e-6, 80e-6, 110e-6)
 PIN_MOVES = (20e-6, 35e-6, 50e-6, 95e-6)
 TURN_ONS = ((65e-6, 80e-6), (110e-6, 125e-6))
+RAILED = (125e-6, 140e-6)
 SWITCHED_OUTPUTS = ("src0", "snk0")
 RAMP_LINES = ("src_pass", "src_dump", "snk_pass", "snk_dump")
 RAMP_WINDOW = 2e-6
@@ -260,6 +261,18 @@ def enables_figures(time, outputs, ramps):
                 peaks.append(peak)
                 later.append(values[0])
         figures += [(f"{label}_peak_pct", max(peaks)), (f"{label}_1us_pct", max(later))]
+
+    # Pins railed while still enabled, for the datasheet only
+    railed = {}
+    for edge, label in zip(RAILED, ("railed", "railed_return")):
+        for name in quiet:
+            peak, values = measure.edge_deviation_pct(time, currents[name], edge, EDGE_DELAYS)
+            worst = railed.setdefault(label, [0.0] * (1 + len(values)))
+            railed[label] = [max(old, new) for old, new in zip(worst, [peak] + values)]
+    figures += [("railed_peak_pct", railed["railed"][0])]
+    figures += [(f"railed_{delay * 1e6:g}us_pct", value)
+                for delay, value in zip(EDGE_DELAYS, railed["railed"][1:])]
+    figures.append(("railed_return_peak_pct", railed["railed_return"][0]))
 
     # Turn-on: last exit from 1 % of the value settled before the next edge
     turn_on = []

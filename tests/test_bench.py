@@ -291,7 +291,7 @@ def test_droop_reader_missing_and_garbled(tmp_path):
 
 def enable_run(kick=0.005, late=0.0005):
     """Currents and gate lines of an enable run with a known kick on src2."""
-    time = np.linspace(0, 125e-6, 125001)
+    time = np.linspace(0, 155e-6, 155001)
     outputs = []
     for name in ("src0", "src1", "src2", "src3", "snk0", "snk1", "snk2", "snk3"):
         current = np.full(time.size, 10e-6)
@@ -328,6 +328,7 @@ def test_enables_kicks_turn_on_and_ramps():
     assert figures["toggle_peak_pct"] == pytest.approx(0.5, rel=1e-3)
     assert figures["toggle_1us_pct"] == pytest.approx(0.05, rel=1e-2)
     assert figures["rail_peak_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["railed_peak_pct"] == pytest.approx(0.0, abs=1e-9)
     assert figures["turn_on_us"] == pytest.approx(50e-9 * np.log(100) * 1e6, rel=1e-2)
     assert figures["ramp_min_ns"] == pytest.approx(160, abs=1.5)
     assert figures["ramp_max_ns"] == pytest.approx(160, abs=1.5)
