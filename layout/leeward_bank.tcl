@@ -66,12 +66,12 @@ array set steer_src {
     MND1   {w 0.42 l 15}
     MND2   {w 0.42 l 0.15}
     MPEN   {w 0.42 l 0.15}
-    MPP    {w 0.42 l 2.5 nf 2}
-    MPD    {w 0.42 l 2.5 nf 2}
+    MPP    {w 0.42 l 1.7 nf 2}
+    MPD    {w 0.42 l 1.7 nf 2}
     MCP    {w 6 l 8}
-    MCD    {w 6 l 10}
+    MCD    {w 6 l 8}
     MPDUMP {w 4 l 0.5}
-    MPPASS {w 8 l 2 nf 2}
+    MPPASS {w 8 l 1.5}
 }
 array set steer_snk {
     MNEN   {w 0.42 l 0.15}
@@ -203,14 +203,14 @@ set steer_rows(src) {
         MNP2 nfet_01v8 gdump {gpass vss}
         MND1 nfet_01v8 enb {gdump vss}
         MND2 nfet_01v8 gpass {gdump vss}
+        MCP nfet_01v8 gpass {vss vss}
+        MCD nfet_01v8 gdump {vss vss}
         MNEN nfet_01v8 en {vss enb}
     }
     {
         MPEN pfet_01v8 en {enb vdd}
         MPP pfet_01v8 {en gdump} {vdd net1 gpass}
         MPD pfet_01v8 {enb gpass} {vdd net2 gdump}
-        MCP pfet_01v8 gpass {vdd vdd}
-        MCD pfet_01v8 gdump {vdd vdd}
         MPDUMP pfet_01v8_lvt gdump {vss drain}
         MPPASS pfet_01v8_lvt gpass {drain out}
     }
