@@ -11,7 +11,7 @@ T {dump gate driver} 780 -500 0 0 0.4 0.4 {}
 T {ramp capacitors} 1120 -500 0 0 0.4 0.4 {}
 T {pass and dump switches} 1580 -500 0 0 0.4 0.4 {}
 T {The drivers are crossed NOR gates, so a switch opens only once the other one is closed.
-Long pull-ups and pull-downs into the ramp capacitors set edges of 150 to 300 ns.} 60 320 0 0 0.3 0.3 {}
+Long pull-ups and pull-downs into the ramp capacitors set edges of about 130 to 280 ns.} 60 320 0 0 0.3 0.3 {}
 C {iopin.sym} 60 -400 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 60 200 0 1 {name=p2 lab=vss}
 C {ipin.sym} 60 -120 0 0 {name=p3 lab=en}
@@ -60,8 +60,8 @@ N 140 -120 140 60 {lab=en}
 N 140 -300 180 -300 {lab=en}
 N 140 60 180 60 {lab=en}
 
-C {sky130_fd_pr/pfet_01v8.sym} 480 -300 0 0 {name=MPP1 model=pfet_01v8 W=0.42 L=1.7 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 480 -180 0 0 {name=MPP2 model=pfet_01v8 W=0.42 L=1.7 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -300 0 0 {name=MPP1 model=pfet_01v8 W=0.42 L=1.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -180 0 0 {name=MPP2 model=pfet_01v8 W=0.42 L=1.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 480 60 0 0 {name=MNP1 model=nfet_01v8 W=0.42 L=15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 620 60 0 0 {name=MNP2 model=nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
 T {long, slow rise} 300 -250 0 0 0.25 0.25 {}
@@ -96,8 +96,8 @@ N 600 60 590 60 {lab=gdump}
 N 590 60 590 130 {lab=gdump}
 C {lab_pin.sym} 590 130 0 0 {name=l6 lab=gdump}
 
-C {sky130_fd_pr/pfet_01v8.sym} 820 -300 0 0 {name=MPD1 model=pfet_01v8 W=0.42 L=1.7 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 820 -180 0 0 {name=MPD2 model=pfet_01v8 W=0.42 L=1.7 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 820 -300 0 0 {name=MPD1 model=pfet_01v8 W=0.42 L=1.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 820 -180 0 0 {name=MPD2 model=pfet_01v8 W=0.42 L=1.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 820 60 0 0 {name=MND1 model=nfet_01v8 W=0.42 L=15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 960 60 0 0 {name=MND2 model=nfet_01v8 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
 T {as the pass gate driver} 860 -250 0 0 0.25 0.25 {}
