@@ -194,36 +194,41 @@ set row_pswitch {
     MBYP pfet_01v8 {gpf gpf_trip_b vgnf_trip_b} {vdd hold_feed hold hold_feed}
 }
 
-# Steering cell rows, NMOS then PMOS, each in the format of the periphery
-# rows. The switches sit at the right end of their row, nearest the bank,
-# and the enable inverter beside the risers between the two rows.
+# Steering cell devices. The long drivers stand upright at the pin side,
+# each with its gate nets, its strip nets in row order and the way it is
+# turned (cw puts the first strip at the top and the gate contacts on the
+# left, ccw the first strip at the bottom and the contacts on the right).
+# The capacitors are stacked beside them, lower one first. The rest sit in
+# one row, NMOS then PMOS, in the format of the periphery rows, with the
+# switches at the bank end of each part so that out and drain never cross.
+set steer_long(src) {
+    MNP1 nfet_01v8 en {gpass vss} cw
+    MND1 nfet_01v8 enb {gdump vss} cw
+}
+set steer_long(snk) {
+    MNP nfet_01v8 {enb gdump} {gpass net1 vss} cw
+    MND nfet_01v8 {en gpass} {gdump net2 vss} ccw
+}
+set steer_caps {MCD gdump MCP gpass}
 set steer_rows(src) {
     {
-        MNP1 nfet_01v8 en {gpass vss}
         MNP2 nfet_01v8 gdump {gpass vss}
-        MND1 nfet_01v8 enb {gdump vss}
         MND2 nfet_01v8 gpass {gdump vss}
-        MCP nfet_01v8 gpass {vss vss}
-        MCD nfet_01v8 gdump {vss vss}
         MNEN nfet_01v8 en {vss enb}
     }
     {
         MPEN pfet_01v8 en {enb vdd}
         MPP pfet_01v8 {en gdump} {vdd net1 gpass}
         MPD pfet_01v8 {enb gpass} {vdd net2 gdump}
-        MPDUMP pfet_01v8_lvt gdump {vss drain}
-        MPPASS pfet_01v8_lvt gpass {drain out}
+        MPPASS pfet_01v8_lvt gpass {out drain}
+        MPDUMP pfet_01v8_lvt gdump {drain vss}
     }
 }
 set steer_rows(snk) {
     {
-        MNP nfet_01v8 {enb gdump} {gpass net1 vss}
-        MND nfet_01v8 {en gpass} {gdump net2 vss}
-        MCP nfet_01v8 gpass {vss vss}
-        MCD nfet_01v8 gdump {vss vss}
+        MNEN nfet_01v8 en {vss enb}
         MNPASS nfet_01v8 gpass {out drain}
         MNDUMP nfet_01v8 gdump {drain vdd}
-        MNEN nfet_01v8 en {vss enb}
     }
     {
         MPEN pfet_01v8 en {enb vdd}
@@ -1042,23 +1047,34 @@ foreach net $spine_order {
 }
 
 # Place the steering cells in a column left of the banks, where the outputs
-# leave. The enable pair runs between vss shields at the bottom of every
-# cell and the drain and output between vss shields at its top, so no
-# full-swing line of one cell faces another cell's output, and none comes
-# near the filtered gate or cascode lines.
+# leave. Every cell is a slice of the column: from the bottom, its gate
+# channel with the enable pair between vss shields, its row, its strip
+# channel and the drain and output between vss shields. The NMOS of all
+# cells share the substrate on the pin side, tapped under every output
+# band, and the PMOS share one n-well on the bank side with a tap rail at
+# its edge. No full-swing line of one cell faces another cell's output, and
+# none comes near the filtered gate or cascode lines.
 puts "placing the steering cells"
-set steer_gap 3.0
-set steer_gate_slots {en 1 enb 2 gdump 4 gpass 5}
-set steer_strip_slots {enb 1 gpass 2 gdump 3}
+set steer_gate_slots {vss 0 en 1 enb 2 gdump 4 gpass 5}
+set steer_strip_slots {enb 1 gdump 2 gpass 3}
+set steer_row_gap 0.8
+set long_pitch 1.5
+set cap_gap 1.2
+
+proc steer_size {kind name key} {
+    set params [set ::steer_${kind}($name)]
+    if {[dict exists $params $key]} {return [dict get $params $key]}
+    return 1
+}
 
 # Measure a row of devices as mos_row places them
-proc row_width {devices table} {
+proc row_width {devices table gap} {
     upvar #0 $table sizes
-    set width [expr {-$::device_gap}]
+    set width [expr {-$gap}]
     foreach {name type gate nets} $devices {
         set params $sizes($name)
         set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
-        set width [expr {$width + $nf * ([dict get $params l] + 0.29) + 0.29 + $::device_gap}]
+        set width [expr {$width + $nf * ([dict get $params l] + 0.29) + 0.29 + $gap}]
     }
     return $width
 }
@@ -1072,74 +1088,223 @@ proc row_height {devices table} {
     return $height
 }
 
-# Size a steering cell from its two rows
-proc steer_width {kind} {
-    lassign $::steer_rows($kind) nrow prow
-    set margin [expr {2 * ($::ring_width + 0.8)}]
-    return [expr {2 * $margin + $::steer_gap + [row_width $nrow steer_$kind] + [row_width $prow steer_$kind]}]
+proc cap_stack {kind} {
+    lassign $::steer_caps lower lower_net upper upper_net
+    return [expr {[steer_size $kind $lower w] + $::cap_gap + [steer_size $kind $upper w]}]
 }
 
-proc steer_height {kind} {
+# Height of a cell: its channels and band around the row, or its long
+# drivers and capacitor stack, which may reach under the shields on either
+# side but not under the drain or output
+proc steer_pitch {kind} {
     lassign $::steer_rows($kind) nrow prow
-    set rows [expr {max([row_height $nrow steer_$kind], [row_height $prow steer_$kind])}]
-    return [expr {2 * $::ring_width + 1.5 + 5 * $::track_pitch + 0.435 + $rows \
-        + 1.5 + 4 * $::track_pitch + 4 * $::shield_pitch}]
+    set row [expr {max([row_height $nrow steer_$kind], [row_height $prow steer_$kind])}]
+    set pitch [expr {9 * $::track_pitch + 4 * $::shield_pitch + 2 * 0.75 + 0.435 + $row}]
+    foreach {name type gates nets orient} $::steer_long($kind) {
+        set span [expr {[steer_size $kind $name nf] * ([steer_size $kind $name l] + 0.29) + 0.29}]
+        set pitch [expr {max($pitch, $span + 1.94)}]
+    }
+    set pitch [expr {max($pitch, [cap_stack $kind] + 1.94)}]
+    return [grid $pitch]
 }
 
-# Draw one cell with its right ring edge at x_right and its bottom at y0.
-# The drain leaves on the right to its fan-out riser at x_fan, the output
-# and the enable on the left to the boundary at x_edge.
-proc steer_cell {kind tag x_right y0 x_fan x_edge} {
+# Plan a cell across: drivers, capacitors and NMOS row from the pin edge,
+# PMOS row from the tap rail
+proc steer_plan {kind x_edge x_rail} {
     lassign $::steer_rows($kind) nrow prow
+    set x [expr {$x_edge + 1.2}]
+    set long {}
+    foreach {name type gates nets orient} $::steer_long($kind) {
+        lappend long $x
+        set x [expr {$x + $::long_pitch}]
+    }
+    set cap_length 0
+    foreach {name net} $::steer_caps {
+        set cap_length [expr {max($cap_length, [steer_size $kind $name l] + 0.58)}]
+    }
+    set cap_left [expr {$x - $::long_pitch + 1.3}]
+    set nrow_x [expr {$cap_left + $cap_length + 0.8}]
+    set well [expr {$nrow_x + [row_width $nrow steer_$kind $::steer_row_gap] + 0.6}]
+    set prow_width [row_width $prow steer_$kind $::steer_row_gap]
+    return [dict create long $long caps [expr {$cap_left + $cap_length / 2.0}] cap_left $cap_left \
+        nrow $nrow_x well $well prow [expr {$x_rail - 1.3 - $prow_width}] \
+        width [expr {$well + 0.6 + $prow_width + 1.3 - $x_edge}]]
+}
+
+# Place a kit device turned upright with the centre of its contacts at x, y.
+# The gate contacts are drawn below it and so end up on its left (cw) or
+# its right (ccw).
+proc upright {name type x y orient args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$type $name {*}$args topc 0 botc 1 guard 0
+    pushstack [instance list celldef $name]
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    select area ndiffc,pdiffc
+    lassign [select bbox] c1 d1 c2 d2
+    popstack
+    set u [expr {($c1 + $c2) / 2.0 - $x1}]
+    set v [expr {($d1 + $d2) / 2.0 - $y1}]
+    select cell $name
+    if {$orient eq "cw"} {
+        clockwise 90
+        set du $v
+        set dv [expr {$x2 - $x1 - $u}]
+    } else {
+        clockwise 270
+        set du [expr {$y2 - $y1 - $v}]
+        set dv $u
+    }
+    move to [grid [expr {$x - $du}]]um [grid [expr {$y - $dv}]]um
+    select clear
+}
+
+# Draw a vertical n-tap rail with its metal
+proc tap_rail {x y1 y2} {
+    foreach {layer half} {nsd 0.5 li 0.33 nsc 0.25 mcon 0.15 m1 0.4} {
+        set inset [expr {0.5 - $half}]
+        rect $layer [expr {$x - $half}] [expr {$y1 + $inset}] [expr {$x + $half}] [expr {$y2 - $inset}]
+    }
+}
+
+# Draw one cell with its bottom track at base. The drain leaves on the
+# right to its fan-out riser at x_fan, the output and the enable on the
+# left to the pin edge. A cell with the corridor carries rtop above its
+# band, out to the riser at x_rtop.
+proc steer_cell {kind tag base x_fan {corridor 0}} {
+    set plan $::cell_plan($kind)
     set table steer_$kind
-    set rw $::ring_width
     set tp $::track_pitch
     set sp $::shield_pitch
+    set x_edge $::steer_edge
+    set x_rail $::steer_rail
+    set pitch [steer_pitch $kind]
 
-    # Plan the rings and the tracks
-    set xp1 [expr {$x_right - [steer_width $kind]}]
-    set xp2 [expr {$xp1 + 2 * ($rw + 0.8) + [row_width $nrow $table]}]
-    set xn1 [expr {$xp2 + $::steer_gap}]
-    set xn2 $x_right
+    # Plan the tracks
     for {set k 0} {$k < 6} {incr k} {
-        set g($k) [expr {$y0 + $rw + 0.75 + $tp * $k}]
+        set g($k) [expr {$base + $tp * $k}]
+    }
+    set b(0) [expr {$base + $pitch - 4 * $sp}]
+    for {set k 1} {$k < 7} {incr k} {
+        set b($k) [expr {$b(0) + $sp * $k}]
+    }
+    for {set k 0} {$k < 4} {incr k} {
+        set s($k) [expr {$b(0) - $tp * (4 - $k)}]
     }
     set y_edge [expr {$g(5) + 0.75 + 0.435}]
-    set y_top [expr {$y_edge + max([row_height $nrow $table], [row_height $prow $table])}]
-    for {set k 0} {$k < 4} {incr k} {
-        set s($k) [expr {$y_top + 0.75 + $tp * $k}]
-    }
-    for {set k 0} {$k < 5} {incr k} {
-        set b($k) [expr {$s(3) + $tp + $sp * $k}]
-    }
-    set y1 [expr {$b(4) + 0.75 + $rw}]
-    set riser_x [dict create enb [expr {$xp2 + 0.75}] gpass [expr {$xp2 + 1.5}] gdump [expr {$xp2 + 2.25}]]
+    set y_mid [expr {($base + $b(0)) / 2.0}]
+    set crossings [list en $g(1) enb $g(2) gdump $g(4) gpass $g(5) enb $s(1) gdump $s(2) gpass $s(3)]
 
-    ring p $xp1 $y0 $xp2 $y1
-    ring n $xn1 $y0 $xn2 $y1
-    lassign [mos_row $nrow [expr {$xp1 + $rw + 0.8}] $y_edge -1 0 $table ${tag}_] ngates nstrips
-    lassign [mos_row $prow [expr {$xn1 + $rw + 0.8}] $y_edge -1 0 $table ${tag}_] pgates pstrips
+    # Stand the long drivers up, their gates tied where a track of their
+    # net crosses and their ends run to the nearest track of their net
+    foreach {name type gates nets orient} $::steer_long($kind) x [dict get $plan long] {
+        set l [steer_size $kind $name l]
+        set nf [steer_size $kind $name nf]
+        set step [expr {$l + 0.29}]
+        set dir [expr {$orient eq "cw" ? 1 : -1}]
+        upright [string tolower ${tag}_$name] sky130_fd_pr__$type $x $y_mid $orient {*}[set ::${table}($name)]
+        set x_gate [expr {$x - $dir * 0.52}]
+        for {set j 0} {$j < $nf} {incr j} {
+            set net [lindex $gates [expr {[llength $gates] > 1 ? $j : 0}]]
+            set y_finger [expr {$y_mid + $dir * ($nf / 2.0 - $j - 0.5) * $step}]
+            set reach [expr {$step / 2.0 - 0.17}]
+            foreach {track_net y} $crossings {
+                if {$track_net eq $net && abs($y - $y_finger) <= $reach} {
+                    via1 $x_gate $y
+                    lappend xs($net,[expr {$y < $y_edge ? "g" : "s"}]) $x_gate
+                }
+            }
+        }
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [lindex $nets $k]
+            set y_end [expr {$y_mid + $dir * ($nf / 2.0 - $k) * $step}]
+            if {$net eq "vss"} {
+                set y [expr {$y_end < $y_mid ? $g(0) : $b(0)}]
+            } elseif {[dict exists $::steer_strip_slots $net]} {
+                set y_low $g([dict get $::steer_gate_slots $net])
+                set y_high $s([dict get $::steer_strip_slots $net])
+                set y [expr {abs($y_end - $y_low) < abs($y_end - $y_high) ? $y_low : $y_high}]
+                lappend xs($net,[expr {$y < $y_edge ? "g" : "s"}]) $x
+            } else {
+                continue
+            }
+            vwire m1 $x $y_end $y 0.23
+            via1 $x $y
+        }
+    }
 
-    # Drop the gates onto the gate channel
+    # Stack the capacitors with their gates facing: the lower one reaches
+    # down to the gate channel and its vss shields, the upper one up to the
+    # strip channel and the output band
+    set xc [dict get $plan caps]
+    lassign $::steer_caps lower lower_net upper upper_net
+    set y_low [expr {$y_mid - [cap_stack $kind] / 2.0}]
+    set w [steer_size $kind $lower w]
+    set l [steer_size $kind $lower l]
+    set yc [expr {$y_low + $w / 2.0}]
+    device [string tolower ${tag}_$lower] sky130_fd_pr__nfet_01v8 $xc $yc {*}[set ::${table}($lower)] topc 1 botc 0
+    set y_bar [gate_bar $xc $yc $w $l 1 1]
+    set y_gate $g([dict get $::steer_gate_slots $lower_net])
+    vwire m1 $xc $y_bar $y_gate 0.23
+    via1 $xc $y_gate
+    lappend xs($lower_net,g) $xc
+    foreach k {0 1} {
+        set x [strip_x $xc $l 1 $k]
+        vwire m1 $x $yc $g(0) 0.23
+        via1 $x $g(0)
+        via1 $x $g(3)
+    }
+    set w [steer_size $kind $upper w]
+    set l [steer_size $kind $upper l]
+    set yc [expr {$y_low + [cap_stack $kind] - $w / 2.0}]
+    device [string tolower ${tag}_$upper] sky130_fd_pr__nfet_01v8 $xc $yc {*}[set ::${table}($upper)] topc 0 botc 1
+    set y_bar [gate_bar $xc $yc $w $l 1 -1]
+    set y_strip $s([dict get $::steer_strip_slots $upper_net])
+    vwire m1 $xc $y_bar $y_strip 0.23
+    via1 $xc $y_strip
+    lappend xs($upper_net,s) $xc
+    foreach k {0 1} {
+        set x [strip_x $xc $l 1 $k]
+        vwire m1 $x $yc $b(0) 0.23
+        via1 $x $s(0)
+        via1 $x $b(0)
+    }
+
+    # Join the driver nets of both channels with risers over the capacitors
+    foreach net {enb gdump gpass} offset {-3.0 -2.0 -1.0} {
+        set x [expr {$xc + $offset}]
+        set y_gate $g([dict get $::steer_gate_slots $net])
+        set y_strip $s([dict get $::steer_strip_slots $net])
+        vwire m3 $x $y_gate $y_strip 0.4
+        via2 $x $y_gate
+        via2 $x $y_strip
+        lappend xs($net,g) $x
+        lappend xs($net,s) $x
+    }
+
+    # Place the row and drop its gates onto the gate channel
+    lassign $::steer_rows($kind) nrow prow
+    lassign [mos_row $nrow [dict get $plan nrow] $y_edge -1 $::steer_row_gap $table ${tag}_] ngates nstrips
+    lassign [mos_row $prow [dict get $plan prow] $y_edge -1 $::steer_row_gap $table ${tag}_] pgates pstrips
     foreach term [concat $ngates $pgates] {
         lassign $term net x y
         set k [dict get $::steer_gate_slots $net]
         vwire m1 $x $y $g($k) 0.23
         via1 $x $g($k)
-        lappend xs($net,gate) $x
+        lappend xs($net,g) $x
     }
 
     # The vdd rail starts at the first vdd strip, which in the sink cell is
-    # the dump switch's in the p-ring; vss strips beyond the vss rail go to
-    # the lowest shield of the output group instead
-    set vdd_start [expr {$xn1 + 0.1}]
+    # the dump switch's in the NMOS row; vss strips beyond the vss rail go
+    # to the lowest shield of the band instead
+    set vdd_start $x_rail
     foreach term [concat $nstrips $pstrips] {
         lassign $term net x y
         if {$net eq "vdd"} {set vdd_start [expr {min($vdd_start, $x - 0.5)}]}
     }
-    set vss_end [expr {min($xp2 - 0.1, $vdd_start - 0.5)}]
+    set vss_end [expr {min([dict get $plan well] - 0.1, $vdd_start - 0.5)}]
 
-    # Lift the strips onto the strip channel
+    # Lift the strips onto the strip channel and the band
     foreach term [concat $nstrips $pstrips] {
         lassign $term net x y
         switch -- $net {
@@ -1152,74 +1317,76 @@ proc steer_cell {kind tag x_right y0 x_fan x_edge} {
         }
         vwire m1 $x $y $y_track 0.23
         via1 $x $y_track
-        lappend xs($net,strip) $x
+        if {$net eq "vdd" && $x > [dict get $plan well]} {pad {li m1} mcon $x $y_track 0.15 0.085}
+        lappend xs($net,s) $x
     }
 
-    # Lay the rails, tied to their rings
-    track vss $s(0) [expr {$xp1 + 0.1}] $vss_end
-    via1 [expr {$xp1 + $rw / 2.0}] $s(0)
-    if {$vss_end > $xp2 - 0.3} {via1 [expr {$xp2 - $rw / 2.0}] $s(0)}
-    track vdd $s(0) $vdd_start [expr {$xn2 - 0.1}]
-    via1 [expr {$xn1 + $rw / 2.0}] $s(0)
-    via1 [expr {$xn2 - $rw / 2.0}] $s(0)
+    # Tap the n-well under the vdd rail, so that no PMOS is far from a tap
+    tap_strip n [expr {[dict get $plan well] + 0.5}] [expr {$x_rail - 0.5}] $s(0)
 
-    # Join the driver nets of both channels with risers between the rings
-    dict for {net x} $riser_x {
-        set y_gate $g([dict get $::steer_gate_slots $net])
-        set y_strip $s([dict get $::steer_strip_slots $net])
-        vwire m3 $x $y_gate $y_strip 0.4
-        via2 $x $y_gate
-        via2 $x $y_strip
-        lappend xs($net,gate) $x
-        lappend xs($net,strip) $x
-    }
+    # Lay the rails, vdd tied to the tap rail
+    track vss $s(0) [expr {[dict get $plan cap_left] - 0.3}] $vss_end
+    track vdd $s(0) $vdd_start [expr {$x_rail + 0.3}]
+    via1 $x_rail $s(0)
+
+    # Lay the driver tracks over the span of their terminals
     foreach net {gdump gpass} {
-        set k [dict get $::steer_gate_slots $net]
-        track $tag/$net $g($k) [expr {[tcl::mathfunc::min {*}$xs($net,gate)] - 0.5}] \
-            [expr {[tcl::mathfunc::max {*}$xs($net,gate)] + 0.5}]
+        track $tag/$net $g([dict get $::steer_gate_slots $net]) \
+            [expr {[tcl::mathfunc::min {*}$xs($net,g)] - 0.5}] [expr {[tcl::mathfunc::max {*}$xs($net,g)] + 0.5}]
     }
-    foreach net {enb gpass gdump} {
-        set k [dict get $::steer_strip_slots $net]
-        track $tag/$net $s($k) [expr {[tcl::mathfunc::min {*}$xs($net,strip)] - 0.5}] \
-            [expr {[tcl::mathfunc::max {*}$xs($net,strip)] + 0.5}]
+    foreach net {enb gdump gpass} {
+        track $tag/$net $s([dict get $::steer_strip_slots $net]) \
+            [expr {[tcl::mathfunc::min {*}$xs($net,s)] - 0.5}] [expr {[tcl::mathfunc::max {*}$xs($net,s)] + 0.5}]
     }
 
     # Run en and enb side by side over the same span, between vss shields
-    set pair_end [expr {[tcl::mathfunc::max {*}$xs(en,gate) {*}$xs(enb,gate)] + 0.5}]
+    set pair_end [expr {[tcl::mathfunc::max {*}$xs(en,g) {*}$xs(enb,g)] + 0.5}]
     track $tag/en $g(1) $x_edge $pair_end
     track $tag/enb $g(2) $x_edge $pair_end
-    foreach k {0 3} {
-        track vss $g($k) $x_edge [expr {$pair_end + 0.5}]
+    track vss $g(3) $x_edge [expr {$pair_end + 0.5}]
+
+    # Shield the drain and the output on vss, out to the fan-out, where the
+    # riser shields pick the shields up
+    set x_shield [expr {$x_fan + 1.0}]
+    set shields {}
+    foreach k {0 2 4} {
+        set x_end [expr {$corridor && $k == 4 ? $::x_rtop + 1.0 : $x_shield}]
+        track vss $b($k) $x_edge $x_end
+        lappend shields [list $b($k) $x_edge $x_end]
+    }
+    track $tag/drain $b(1) [expr {[tcl::mathfunc::min {*}$xs(drain,s)] - 0.3}] $x_fan $::output_width
+    track $tag/out $b(3) $x_edge [expr {[tcl::mathfunc::max {*}$xs(out,s)] + 0.3}] $::output_width
+    set y_top $b(4)
+    if {$corridor} {
+        track rtop $b(5) $x_edge $::x_rtop $::output_width
+        track vss $b(6) $x_edge [expr {$::x_rtop + 1.0}]
+        lappend shields [list $b(6) $x_edge [expr {$::x_rtop + 1.0}]]
+        set y_top $b(6)
     }
 
-    # Shield the drain and the output on vss. The drain's shields follow it
-    # out to the fan-out, where the riser shields pick them up.
-    foreach k {0 2} {
-        track vss $b($k) $x_edge [expr {$x_fan + 1.0}]
+    # Floor the band with grounded li, tapped to the substrate on the NMOS side
+    rect li [expr {$x_edge + 0.3}] [expr {$b(1) - 0.25}] [expr {$x_rail - 1.0}] [expr {$y_top - 0.25}]
+    tap_strip p [expr {$x_edge + 0.3}] [expr {[dict get $plan well] - 0.6}] $b(2)
+    foreach x [list [expr {$xc - 2.5}] [expr {$xc + 2.5}] [expr {[dict get $plan prow] + 1.0}]] {
+        pad {li m1} mcon $x $b(2) 0.15 0.085
+        via1 $x $b(2)
     }
-    track vss $b(4) $x_edge [expr {$xn2 - 0.1}]
-    track $tag/drain $b(1) [expr {[tcl::mathfunc::min {*}$xs(drain,strip)] - 0.3}] $x_fan $::output_width
-    track $tag/out $b(3) $x_edge [expr {[tcl::mathfunc::max {*}$xs(out,strip)] + 0.3}] $::output_width
-    foreach k [list $g(0) $g(3) $b(0) $b(2) $b(4)] {
-        via1 [expr {$xp1 + $rw / 2.0}] $k
-        via1 [expr {$xp2 - $rw / 2.0}] $k
-    }
+    rect nwell [dict get $plan well] $base [expr {$x_rail + 0.7}] $y_top
 
-    # Floor the output group in the n-well with grounded li
-    rect li [expr {$xn1 + 1.2}] [expr {$b(0) - 0.25}] [expr {$xn2 - 1.2}] [expr {$b(4) + 0.25}]
-    foreach x [list [expr {$xn1 + 1.4}] [expr {$xn2 - 1.4}]] {
-        pad {li m1} mcon $x $b(0) 0.15 0.085
-        via1 $x $b(0)
-    }
-    return [dict create left $xp1 top $y1 drain $b(1) out $b(3) en $g(1) \
-        fan_shields [list [list $b(0) $x_edge [expr {$x_fan + 1.0}]] [list $b(2) $x_edge [expr {$x_fan + 1.0}]]]]
+    return [dict create top $y_top drain $b(1) out $b(3) en $g(1) rtop $b(5) \
+        shields $shields strap [expr {$y_edge + 3.0}]]
 }
 
 # Plan the column. The risers of each group stand between m3 vss shields,
-# the farthest cell's nearest the bank, so that no drain crosses another.
-set fan_left [expr {[lindex $nbox 0] - 4.0 - 4 * $fan_pitch - 1.0}]
-set steer_right [expr {$fan_left - 1.0}]
-set steer_edge [expr {$steer_right - max([steer_width src], [steer_width snk]) - 3.0}]
+# the farthest cell's nearest the bank, so that no drain crosses another;
+# rtop has a riser of its own beyond the sources'.
+set fan_left [expr {[lindex $nbox 0] - 3.5 - 5 * $fan_pitch}]
+set x_rtop [expr {$fan_left + 4.5 * $fan_pitch}]
+set steer_rail [expr {$fan_left - 1.3}]
+set steer_edge [expr {$steer_rail - max([dict get [steer_plan src 0 0] width], [dict get [steer_plan snk 0 0] width])}]
+foreach kind {src snk} {
+    set cell_plan($kind) [steer_plan $kind $steer_edge $steer_rail]
+}
 set exits [dict create]
 foreach end $port_ends {
     lassign $end net x y
@@ -1227,33 +1394,40 @@ foreach end $port_ends {
 }
 set y_rtop [dict get $exits rtop]
 
-# Stack the sinks below the rtop exit and the sources above it, so that
-# rtop leaves straight between the groups
+# Stack the sinks from the bottom and the sources above them, each group in
+# the order of its exits. rtop leaves on a corridor between the groups. The
+# substrate tap under the first cell sets the base.
+set steer_base 1.1
+set base $steer_base
 set pins {}
+set straps {}
 foreach kind {snk src} {
-    set height [steer_height $kind]
     set order [lsort -real -index 1 [lmap net [dict keys $exits d$kind*] {list $net [dict get $exits $net]}]]
-    if {$kind eq "snk"} {
-        set y_cell [expr {$y_rtop - 1.3 - 4 * $height + 3 * $ring_width}]
-    } else {
-        set y_cell [expr {$y_rtop + 1.1}]
-    }
     set vss_segments {}
+    set ys {}
+    set slots 4
+    if {$kind eq "src"} {
+        set slots 5
+        set ys [list $y_corridor $y_rtop]
+        lappend vss_segments {*}$corridor_shields
+    }
     set k 0
     foreach exit $order {
         lassign $exit net y_exit
         set index [string index $net end]
         set x_fan [expr {$fan_left + ($k + 0.5) * $fan_pitch}]
-        set cell [steer_cell $kind s$kind$index $steer_right $y_cell $x_fan $steer_edge]
-        dict set cells $kind$index $cell
+        set corridor [expr {$kind eq "snk" && $k == 3}]
+        set cell [steer_cell $kind s$kind$index $base $x_fan $corridor]
         lappend pins [list $kind$index [dict get $cell out]] [list en_$kind$index [dict get $cell en]]
-        lappend vss_segments {*}[dict get $cell fan_shields]
+        lappend vss_segments {*}[dict get $cell shields]
+        lappend straps [dict get $cell strap]
 
-        # Bring the drain from its exit up to the cell
+        # Bring the drain from its exit to the cell
         track $net $y_exit $x_fan [expr {[lindex $nbox 0] - 2.9}] $output_width
         vwire m3 $x_fan $y_exit [dict get $cell drain] 0.3
         via2 $x_fan $y_exit
         via2 $x_fan [dict get $cell drain]
+        lappend ys $y_exit [dict get $cell drain]
 
         # Carry the exit's shields out past its riser
         foreach y [list [expr {$y_exit - $shield_pitch}] [expr {$y_exit + $shield_pitch}]] {
@@ -1261,19 +1435,18 @@ foreach kind {snk src} {
             track vss $y $x_start [expr {[lindex $nbox 0] - 2.9}]
             lappend vss_segments [list $y $x_start [expr {[lindex $nbox 0] - 2.9}]]
         }
-        if {$k == 0} {
-            set y_low [expr {$y_exit - $shield_pitch}]
-            set bottom_cell $cell
+        if {$corridor} {
+            set y_corridor [dict get $cell rtop]
+            set corridor_shields [lrange [dict get $cell shields] end-1 end]
         }
-        set y_high [expr {[dict get $cell drain] + $shield_pitch}]
-        set y_cell [expr {[dict get $cell top] - $ring_width}]
+        set base [dict get $cell top]
         incr k
     }
-    set group_top($kind) [dict get $cell top]
-    set group_bottom($kind) [expr {[dict get $bottom_cell top] - $height}]
 
     # Shield the risers on m3, tied to every vss track that they cross
-    for {set k 0} {$k <= 4} {incr k} {
+    set y_low [expr {[tcl::mathfunc::min {*}$ys] - $shield_pitch}]
+    set y_high [expr {[tcl::mathfunc::max {*}$ys] + $shield_pitch}]
+    for {set k 0} {$k <= $slots} {incr k} {
         set x [expr {$fan_left + $k * $fan_pitch}]
         vwire m3 $x $y_low $y_high 0.3
         foreach segment $vss_segments {
@@ -1282,31 +1455,38 @@ foreach kind {snk src} {
         }
     }
 }
+set steer_top $base
 
-# Take rtop and its shields out to the boundary between the groups
-track rtop $y_rtop $steer_edge [expr {[lindex $nbox 0] - 2.9}] $output_width
-lappend pins [list rtop $y_rtop]
-set x_link [expr {max([dict get $cells snk0 left], [dict get $cells src0 left]) + $ring_width / 2.0}]
+# Take rtop from its exit down to the corridor, between the exit's shields
+track rtop $y_rtop $x_rtop [expr {[lindex $nbox 0] - 2.9}] $output_width
+vwire m3 $x_rtop $y_corridor $y_rtop 0.3
+via2 $x_rtop $y_corridor
+via2 $x_rtop $y_rtop
+lappend pins [list rtop $y_corridor]
 foreach y [list [expr {$y_rtop - $shield_pitch}] [expr {$y_rtop + $shield_pitch}]] {
-    track vss $y $steer_edge [expr {[lindex $nbox 0] - 2.9}]
-    via1 $x_link $y
+    track vss $y [expr {$x_rtop - 1.0}] [expr {[lindex $nbox 0] - 2.9}]
+    foreach x [list [expr {$x_rtop - 0.5 * $fan_pitch}] [expr {$x_rtop + 0.5 * $fan_pitch}]] {via2 $x $y}
 }
 
-# Join the rings of both groups across the rtop corridor
-foreach x [list $x_link [expr {$steer_right - $ring_width / 2.0}]] {
-    vwire m1 $x [expr {$group_top(snk) - $ring_width}] [expr {$group_bottom(src) + $ring_width}] 0.8
-}
-
-# Tie the column's p-rings to the NMOS bank's ring below the sinks, and its
-# n-rings to the PMOS bank's ring at the source cells' shared ring bands
-set y_tie [expr {$group_bottom(snk) - 1.5}]
-vwire m1 $x_link $y_tie [expr {$group_bottom(snk) + $ring_width}] 0.8
-hwire m1 $y_tie [expr {$x_link - 0.4}] [expr {[lindex $nbox 0] + $ring_width - 0.1}] 0.8
-for {set k 1} {$k < 4} {incr k} {
-    set y [expr {$group_bottom(src) + $k * ([steer_height src] - $ring_width) + $ring_width / 2.0}]
+# Tap the n-well along its bank side and tie the rail to the PMOS bank's
+# ring in every source cell
+tap_rail $steer_rail [expr {$steer_base + 0.5}] [expr {$steer_top - 0.3}]
+foreach y $straps {
     if {$y > [lindex $pbox 1] + 2.0 && $y < [lindex $pbox 3] - 2.0} {
-        hwire m1 $y [expr {$steer_right - $ring_width + 0.1}] [expr {[lindex $pbox 0] + $ring_width - 0.1}] 0.8
+        hwire m1 $y [expr {$steer_rail - 0.3}] [expr {[lindex $pbox 0] + $ring_width - 0.1}] 0.8
     }
+}
+
+# Tap the substrate under the first cell and tie it to the NMOS bank's ring
+set y_floor [expr {$steer_base - 0.75}]
+tap_strip p [expr {$steer_edge + 0.3}] [expr {[dict get $cell_plan(snk) well] - 0.6}] $y_floor
+hwire mcon $y_floor [expr {$steer_edge + 0.6}] [expr {[dict get $cell_plan(snk) well] - 0.9}] 0.17
+hwire m1 $y_floor [expr {$steer_edge + 0.3}] [expr {[lindex $nbox 0] + $ring_width - 0.1}] 0.6
+track vss $steer_base $steer_edge [expr {$steer_rail - 1.0}]
+set xc [dict get $cell_plan(snk) caps]
+foreach x [list [expr {$xc - 2.5}] [expr {$xc + 2.5}]] {
+    vwire m1 $x $y_floor $steer_base 0.23
+    via1 $x $steer_base
 }
 
 # Label the ports and the bias nets
