@@ -66,8 +66,8 @@ array set steer_src {
     MND1   {w 0.42 l 15}
     MND2   {w 0.42 l 0.15}
     MPEN   {w 0.42 l 0.15}
-    MPP    {w 0.42 l 1.7 nf 2}
-    MPD    {w 0.42 l 1.7 nf 2}
+    MPP    {w 0.42 l 1.5 nf 2}
+    MPD    {w 0.42 l 1.5 nf 2}
     MCP    {w 6 l 8}
     MCD    {w 6 l 8}
     MPDUMP {w 4 l 0.5}
@@ -82,9 +82,9 @@ array set steer_snk {
     MNPASS {w 2 l 0.5}
     MNDUMP {w 1 l 1}
     MPEN   {w 0.42 l 0.15}
-    MPP1   {w 0.42 l 3}
+    MPP1   {w 0.42 l 2.6}
     MPP2   {w 0.42 l 0.15}
-    MPD1   {w 0.42 l 3}
+    MPD1   {w 0.42 l 2.6}
     MPD2   {w 0.42 l 0.15}
 }
 
