@@ -10,6 +10,7 @@ T {pass gate driver} 440 -500 0 0 0.4 0.4 {}
 T {dump gate driver} 780 -500 0 0 0.4 0.4 {}
 T {ramp capacitors} 1120 -500 0 0 0.4 0.4 {}
 T {pass and dump switches} 1580 -500 0 0 0.4 0.4 {}
+T {pass switch well} 1960 -500 0 0 0.4 0.4 {}
 T {The drivers are crossed NOR gates, so a switch opens only once the other one is closed.
 Long pull-ups and pull-downs into the ramp capacitors set edges of about 130 to 280 ns.} 60 320 0 0 0.3 0.3 {}
 C {iopin.sym} 60 -400 0 1 {name=p1 lab=vdd}
@@ -25,6 +26,7 @@ N 500 -400 560 -400 {lab=vdd}
 N 560 -400 840 -400 {lab=vdd}
 N 840 -400 900 -400 {lab=vdd}
 N 900 -400 1440 -400 {lab=vdd}
+N 1440 -400 1840 -400 {lab=vdd}
 N 60 200 220 200 {lab=vss}
 N 220 200 260 200 {lab=vss}
 N 260 200 500 200 {lab=vss}
@@ -154,7 +156,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 -180 0 0 {name=MPDUMP model=pfet_01v8_lv
 T {LVT for a low VSG from 0 V out,
 L = 1.5 for under 10 nA off with out at vdd,
 45 mV on at the top of compliance, small
-for little well capacitance on the output} 1480 -40 0 0 0.25 0.25 {}
+and in a well filtered from vdd, so little
+supply ripple reaches the output} 1440 60 0 0 0.25 0.25 {}
 T {holds drain near
 mid-rail when off} 1860 -130 0 0 0.25 0.25 {}
 N 1640 -210 1640 -260 {lab=drain}
@@ -169,7 +172,35 @@ C {lab_pin.sym} 1560 -180 0 0 {name=l14 lab=gpass}
 N 1800 -180 1780 -180 {lab=gdump}
 N 1780 -180 1780 -120 {lab=gdump}
 C {lab_pin.sym} 1780 -120 0 0 {name=l15 lab=gdump}
-N 1640 -180 1680 -180 {lab=vdd}
-C {lab_pin.sym} 1680 -180 0 1 {name=l16 lab=vdd}
+N 1640 -180 1680 -180 {lab=well}
+N 1680 -180 1680 -20 {lab=well}
+N 1680 -20 1960 -20 {lab=well}
+C {lab_wire.sym} 1800 -20 0 0 {name=l18 lab=well}
 N 1840 -180 1880 -180 {lab=vdd}
 C {lab_pin.sym} 1880 -180 0 1 {name=l17 lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -300 0 0 {name=MPWR model=pfet_01v8 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 60 0 0 {name=MCW model=nfet_01v8 W=6 L=8 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 spiceprefix=X}
+T {about 1 MOhm
+from vdd} 2040 -290 0 0 0.25 0.25 {}
+T {0.4 pF to vss, so the
+well stays quiet above
+about 1 MHz} 2040 110 0 0 0.25 0.25 {}
+N 1840 -400 2020 -400 {lab=vdd}
+N 2020 -400 2060 -400 {lab=vdd}
+N 2020 -400 2020 -330 {lab=vdd}
+N 2020 -300 2060 -300 {lab=vdd}
+N 2060 -300 2060 -400 {lab=vdd}
+N 1980 -300 1940 -300 {lab=vss}
+C {lab_pin.sym} 1940 -300 0 0 {name=l19 lab=vss}
+N 2020 -270 2020 -20 {lab=well}
+N 1960 -20 2020 -20 {lab=well}
+N 1960 -20 1960 60 {lab=well}
+N 1960 60 1980 60 {lab=well}
+N 2020 30 2060 30 {lab=vss}
+N 2020 60 2060 60 {lab=vss}
+N 2060 30 2060 60 {lab=vss}
+N 2060 60 2060 200 {lab=vss}
+N 2020 90 2020 200 {lab=vss}
+N 1840 200 2020 200 {lab=vss}
+N 2020 200 2060 200 {lab=vss}
