@@ -120,10 +120,19 @@ A driver NMOS of W = 0.42 um, L = 20 um made ngspice stop at the ss corner at âˆ
 With L = 20 um for every slow device, the source drivers' rising edges took 1.66 us and the sink drivers' 1.16 us, while the falling edges took 250 to 700 ns, because the series PMOS stack is far weaker than the single NMOS and the NAND's series NMOS weaker than its PMOS (the same toggle transient at tt). Each pull-up and pull-down now has its own length, chosen from the ramp it must give.
 
 ### Supply ripple on the source outputs at 10 MHz
-The first steering cell with the larger pass switch (W = 16 um, L = 2 um) and PMOS ramp capacitors to VDD raised the worst ripple below 10 MHz from 0.45 % to 0.78 %, at 10 MHz on the sources (`ripple_ac` at tt, schematic). The enables were not the path, because tying them to a quiet 1.8 V changed nothing. The capacitors held the pass gate to VDD, and the switch's channel and junctions sit in the N-well on VDD, so about 40 fF of well capacitance reached the output. Moving the capacitors to vss alone gave 0.75 %. With the pass switch shrunk to W = 8 um, L = 1.5 um the row is back at 0.454 %, the same as before the enables.
+The first steering cell with the larger pass switch (W = 16 um, L = 2 um) and PMOS ramp capacitors to VDD raised the worst ripple below 10 MHz from 0.45 % to 0.78 %, at 10 MHz on the sources (`ripple_ac` at tt, schematic). The enables were not the path, because tying them to a quiet 1.8 V changed nothing. Moving the capacitors to vss alone gave 0.75 %, and shrinking the pass switch to W = 8 um, L = 1.5 um brought the worst figure back to 0.454 % near 0.8 MHz. At 10 MHz, though, src0 still read 0.45 % against 0.21 % before the enables, and the extracted bank read 0.76 % at ff_hot against 0.60 % before (`signoff run signoff/leeward_bias.toml` on the drawn steering column). Replacing the pass switch with a short brought 10 MHz back to 0.21 %, and giving it a quiet body brought it to 0.24 %, so the switch's channel and junctions in the N-well on VDD were the path. Each source pass switch now sits in its own well, fed from VDD through a long PMOS (about 1 MOhm) and held by 0.4 pF to vss, which gives 0.24 % at 10 MHz at tt on the schematic.
+
+### One filtered well shared by the four sources
+The first filtered well was one node for all four source pass switches. A switched output's edges then reached the others through the well, and the peak deviation at an enable edge rose from 0.065 % to 0.26 % (`enables` at tt, schematic). Each source cell now has its own well and filter, and the figure is back at 0.065 %.
 
 ### Source gate ramps too slow after the capacitors moved to vss
 An NMOS capacitor is inverted only near the top of the swing, so the source drivers' rising edges stretched to 459 ns at ss_cold (`enables` at ss_cold, schematic). The series pull-ups went from L = 2.5 um to L = 1.7 um and the dump gate's capacitor from L = 10 um to 8 um, which gives 144 to 275 ns over the three corners.
+
+### Gate ramps over 300 ns on the extracted bank
+With the drawn column the wiring on the gate lines stretched the slowest rising ramp at ss_cold from 275 ns (schematic) to 302 ns (`enables` at ss_cold, extracted). The source pull-ups went from L = 1.7 um to 1.5 um and the sink pull-ups from 3 um to 2.6 um.
+
+### Steering column too large
+The first drawn column placed every cell in its own rings, with the long drivers lying flat, and grew the bank from 47 772 um2 to 75 566 um2 and 27 um taller (`leeward_bank.area_um2`). It was redrawn as eight slices on shared wells and tap strips, with the long drivers upright, so the bank keeps its height of 148.8 um.
 
 ### Enable bench started from the disabled state
 ngspice takes a transient's operating point from the DC values of its sources, not from their PWL values at time zero, so the enable bench first started with both switched outputs disabled and its first edge came before the outputs had settled. The deck now sets the DC values to the transient's starting state and restores them with `alter` after the off-current sweeps, which need the enables low.
