@@ -17,6 +17,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), tells you how to integrate,
                           │ MP5/MPC5 ──► MN0/MNC0 (NMOS reference, vgn)  │
                           │ vgn ──R_fn──► vgnf: MN1-4/MNC1-4 ──► snk0..3 │
                           │ filter bypass, held until the loop settles   │
+                          │ steering: pass or dump switch per output     │
                           │ vcp and vcn generators, start-up, pd clamps  │
                           └──────────────────────────────────────────────┘
  rref: R_fixed + 5-bit ladder (trim0..trim4) from rtop to vss
@@ -26,6 +27,8 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), tells you how to integrate,
 The OTA drives the gate line `gp` of every PMOS mirror unit. The reference branch carries the loop current into `rref`, whose top node `rtop` goes back to the OTA's non-inverting input, so in regulation `rtop` equals `vhalf` and the current is 0.6 V over the trimmed resistance. The cascode gates `vcp` and `vcn` come from diode replicas of the cascodes, running denser than the cascodes and stacked on triode replicas of the mirror units, so they track the output current. Both lines are decoupled to their rails inside the bank. Each self-biased block has a start-up device that senses current and is off once the loop runs.
 
 The source units MP1 to MP4 hang on `gpf`, which follows `gp` through about 300 kOhm of res_high_po and is held to VDD by the unit gates and a MOS capacitor, and the sink units MN1 to MN4 hang on `vgnf` in the same way. No DC current flows in either resistor, so accuracy and matching are those of the unfiltered mirror. The filter corner lies near 55 kHz, so ripple between the loop's bandwidth and tens of MHz is divided by the filter. A transmission gate across each resistor is closed while `pd` is high, while the bank start-up runs and while a detector in the bank sees a filtered line 55 to 120 mV or more from its source line or the loop out of regulation, and it is released a few microseconds later. After power-up, wake-up or a droop of VDD the filtered lines therefore start from their source lines instead of settling through the filter's time constant. The detector has only gates on `gpf` and `vgnf`, draws about 0.6 uA, and needs about 0.4 us of a tripped comparator to close the bypass, so a single supply spike does not trip it. A detector in the bank also closes the bypass while a filtered line is more than about 55 to 120 mV from its source line, or while `rtop` stands well above 0.6 V because the loop has lost regulation, so the block also recovers from a supply droop within a few microseconds.
+
+Each output has its own enable. Below each output cascode a pass switch to the pin and a dump switch take turns, driven by crossed gates with slow ramps, so the cascode's drain never floats and every mirror unit and cascode stays on whatever the enables say. Switching an output therefore leaves the shared gate and cascode lines where they are, and the other outputs keep their current. A disabled output's current flows into the dump, so the enables save no power, and `pd` is the power switch. Disable an output before the stage that it biases powers down (see the datasheet).
 
 ## Ports
 

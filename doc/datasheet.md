@@ -15,6 +15,7 @@ Leeward-Bias gives the analog domain of a SKY130 microcontroller eight trimmed b
                           │ MP5/MPC5 ──► MN0/MNC0 (NMOS reference, vgn)  │
                           │ vgn ──R_fn──► vgnf: MN1-4/MNC1-4 ──► snk0..3 │
                           │ filter bypass, held until the loop settles   │
+                          │ steering: pass or dump switch per output     │
                           │ vcp and vcn generators, start-up, pd clamps  │
                           └──────────────────────────────────────────────┘
  rref: R_fixed + 5-bit ladder (trim0..trim4) from rtop to vss
@@ -32,6 +33,7 @@ In regulation `rtop` equals `vhalf`, so the reference branch carries 0.6 V over 
 | vref | input | 1.2 V | reference, loaded by the divider with about 238 kOhm (5 uA) |
 | trim0..trim4 | input | 0 or vdd | trim code, trim0 is the LSB, code 0 gives the lowest current, static |
 | pd | input | 0 or vdd | power-down, active high, every output current off |
+| en_src0..en_src3, en_snk0..en_snk3 | input | 0 or vdd | output enable, active high, one for each output |
 | src0..src3 | output | 0 to vdd − 0.45 V | 10 uA sourced |
 | snk0..snk3 | output | 0.45 V to vdd | 10 uA sunk |
 
@@ -45,9 +47,9 @@ In regulation `rtop` equals `vhalf`, so the reference branch carries 0.6 V over 
 | Source impedance of vref | | | 100 | Ohm |
 | Source output voltage | 0 | | vdd − 0.45 | V |
 | Sink output voltage | 0.45 | | vdd | V |
-| Trim and pd pins | 0 | | vdd | V |
+| Trim, pd and enable pins | 0 | | vdd | V |
 
-Drive the trim and pd pins to 0 or vdd from logic on the same supply. Intermediate levels were not simulated. Every figure in this datasheet was simulated with the outputs in these ranges, vdd fed through 0.5 Ohm, vref through 100 Ohm and the digital pins through 1 kOhm. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
+Drive the trim, pd and enable pins to 0 or vdd from logic on the same supply. Intermediate levels were not simulated. Every figure in this datasheet was simulated with the outputs in these ranges, vdd fed through 0.5 Ohm, vref through 100 Ohm and the digital pins through 1 kOhm. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 
 ## Results
 
