@@ -72,6 +72,8 @@ array set steer_src {
     MCD    {w 6 l 8}
     MPDUMP {w 4 l 0.5}
     MPPASS {w 8 l 1.5}
+    MPWR   {w 0.42 l 20}
+    MCW    {w 6 l 8}
 }
 array set steer_snk {
     MNEN   {w 0.42 l 0.15}
@@ -201,6 +203,8 @@ set row_pswitch {
 # The capacitors are stacked beside them, lower one first. The rest sit in
 # one row, NMOS then PMOS, in the format of the periphery rows, with the
 # switches at the bank end of each part so that out and drain never cross.
+# The source pass switch has a well of its own between the two parts, fed
+# by MPWR under it and held by MCW at the end of the NMOS part.
 set steer_long(src) {
     MNP1 nfet_01v8 en {gpass vss} cw
     MND1 nfet_01v8 enb {gdump vss} cw
@@ -215,14 +219,17 @@ set steer_rows(src) {
         MNP2 nfet_01v8 gdump {gpass vss}
         MND2 nfet_01v8 gpass {gdump vss}
         MNEN nfet_01v8 en {vss enb}
+        MCW nfet_01v8 well {vss vss}
     }
     {
         MPEN pfet_01v8 en {enb vdd}
         MPP pfet_01v8 {en gdump} {vdd net1 gpass}
         MPD pfet_01v8 {enb gpass} {vdd net2 gdump}
-        MPPASS pfet_01v8_lvt gpass {out drain}
         MPDUMP pfet_01v8_lvt gdump {drain vss}
     }
+}
+set steer_island(src) {
+    MPPASS pfet_01v8_lvt gpass {out drain}
 }
 set steer_rows(snk) {
     {
@@ -1052,7 +1059,8 @@ foreach net $spine_order {
 # channel and the drain and output between vss shields. The NMOS of all
 # cells share the substrate on the pin side, tapped under every output
 # band, and the PMOS share one n-well on the bank side with a tap rail at
-# its edge. No full-swing line of one cell faces another cell's output, and
+# its edge, except the source pass switches, which sit in islands of their
+# own. No full-swing line of one cell faces another cell's output, and
 # none comes near the filtered gate or cascode lines.
 puts "placing the steering cells"
 set steer_gate_slots {vss 0 en 1 enb 2 gdump 4 gpass 5}
@@ -1099,6 +1107,9 @@ proc cap_stack {kind} {
 proc steer_pitch {kind} {
     lassign $::steer_rows($kind) nrow prow
     set row [expr {max([row_height $nrow steer_$kind], [row_height $prow steer_$kind])}]
+    if {[info exists ::steer_island($kind)]} {
+        set row [expr {max($row, [row_height $::steer_island($kind) steer_$kind])}]
+    }
     set pitch [expr {9 * $::track_pitch + 4 * $::shield_pitch + 2 * 0.75 + 0.435 + $row}]
     foreach {name type gates nets orient} $::steer_long($kind) {
         set span [expr {[steer_size $kind $name nf] * ([steer_size $kind $name l] + 0.29) + 0.29}]
@@ -1108,8 +1119,13 @@ proc steer_pitch {kind} {
     return [grid $pitch]
 }
 
-# Plan a cell across: drivers, capacitors and NMOS row from the pin edge,
-# PMOS row from the tap rail
+# Plan a cell across: drivers, capacitors, NMOS row and the island from the
+# pin edge, PMOS row from the tap rail. The island holds its switch and an
+# n-tap on the left, clear of the NMOS row and of the n-well on vdd by the
+# well spacing.
+set island_tap 0.55
+set island_margin 0.98
+set well_spacing 1.3
 proc steer_plan {kind x_edge x_rail} {
     lassign $::steer_rows($kind) nrow prow
     set x [expr {$x_edge + 1.2}]
@@ -1124,11 +1140,24 @@ proc steer_plan {kind x_edge x_rail} {
     }
     set cap_left [expr {$x - $::long_pitch + 1.3}]
     set nrow_x [expr {$cap_left + $cap_length + 0.8}]
-    set well [expr {$nrow_x + [row_width $nrow steer_$kind $::steer_row_gap] + 0.6}]
+    set nrow_end [expr {$nrow_x + [row_width $nrow steer_$kind $::steer_row_gap]}]
+    set well [expr {$nrow_end + 0.6}]
     set prow_width [row_width $prow steer_$kind $::steer_row_gap]
-    return [dict create long $long caps [expr {$cap_left + $cap_length / 2.0}] cap_left $cap_left \
-        nrow $nrow_x well $well prow [expr {$x_rail - 1.3 - $prow_width}] \
-        width [expr {$well + 0.6 + $prow_width + 1.3 - $x_edge}]]
+    set plan [dict create long $long caps [expr {$cap_left + $cap_length / 2.0}] cap_left $cap_left \
+        nrow $nrow_x nrow_end $nrow_end]
+    if {[info exists ::steer_island($kind)]} {
+        set island_left [expr {$nrow_end + 0.4}]
+        set island [expr {$island_left + $::island_margin}]
+        set island_right [expr {$island + [row_width $::steer_island($kind) steer_$kind 0] + 0.18}]
+        set well [expr {$island_right + $::well_spacing}]
+        dict set plan island $island
+        dict set plan island_left $island_left
+        dict set plan island_right $island_right
+    }
+    dict set plan well $well
+    dict set plan prow [expr {$x_rail - 1.3 - $prow_width}]
+    dict set plan width [expr {$well + 0.6 + $prow_width + 1.3 - $x_edge}]
+    return $plan
 }
 
 # Place a kit device turned upright with the centre of its contacts at x, y.
@@ -1165,6 +1194,67 @@ proc tap_rail {x y1 y2} {
         set inset [expr {0.5 - $half}]
         rect $layer [expr {$x - $half}] [expr {$y1 + $inset}] [expr {$x + $half}] [expr {$y2 - $inset}]
     }
+}
+
+# Split the strip terminals of a net at the island, if the cell has one
+proc strip_groups {plan xs} {
+    if {![dict exists $plan island]} {return [list $xs]}
+    set left {}
+    set right {}
+    foreach x $xs {
+        if {$x < [dict get $plan island_left]} {lappend left $x} else {lappend right $x}
+    }
+    return [list $left $right]
+}
+
+# Draw the island of a source cell and its feed. MPWR lies under the
+# island in a tongue of the n-well on vdd, its drain under MCW and its
+# source at the tap rail. The well net runs on m1 from MPWR and along the
+# gate bar of MCW to the island's tap, and no vdd metal comes near the
+# island.
+proc pass_island {kind tag plan base y_edge y_vss well_gate} {
+    set table steer_$kind
+    set x_rail $::steer_rail
+    set well [dict get $plan well]
+    set island [dict get $plan island]
+    set island_left [dict get $plan island_left]
+    set y_top [expr {$y_edge + [row_height $::steer_island($kind) $table]}]
+    rect nwell $island_left [expr {$y_edge - 0.5}] [dict get $plan island_right] [expr {$y_top + 0.31}]
+
+    # Tap the island on its left
+    set x_tap [expr {$island - $::island_tap}]
+    lassign $well_gate x_gate y_bar
+    rect nsd [expr {$x_tap - 0.25}] [expr {$y_edge + 0.2}] [expr {$x_tap + 0.25}] [expr {$y_edge + 1.4}]
+    rect nsc [expr {$x_tap - 0.085}] [expr {$y_edge + 0.45}] [expr {$x_tap + 0.085}] [expr {$y_edge + 1.15}]
+    rect li [expr {$x_tap - 0.165}] $y_bar [expr {$x_tap + 0.165}] [expr {$y_edge + 1.3}]
+    pad {li m1} mcon $x_tap $y_bar 0.15 0.085
+
+    # Place MPWR with its n-well clear of the island's. The kit's wells reach
+    # 0.5 um past the diffusion on the gate contact side and 0.31 um on the
+    # other.
+    set l [steer_size $kind MPWR l]
+    set w [steer_size $kind MPWR w]
+    set x_source [expr {$x_rail - 1.2}]
+    set x_drain [expr {$x_source - $l - 0.29}]
+    set y_wr [expr {$y_edge - 0.5 - $::well_spacing - 0.31 - $w / 2.0}]
+    device [string tolower ${tag}_MPWR] sky130_fd_pr__pfet_01v8 [expr {($x_source + $x_drain) / 2.0}] $y_wr \
+        {*}[set ::${table}(MPWR)] topc 0 botc 1 viagate 0
+    hwire m1 $y_wr $x_source $x_rail 0.3
+    vwire m1 $x_drain $y_wr $y_bar 0.23
+    hwire m1 $y_bar [expr {min($x_drain, $x_gate)}] $x_tap 0.23
+
+    # Tie its gate to the vss shield under it
+    set x_tie [expr {$x_drain + 1.5}]
+    set y_gate [expr {$y_wr - $w / 2.0 - 0.32}]
+    pad {li m1} mcon $x_tie $y_gate 0.15 0.085
+    vwire m1 $x_tie $y_gate $y_vss 0.23
+    via1 $x_tie $y_vss
+
+    # Tap the tongue under MPWR, away from the island. The tongue reaches
+    # down to the cell's base to merge with the n-well of a sink cell below.
+    set y_tap [expr {$y_wr - $w / 2.0 - 0.85}]
+    tap_strip n [expr {$well + 0.3}] [expr {$x_rail - 0.2}] $y_tap
+    rect nwell [expr {$x_drain - 0.5}] $base [expr {$well + 0.1}] [expr {$y_wr + $w / 2.0 + 0.31}]
 }
 
 # Draw one cell with its bottom track at base. The drain leaves on the
@@ -1286,8 +1376,17 @@ proc steer_cell {kind tag base x_fan {corridor 0}} {
     lassign $::steer_rows($kind) nrow prow
     lassign [mos_row $nrow [dict get $plan nrow] $y_edge -1 $::steer_row_gap $table ${tag}_] ngates nstrips
     lassign [mos_row $prow [dict get $plan prow] $y_edge -1 $::steer_row_gap $table ${tag}_] pgates pstrips
-    foreach term [concat $ngates $pgates] {
+    set igates {}
+    set istrips {}
+    if {[dict exists $plan island]} {
+        lassign [mos_row $::steer_island($kind) [dict get $plan island] $y_edge -1 $::steer_row_gap $table ${tag}_] igates istrips
+    }
+    foreach term [concat $ngates $pgates $igates] {
         lassign $term net x y
+        if {$net eq "well"} {
+            set well_gate [list $x $y]
+            continue
+        }
         set k [dict get $::steer_gate_slots $net]
         vwire m1 $x $y $g($k) 0.23
         via1 $x $g($k)
@@ -1302,10 +1401,12 @@ proc steer_cell {kind tag base x_fan {corridor 0}} {
         lassign $term net x y
         if {$net eq "vdd"} {set vdd_start [expr {min($vdd_start, $x - 0.5)}]}
     }
-    set vss_end [expr {min([dict get $plan well] - 0.1, $vdd_start - 0.5)}]
+    set nmos_end [dict get $plan well]
+    if {[dict exists $plan island]} {set nmos_end [dict get $plan island_left]}
+    set vss_end [expr {min($nmos_end - 0.1, $vdd_start - 0.5)}]
 
     # Lift the strips onto the strip channel and the band
-    foreach term [concat $nstrips $pstrips] {
+    foreach term [concat $nstrips $pstrips $istrips] {
         lassign $term net x y
         switch -- $net {
             vdd {set y_track $s(0)}
@@ -1329,14 +1430,31 @@ proc steer_cell {kind tag base x_fan {corridor 0}} {
     track vdd $s(0) $vdd_start [expr {$x_rail + 0.3}]
     via1 $x_rail $s(0)
 
+    # Over an island, the strip tracks stop short of it on both sides, and
+    # the PMOS part reaches the gate channel on risers of its own
+    if {[dict exists $plan island]} {
+        foreach net {enb gdump gpass} {
+            set x [lindex [lsort -real [lindex [strip_groups $plan $xs($net,s)] 1]] 0]
+            set y_gate $g([dict get $::steer_gate_slots $net])
+            set y_strip $s([dict get $::steer_strip_slots $net])
+            vwire m3 $x $y_gate $y_strip 0.4
+            via2 $x $y_gate
+            via2 $x $y_strip
+            lappend xs($net,g) $x
+        }
+        pass_island $kind $tag $plan $base $y_edge $g(3) $well_gate
+    }
+
     # Lay the driver tracks over the span of their terminals
     foreach net {gdump gpass} {
         track $tag/$net $g([dict get $::steer_gate_slots $net]) \
             [expr {[tcl::mathfunc::min {*}$xs($net,g)] - 0.5}] [expr {[tcl::mathfunc::max {*}$xs($net,g)] + 0.5}]
     }
     foreach net {enb gdump gpass} {
-        track $tag/$net $s([dict get $::steer_strip_slots $net]) \
-            [expr {[tcl::mathfunc::min {*}$xs($net,s)] - 0.5}] [expr {[tcl::mathfunc::max {*}$xs($net,s)] + 0.5}]
+        foreach group [strip_groups $plan $xs($net,s)] {
+            track $tag/$net $s([dict get $::steer_strip_slots $net]) \
+                [expr {[tcl::mathfunc::min {*}$group] - 0.5}] [expr {[tcl::mathfunc::max {*}$group] + 0.5}]
+        }
     }
 
     # Run en and enb side by side over the same span, between vss shields
