@@ -285,3 +285,75 @@ schematic netlists unless the row says otherwise.
        source route, and the ripple and isolation rows will run on the
        whole block extracted.
      - Not built yet. The top level is not drawn.
+   * - 26
+     - A stage that powers down rails its output, and the other outputs move
+       for microseconds: with src0 pulled to VDD and snk0 to ground through
+       100 ns edges while enabled, the other outputs move by 14.4 % at the
+       peak, 10.6 % 1 us later and 3.7 % 5 us later, and by 15.8 % when the
+       pins return (tt, extracted). The unit's channel charge lands on
+       ``gpf`` or ``vgnf``, which only the filter restores, and no clamp can
+       act outside the compliance range without drawing current inside it.
+     - high
+     - Per-output enables steer each output's current to a dump, with every
+       unit and cascode on at all times. The datasheet tells you to disable
+       an output before its stage powers down, and gives the figures above.
+     - ``enables`` bench: the railed-while-enabled figures are printed, and
+       the project rows ``enable_rail_peak`` and ``enable_rail_1us`` bound a
+       disabled pin pulled to its far rail and back (0.0011 % and 0.0004 %
+       at worst).
+   * - 27
+     - A fast enable edge would step the cascode's drain by up to
+       VDD − 0.45 V in a fraction of a nanosecond, and a gap with both
+       switches off would let the drain float and the stack leave
+       saturation.
+     - high
+     - Crossed NOR gates (NAND gates for a sink) drive each switch pair, so
+       a switch opens only once the other is closed. Long pull-ups and
+       pull-downs into a MOS capacitor on each gate line give ramps of 134 to
+       264 ns, and the dump holds the drain near mid-rail.
+     - Project rows ``enable_toggle_peak`` (0.097 %) and
+       ``enable_toggle_1us`` (0.064 %), both at ff_hot, and
+       ``enable_ramp_short`` and ``enable_ramp_long`` at every corner.
+   * - 28
+     - Off switches leak past 10 nA at ff_hot. A transmission gate's off
+       half has VGS = 0, and a short LVT pass switch (W = 8 um,
+       L = 0.5 um) leaked 93 nA with its pin at VDD.
+     - high
+     - One pass device per output: a pfet_01v8_lvt of W = 8 um, L = 1.5 um
+       for a source, reverse-biased when off over the whole compliance range,
+       and an nfet_01v8 for a sink.
+     - Project row ``enable_off_current``: 3.73 nA at ff_hot with the pin
+       swept from 0 to VDD. ``pd_outputs_off`` stays at 0.048 nA.
+   * - 29
+     - The pass switch of a source adds well capacitance on VDD to the
+       output path. Its channel and junctions in the N-well on VDD raised the
+       ripple at 10 MHz on the sources from 0.21 % to 0.45 % (tt,
+       schematic) and the row to 0.76 % (ff_hot, extracted).
+     - medium
+     - Each source pass switch sits in an n-well of its own, fed from VDD
+       through a long PMOS and held to vss by 0.4 pF, one island for each
+       output so that the wells do not couple the outputs.
+     - ``ripple_band`` row with every enable high: 0.61 % at worst
+       (ss_cold), against 0.60 % before the enables.
+   * - 30
+     - Disabled outputs would push the quiescent current over the power row,
+       because their current is no longer delivered.
+     - medium
+     - The power row is judged with every output enabled and delivering. A
+       disabled output's current flows into the dump, so the current that
+       the block and its next stages draw from VDD is the same for every
+       pattern, and ``pd`` is the power switch.
+     - ``power`` row (67.9 uA). The ``enables`` bench prints the VDD
+       current for each pattern (147.7 to 147.8 uA at tt with the next
+       stages, 0.06 % apart at worst), and the block's own current.
+   * - 31
+     - Full-swing enable lines inside the array would couple onto ``gpf``
+       and ``vgnf``, where 1 fF leaves about 0.1 % on the other outputs
+       1 us later.
+     - medium
+     - The steering cells and their drivers form a column at the bank's
+       output edge. Each enable and its complement run as a pair between
+       vss shields, and no steering line comes near ``gpf``, ``vgnf``,
+       ``vcp`` or ``vcn``.
+     - ``enables`` bench on the extracted bank (``enable_toggle_1us``,
+       0.064 %), and LVS and DRC of ``signoff/leeward_bank.toml``.

@@ -45,48 +45,57 @@ Each output has its own enable. Below each output cascode a pass switch to the p
 
 ## Results
 
-Every figure below comes from `signoff run signoff/leeward_bias.toml` and `signoff run signoff/leeward_bank.toml` on the final circuit on 2026-12-25, which ended SIGNOFF PASS, and `.ci/run` on a clean clone of that commit (469d49c), with an empty HOME and PATH reduced to the system's directories, gave the same figures in 17 minutes on 8 cores. The output bank is simulated as its extracted layout (capacitance only) and the divider, selfbias, OTA and rref as schematics with junction areas and estimated wire loads. Such figures are tagged extracted, although the sign-off table calls them schematic because four of the five leaves have no layout. The model row compares the Verilog-A model with that circuit. Accuracy is taken after trim, and matching before trim. The margin is the distance to the limit as a share of the limit. The datasheet gives minimum, typical and maximum over the corners.
+Every figure below comes from `signoff run signoff/leeward_bias.toml` and `signoff run signoff/leeward_bank.toml` on the circuit with the output enables (commit 41dd2b6) on 2026-12-26, in which every row was met. The output bank is simulated as its extracted layout (capacitance only) and the divider, selfbias, OTA and rref as schematics with junction areas and estimated wire loads. Such figures are tagged extracted, although the sign-off table calls them schematic because four of the five leaves have no layout. The model row compares the Verilog-A model with that circuit. Accuracy is taken after trim, and matching before trim. The margin is the distance to the limit as a share of the limit. The datasheet gives minimum, typical and maximum over the corners.
 
 | Row | Limit | Worst figure | Margin | Where | Source |
 |---|---|---|---|---|---|
-| accuracy_typ | at most 3 % | 0.18 % | 94 % | tt, 27 C, 1.8 V | extracted |
+| accuracy_typ | at most 3 % | 0.19 % | 94 % | tt, 27 C, 1.8 V | extracted |
 | accuracy | at most 3 % | 0.47 % | 84 % | ff, 27 C, 1.98 V | extracted |
 | trim_low (code 0) | at most 8.0 uA | 7.83 uA | 2.1 % | tt | extracted |
 | trim_high (code 31) | at least 12.0 uA | 12.44 uA | 3.7 % | tt | extracted |
 | psrr, 20 mV at 100 kHz | at most 1 % | 0.41 % | 59 % | ss_cold | extracted |
 | psrr_stretch | at most 0.5 % | 0.41 % | 18 % | ss_cold | extracted |
-| compliance | at most 1 % | 0.12 % | 88 % | ss_cold | extracted |
-| stability, phase margin | at least 55 deg | 72.8 deg | 32 % | ff_hot | extracted |
+| compliance | at most 1 % | 0.10 % | 90 % | ff_hot | extracted |
+| stability, phase margin | at least 55 deg | 71.8 deg | 31 % | ff_hot | extracted |
 | startup, 1 us and 1 ms ramps | at most 20 us | 2.74 us | 86 % | ss_cold, 1 us ramp | extracted |
 | wakeup | at most 20 us | 8.07 us | 60 % | ss_cold | extracted |
-| matching, 30 samples | at most 0.5 % | 0.343 % | 31 % | tt | extracted |
+| matching, 30 samples | at most 0.5 % | 0.344 % | 31 % | tt | extracted |
 | power, quiescent | at most 90 uA | 67.9 uA | 25 % | tt | extracted |
-| model, 32 codes at 1.62, 1.8 and 1.98 V | at most 1 % | 0.052 % | 95 % | ff_hot, 1.62 V | model against extracted |
+| model, 32 codes at 1.62, 1.8 and 1.98 V | at most 1 % | 0.053 % | 95 % | ff_hot, 1.62 V | model against extracted |
 
-The loop's unity-gain frequency is 3.1 to 3.9 MHz over the three corners (`stability` bench, same run). The matching row was also run on a second draw of seeds (`signoff sim signoff/leeward_bias.toml matching --corner tt --seed 2`, 0.315 %) and on 100 draws (`--samples 100`, 0.337 % with a per-sample standard deviation of 0.120 %), both extracted.
+The loop's unity-gain frequency is 3.1 to 3.9 MHz over the three corners (`stability` bench, same run). The matching row was also run on a second draw of seeds (`signoff sim signoff/leeward_bias.toml matching --corner tt --seed 2`, 0.358 %, extracted, 2026-12-26). Before the enables, 100 draws gave 0.337 % with a per-sample standard deviation of 0.120 % (`--samples 100`, extracted).
 
 The project's own rows in the same run:
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| ripple_band, 20 mV on VDD below 10 MHz | at most 1 % | 0.60 % | ss_cold, near 0.9 MHz | extracted |
-| isolation_peak, 1 ns edges of 0.6 V on src0 and snk0 | at most 1 % | 0.59 % (sources 0.44 %, sinks 0.59 %) | ss_cold | extracted |
-| isolation_1us, 1 us after the edge | at most 0.1 % | 0.063 % | ss_cold | extracted |
-| droop_recovery, VDD droops to 0 to 1.5 V for 1 to 10 us | at most 20 us | 9.77 us | ss_cold, 1.5 V for 10 us | extracted |
-| droop_shift, settled value against the value before | at most 1 % | 0.012 % | ss_cold | extracted |
-| drift, −40 to 85 C after the 27 C trim (stretch) | at most 3 % | 1.87 % | ff_hot | extracted |
-| bank_compliance, the bank alone with a 10 uA reference | at most 1 % | 0.13 % | ss_cold | extracted |
+| ripple_band, 20 mV on VDD below 10 MHz | at most 1 % | 0.61 % | ss_cold, near 0.8 MHz | extracted |
+| isolation_peak, 1 ns edges of 0.6 V on src0 and snk0 | at most 1 % | 0.27 % (sources 0.14 %, sinks 0.27 %) | ff_hot | extracted |
+| isolation_1us, 1 us after the edge | at most 0.1 % | 0.028 % | ff_hot | extracted |
+| droop_recovery, VDD droops to 0 to 1.5 V for 1 to 10 us | at most 20 us | 10.27 us | ss_cold, 1.5 V for 10 us | extracted |
+| droop_shift, settled value against the value before | at most 1 % | 0.015 % | ss_cold | extracted |
+| drift, −40 to 85 C after the 27 C trim (stretch) | at most 3 % | 1.86 % | ff_hot | extracted |
+| bank_compliance, the bank alone with a 10 uA reference | at most 1 % | 0.10 % | ff_hot | extracted |
 | saturation_margin of every mirror unit and cascode | at least 50 mV | 92.4 mV | ff_hot | extracted |
 | start-up devices 20 us after every event | at most 25 nA | 0.005 nA | ff_hot | extracted |
-| live final state of start-up and wake-up | 9 to 11 uA | 9.88 to 10.13 uA | ff_hot, ss_cold | extracted |
-| outputs and VDD current in power-down | 10 nA, 500 nA | 0.041 nA, 64 nA | ff_hot | extracted |
-| compliance_mismatch, 10 samples | at most 1 % | 0.109 % | tt | extracted |
+| live final state of start-up and wake-up | 9 to 11 uA | 9.88 to 10.12 uA | ff_hot, ss_cold | extracted |
+| outputs and VDD current in power-down | 10 nA, 500 nA | 0.048 nA, 108 nA | ff_hot | extracted |
+| compliance_mismatch, 10 samples | at most 1 % | 0.088 % | tt | extracted |
+| enable_toggle_peak, other outputs while src0 and snk0 are enabled and disabled | at most 1 % | 0.097 % | ff_hot | extracted |
+| enable_toggle_1us, 1 us after the enable edge | at most 0.1 % | 0.064 % | ff_hot | extracted |
+| enable_rail_peak, disabled pins pulled to their far rails and back | at most 1 % | 0.0011 % | ss_cold | extracted |
+| enable_rail_1us, 1 us after the pin edge | at most 0.1 % | 0.0004 % | ss_cold | extracted |
+| enable_off_current, disabled pin anywhere from 0 to VDD | at most 10 nA | 3.73 nA | ff_hot | extracted |
+| enable_turn_on, to within 1 % from the enable edge | at most 1 us | 0.28 us | tt | extracted |
+| enable_own, each output alone against all enabled | at most 0.1 % | 0 % | every corner | extracted |
+| enable_ramp_short and enable_ramp_long, gate ramps of the switches | 100 to 300 ns | 133.5 to 263.7 ns | ff_hot, ss_cold | extracted |
+| model_enables, 13 enable patterns at code 16 | at most 1 % | 0.0003 % | tt | model against extracted |
 
-The isolation peak is the current that a 1 ns edge on one output pushes into the others while the edge rises. Each unit's inner node is shielded from its neighbours, every riser that crosses the output channel runs under a grounded screen, and `vcp` is decoupled by an inverted pfet_01v8_lvt of 960 um2, so what remains is the kick through each cascode's gate-drain capacitance onto its cascode line. A droop of VDD that does not reset the block trips a detector that closes the filter bypass, so the outputs recover within 10 us. At 100 MHz the supply ripple on the source outputs is about 6 % of the current, because each source output's drain sits in the N-well on VDD, and that figure is printed but bound by no row.
+The isolation peak is the current that a 1 ns edge on one output pushes into the others while the edge rises. Each output's pass switch sits between its pin and its cascode, each unit's inner node is shielded from its neighbours, every riser that crosses the output channel runs under a grounded screen, and `vcp` is decoupled by an inverted pfet_01v8_lvt of 960 um2, so what remains is the kick through each cascode's gate-drain capacitance onto its cascode line. Switching an output with its enable moves the others by under 0.1 % at the peak, and a disabled pin can be pulled to either rail without moving them. If a stage powers down while its output is still enabled, the other outputs move by 14.4 % at the peak and 10.6 % 1 us later (tt, `enables` bench, same run), so disable an output first. A droop of VDD that does not reset the block trips a detector that closes the filter bypass, so the outputs recover within about 10 us. At 100 MHz the supply ripple on the source outputs is about 5 to 6 % of the current, because each source output's cascode drain sits in the N-well on VDD, and that figure is printed but bound by no row.
 
-The drawn bank is 321.0 um by 148.8 um (47772 um2, `leeward_bank.area_um2` of the same run), with 5.8 pF of extracted wiring capacitance (`leeward_bank.wiring_fF`). Its layout is plotted in `doc/leeward_bank_layout.png`. The rest of the block is estimated at about 15 300 um2 from its device footprints (see the datasheet). The crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors, sf and fs at both temperature ends, and start-up, wake-up and droops at 85 C with res high) are recorded in `doc/crossings.md`, from `make crossings` on the same circuit. Every row is met there. Apart from the window on the live final state (10.14 uA against 11 uA at ss_cold_high_vdd), the rows closest to their limits are isolation_1us (0.067 % against 0.1 %) and the isolation peak (0.64 % against 1 %), both at sf_cold, and the phase margin is at least 66.2 deg (ss_cold_low_rc). The droop bench recovers in 9.2 us at worst there (ss_cold_low_rc). The model row was run at eight of the crossings outside CI (`python3 -m leeward.model --extracted --corner CROSSING`, each at its own supply), with 0.052 % at worst (ff_hot_low_vdd).
+The drawn bank, with its column of eight steering cells, is 375.2 um by 148.8 um (55 829 um2, `leeward_bank.area_um2` of the same run), with 7.0 pF of extracted wiring capacitance (`leeward_bank.wiring_fF`). Its layout is plotted in `doc/leeward_bank_layout.png`. The rest of the block is estimated at about 17 300 um2 from its device footprints (see the datasheet). The crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors, sf and fs at both temperature ends, and start-up, wake-up and droops at 85 C with res high) are recorded in `doc/crossings.md`, from `make crossings` on the bank before the enables were added (2026-12-25). They were not run again on the bank with the enables, and the enables bench is not among them. Every row was met there. Apart from the window on the live final state (10.14 uA against 11 uA at ss_cold_high_vdd), the rows closest to their limits were isolation_1us (0.067 % against 0.1 %) and the isolation peak (0.64 % against 1 %), both at sf_cold, and the phase margin was at least 66.2 deg (ss_cold_low_rc). The droop bench recovered in 9.2 us at worst there (ss_cold_low_rc). The model row was run at eight of the crossings outside CI (`python3 -m leeward.model --extracted --corner CROSSING`, each at its own supply), with 0.052 % at worst (ff_hot_low_vdd).
 
-The per-output enables, the drawing of the other four leaves and the top level with its LEF abstract are not built yet, and they are listed in `signoff/pending`.
+The drawing of the other four leaves and the top level with its LEF abstract are not built yet, and they are listed in `signoff/pending`.
 
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 

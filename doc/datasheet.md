@@ -22,7 +22,7 @@ Leeward-Bias gives the analog domain of a SKY130 microcontroller eight trimmed b
  pd powers down every block but the divider
 ```
 
-In regulation `rtop` equals `vhalf`, so the reference branch carries 0.6 V over R(code), and every output is a 1:1 copy of that branch. The output bank (`leeward_bank`) is drawn in Magic. The divider, self-biased reference, OTA and trim ladder are schematics that are not drawn yet, and their area below is an estimate.
+In regulation `rtop` equals `vhalf`, so the reference branch carries 0.6 V over R(code), and every output is a 1:1 copy of that branch. The output bank (`leeward_bank`), with the steering cells of the output enables, is drawn in Magic. The divider, self-biased reference, OTA and trim ladder are schematics that are not drawn yet, and their area below is an estimate.
 
 ## Ports
 
@@ -53,37 +53,42 @@ Drive the trim, pd and enable pins to 0 or vdd from logic on the same supply. In
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/leeward_bias.toml` and `signoff run signoff/leeward_bank.toml` on the final circuit on 2026-12-25, which both ended SIGNOFF PASS, and `.ci/run` on a clean clone of that commit (469d49c) gave the same figures. In those runs the output bank is its extracted layout (capacitance only) and the divider, self-biased reference, OTA and ladder are schematics with junction areas and estimated wire loads. Such figures are tagged extracted here, while the sign-off table calls them schematic because four of the five leaves have no layout. Typ is tt at 1.8 V and 27 C. Min and max are taken over tt, ss_cold and ff_hot, and over the supply range where the row names it. Accuracy is taken after the one-time trim, and matching before trim.
+Every figure in this table comes from `signoff run signoff/leeward_bias.toml` and `signoff run signoff/leeward_bank.toml` on the circuit with the output enables (commit 41dd2b6) on 2026-12-26. Both ended with every row met, and `.ci/run` on a clean clone is the check of that commit. In those runs the output bank is its extracted layout (capacitance only) and the divider, self-biased reference, OTA and ladder are schematics with junction areas and estimated wire loads. Such figures are tagged extracted here, while the sign-off table calls them schematic because four of the five leaves have no layout. Typ is tt at 1.8 V and 27 C. Min and max are taken over tt, ss_cold and ff_hot, and over the supply range where the row names it. Accuracy is taken after the one-time trim, and matching before trim.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Tag |
 |---|---|---|---|---|---|---|---|
-| Output current after trim | any output, mid-rail, 27 C, 1.62 to 1.98 V | 9.980 | 9.982 | 10.047 | | uA | extracted |
-| Accuracy after trim | worst output against 10 uA, 27 C, 1.62 to 1.98 V | 0.13 | 0.18 | 0.47 | at most 3 | % | extracted |
-| Matching before trim | sigma of the eight outputs, mean of 30 mismatch samples, tt | | 0.343 | | at most 0.5 | % | extracted |
+| Output current after trim | any output, mid-rail, 27 C, 1.62 to 1.98 V | 9.979 | 9.981 | 10.047 | | uA | extracted |
+| Accuracy after trim | worst output against 10 uA, 27 C, 1.62 to 1.98 V | 0.14 | 0.19 | 0.47 | at most 3 | % | extracted |
+| Matching before trim | sigma of the eight outputs, mean of 30 mismatch samples, tt | | 0.344 | | at most 0.5 | % | extracted |
 | Current at code 0 | tt | | 7.83 | | at most 8.0 | uA | extracted |
 | Current at code 31 | tt | | 12.44 | | at least 12.0 | uA | extracted |
 | Supply rejection | ripple over DC, 20 mV at 100 kHz on vdd, transient | 0.29 | 0.34 | 0.41 | at most 1 (0.5 stretch) | % | extracted |
-| Ripple, 1 kHz to 10 MHz | worst output, 20 mV on vdd, AC | 0.44 | 0.48 | 0.60 | at most 1 (project) | % | extracted |
-| Ripple at 100 MHz | worst output, 20 mV on vdd, AC | 5.93 | 6.08 | 6.12 | | % | extracted |
-| Compliance | departure from the mid-rail current over the output range | 0.094 | 0.094 | 0.124 | at most 1 | % | extracted |
+| Ripple, 1 kHz to 10 MHz | worst output, 20 mV on vdd, AC | 0.48 | 0.53 | 0.61 | at most 1 (project) | % | extracted |
+| Ripple at 100 MHz | worst output, 20 mV on vdd, AC | 5.25 | 5.25 | 5.57 | | % | extracted |
+| Compliance | departure from the mid-rail current over the output range | 0.059 | 0.083 | 0.101 | at most 1 | % | extracted |
 | Saturation margin | every mirror unit and cascode, outputs at mid-rail | 92.4 | 102.9 | 102.9 | at least 50 (project) | mV | extracted |
-| Phase margin | OTA loop with the reference branch and R(code) | 72.8 | 78.3 | 82.8 | at least 55 | deg | extracted |
-| Loop unity-gain frequency | | 3.13 | 3.45 | 3.93 | | MHz | extracted |
-| Start-up time | to within 1 %, after a 1 us vdd ramp | 1.65 | 1.65 | 2.74 | at most 20 | us | extracted |
+| Phase margin | OTA loop with the reference branch and R(code) | 71.8 | 77.3 | 81.9 | at least 55 | deg | extracted |
+| Loop unity-gain frequency | | 3.11 | 3.43 | 3.90 | | MHz | extracted |
+| Start-up time | to within 1 %, after a 1 us vdd ramp | 1.64 | 1.64 | 2.74 | at most 20 | us | extracted |
 | Start-up time | after a 1 ms vdd ramp | 0 | 0 | 0 | at most 20 | us | extracted |
 | Wake-up time | to within 1 %, after pd falls | 4.14 | 5.18 | 8.07 | at most 20 | us | extracted |
-| Droop recovery | to within 1 %, vdd droops to 0 to 1.5 V for 1 to 10 us | 1.85 | 2.23 | 9.77 | at most 20 (project) | us | extracted |
+| Droop recovery | to within 1 %, vdd droops to 0 to 1.5 V for 1 to 10 us | 1.85 | 2.24 | 10.27 | at most 20 (project) | us | extracted |
 | Quiescent current | vdd current less the sourced outputs, tt | | 67.9 | | at most 90 | uA | extracted |
-| Output current in power-down | largest output | 0.010 | 0.015 | 0.041 | at most 10 (project) | nA | extracted |
-| Supply current in power-down | vdd | 0.13 | 0.52 | 63.7 | at most 500 (project) | nA | extracted |
-| Isolation, peak | other outputs during 0.6 V, 1 ns edges on src0 and snk0 | 0.54 | 0.56 | 0.59 | at most 1 (project) | % | extracted |
-| Isolation, 1 us after the edge | | 0.037 | 0.037 | 0.063 | at most 0.1 (project) | % | extracted |
-| Drift after the 27 C trim | worst output against 10 uA, −40 to 85 C, 1.8 V | 1.81 | 1.82 | 1.87 | at most 3 (project stretch) | % | extracted |
-| Model error | model against the transistors, 32 codes at mid-rail, 1.62 to 1.98 V | 0.009 | 0.009 | 0.052 | at most 1 | % | model against extracted |
-| Area, output bank | drawn | | 47 772 | | | um2 | layout |
-| Area, whole block | bank drawn, rest from device footprints | | 63 100 | | | um2 | estimate |
+| Output current in power-down | largest output | 0.012 | 0.018 | 0.048 | at most 10 (project) | nA | extracted |
+| Supply current in power-down | vdd | 0.22 | 0.80 | 108 | at most 500 (project) | nA | extracted |
+| Isolation, peak | other outputs during 0.6 V, 1 ns edges on src0 and snk0 | 0.13 | 0.20 | 0.27 | at most 1 (project) | % | extracted |
+| Isolation, 1 us after the edge | | 0.022 | 0.024 | 0.028 | at most 0.1 (project) | % | extracted |
+| Drift after the 27 C trim | worst output against 10 uA, −40 to 85 C, 1.8 V | 1.82 | 1.83 | 1.86 | at most 3 (project stretch) | % | extracted |
+| Model error | model against the transistors, 32 codes at mid-rail, 1.62 to 1.98 V | 0.009 | 0.009 | 0.053 | at most 1 | % | model against extracted |
+| Model error over enable patterns | enabled outputs, 13 patterns at code 16, mid-rail, tt | | 0.0003 | | at most 1 (project) | % | model against extracted |
+| Other outputs at an enable edge | peak, pins at either end of their range | 0.065 | 0.078 | 0.097 | at most 1 (project) | % | extracted |
+| Other outputs 1 us after an enable edge | | 0.046 | 0.056 | 0.064 | at most 0.1 (project) | % | extracted |
+| Off current of a disabled output | pin from 0 to vdd | 0.002 | 0.011 | 3.73 | at most 10 (project) | nA | extracted |
+| Turn-on time of an enabled output | to within 1 %, from the enable edge | 0.26 | 0.28 | 0.28 | at most 1 (project) | us | extracted |
+| Area, output bank | drawn | | 55 829 | | | um2 | layout |
+| Area, whole block | bank drawn, rest from device footprints | | 73 100 | | | um2 | estimate |
 
-The same benches were run once at the crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors, sf and fs at both temperature ends, and start-up, wake-up and droops at 85 C with resistors high), outside CI (`make crossings`, 2026-12-25, `doc/crossings.md`). Every row is met there. The closest to its limit are the isolation rows at sf_cold (0.64 % peak and 0.067 % 1 us after the edge), and the phase margin is at least 66.2 deg. A start-up time of 0 means that the outputs were already within 1 % of their final value when the 1 ms ramp ended. The start-up devices carry under 0.005 nA 20 us after start-up or wake-up at every corner, against a 25 nA project row. Limits marked project are the project's own rows, and the others are the specification's.
+The same benches were run once at the crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors, sf and fs at both temperature ends, and start-up, wake-up and droops at 85 C with resistors high), outside CI (`make crossings`, 2026-12-25, `doc/crossings.md`), on the bank before the output enables were added, and they were not run again on the bank with the enables. Every row was met there. The closest to its limit are the isolation rows at sf_cold (0.64 % peak and 0.067 % 1 us after the edge), and the phase margin is at least 66.2 deg. A start-up time of 0 means that the outputs were already within 1 % of their final value when the 1 ms ramp ended. The start-up devices carry under 0.005 nA 20 us after start-up or wake-up at every corner, against a 25 nA project row. Limits marked project are the project's own rows, and the others are the specification's.
 
 ## Trim
 
@@ -97,7 +102,7 @@ To trim, measure all eight outputs at mid-rail for each of the 32 codes and keep
 | ss, resistors high | 25 |
 | ff, resistors low | 9 |
 
-One code step moves the current by 1.2 % to 2 %, so the error that the trim leaves is under 1 %. Codes 0 and 31 give 7.83 uA and 12.44 uA at tt (`trim_range` in the CI run), so a reference resistor 20 % off in either direction can still be trimmed. The output current against code is plotted below for each corner at its own supply and temperature, from the transistors with the extracted bank and from the model (`make plots`, 2026-12-25).
+One code step moves the current by 1.2 % to 2 %, so the error that the trim leaves is under 1 %. Codes 0 and 31 give 7.83 uA and 12.44 uA at tt (`trim_range` in the CI run), so a reference resistor 20 % off in either direction can still be trimmed. The output current against code is plotted below for each corner at its own supply and temperature, from the transistors with the extracted bank and from the model (`make plots`, 2026-12-26).
 
 ![Output current against trim code](trim_code.png)
 
@@ -107,33 +112,33 @@ Accuracy is taken after the one-time trim at 27 C and 1.8 V. It is the worst out
 
 ## Matching
 
-Matching is taken before trim, because the trim is common to all eight outputs and does not remove the difference between them. It is the standard deviation of the eight untrimmed outputs about their mean at code 16, averaged over 30 fixed-seed mismatch samples at tt. Each PMOS mirror unit is W = 64 um, L = 6 um (384 um2) and each NMOS unit W = 30 um, L = 9 um (270 um2), drawn common-centroid with dummies. The PMOS unit is long for its area, so it runs at a gm/I of about 10.8 /V and its threshold spread costs less current. The row's own 30 samples give 0.343 %, a second draw of seeds 0.315 % (`--seed 2`) and 100 draws 0.337 %, with a standard deviation of 0.120 % from one sample to the next (`signoff sim signoff/leeward_bias.toml matching --corner tt`, extracted). The extracted bank matches as well as its schematic, because the kit draws each device's threshold with a spread that scales with its total gate area whether it is drawn as one device of several fingers or as one device per finger.
+Matching is taken before trim, because the trim is common to all eight outputs and does not remove the difference between them. It is the standard deviation of the eight untrimmed outputs about their mean at code 16, averaged over 30 fixed-seed mismatch samples at tt. Each PMOS mirror unit is W = 64 um, L = 6 um (384 um2) and each NMOS unit W = 30 um, L = 9 um (270 um2), drawn common-centroid with dummies. The PMOS unit is long for its area, so it runs at a gm/I of about 10.8 /V and its threshold spread costs less current. The row's own 30 samples give 0.344 % and a second draw of seeds 0.358 % (`--seed 2`, on the bank with the output enables, 2026-12-26). Before the enables, 100 draws gave 0.337 %, with a standard deviation of 0.120 % from one sample to the next (`signoff sim signoff/leeward_bias.toml matching --corner tt`, extracted). The extracted bank matches as well as its schematic, because the kit draws each device's threshold with a spread that scales with its total gate area whether it is drawn as one device of several fingers or as one device per finger.
 
 ## Drift over temperature
 
-After the 27 C trim the output current falls with temperature by about 0.025 % per kelvin. The ladder unit (W = 1.41 um, L = 2.8 um) rises by about 0.038 % per kelvin, and the divider offsets a third of it. Its upper leg is made of short units (W = 0.69 um, L = 0.5 um) that rise by 0.023 % per kelvin and its lower leg of long units that rise by 0.049 % per kelvin, so `vhalf` rises by about 0.013 % per kelvin. The units differ because the kit's combined model library, which every bench loads, gives the res_high_po contact head no temperature coefficient, so the shorter a unit, the smaller its coefficient (operating points of each unit at tt, `benches/blocks/res_units.spice`). Note that the kit's other ngspice library (`libs.tech/ngspice/sky130.lib.spice`) models the head with tc1 = −4.3e-4 and tc2 = 12e-6 per kelvin. With it the divider and ladder alone move the current by −3.1 % at −40 C and −2.2 % at 85 C against 27 C (operating point at tt, code 18), so the drift figures below hold only for the combined library. The plot shows the worst output from −40 to 85 C at 1.8 V on each process corner, from the `drift` bench on the transistors with the extracted bank, and from the model at the code that it picks itself (`make plots`, 2026-12-25).
+After the 27 C trim the output current falls with temperature by about 0.025 % per kelvin. The ladder unit (W = 1.41 um, L = 2.8 um) rises by about 0.038 % per kelvin, and the divider offsets a third of it. Its upper leg is made of short units (W = 0.69 um, L = 0.5 um) that rise by 0.023 % per kelvin and its lower leg of long units that rise by 0.049 % per kelvin, so `vhalf` rises by about 0.013 % per kelvin. The units differ because the kit's combined model library, which every bench loads, gives the res_high_po contact head no temperature coefficient, so the shorter a unit, the smaller its coefficient (operating points of each unit at tt, `benches/blocks/res_units.spice`). Note that the kit's other ngspice library (`libs.tech/ngspice/sky130.lib.spice`) models the head with tc1 = −4.3e-4 and tc2 = 12e-6 per kelvin. With it the divider and ladder alone move the current by −3.1 % at −40 C and −2.2 % at 85 C against 27 C (operating point at tt, code 18), so the drift figures below hold only for the combined library. The plot shows the worst output from −40 to 85 C at 1.8 V on each process corner, from the `drift` bench on the transistors with the extracted bank, and from the model at the code that it picks itself (`make plots`, 2026-12-26).
 
 ![Drift over temperature](drift.png)
 
 | Process corner | Code | At −40 C | At 85 C | Worst | Span |
 |---|---|---|---|---|---|
-| tt | 18 | +1.31 % | −1.82 % | 1.82 % | 3.09 % |
-| ss, resistors high | 25 | +1.35 % | −1.81 % | 1.81 % | 3.13 % |
-| ff, resistors low | 9 | +1.87 % | −1.25 % | 1.87 % | 3.06 % |
+| tt | 18 | +1.30 % | −1.83 % | 1.83 % | 3.08 % |
+| ss, resistors high | 25 | +1.35 % | −1.82 % | 1.82 % | 3.13 % |
+| ff, resistors low | 9 | +1.86 % | −1.25 % | 1.86 % | 3.06 % |
 
-These are extracted figures from `python3 -m leeward.bench drift --extracted` in the same `make plots` run. The specification binds accuracy at 27 C only, and the project holds the drift to 3 % in a stretch row, which is met at every corner with 1.87 % at worst.
+These are extracted figures from `python3 -m leeward.bench drift --extracted` in the same `make plots` run. The specification binds accuracy at 27 C only, and the project holds the drift to 3 % in a stretch row, which is met at every corner with 1.86 % at worst.
 
-Every code at every temperature is too long a record for CI, so it comes from the model, fitted from the block simulations at each of 12 temperatures from −40 to 85 C (`python3 -m leeward.model --record --extracted`, same run, model). Relative to its own value at 27 C, the current at any code rises by at most 1.50 % at −40 C and falls by at most 1.74 % at 85 C, with a temperature coefficient of −238 to −257 ppm/K from end to end over the codes and the three process corners. At the code that it picks, the model gives the same worst drift as the transistors to the second decimal (1.82 %, 1.81 % and 1.87 %).
+Every code at every temperature is too long a record for CI, so it comes from the model, fitted from the block simulations at each of 12 temperatures from −40 to 85 C (`python3 -m leeward.model --record --extracted`, same run, model). Relative to its own value at 27 C, the current at any code rises by at most 1.50 % at −40 C and falls by at most 1.74 % at 85 C, with a temperature coefficient of −238 to −257 ppm/K from end to end over the codes and the three process corners. At the code that it picks, the model gives the same worst drift as the transistors to the second decimal (1.83 %, 1.82 % and 1.86 %).
 
 ## Supply rejection
 
-With a 20 mV, 100 kHz sine on vdd, the worst output's ripple amplitude is a fraction of a percent of its DC value (`psrr` in the table, transient). The AC response from 1 kHz to 100 MHz is plotted below (`ripple_ac` bench, `make plots`, 2026-12-25, extracted). Below 10 MHz the worst case is 0.60 % near 0.9 MHz at ss_cold, where the loop's gain has run out and the gate filters are not yet steep. Above about 10 MHz the junction capacitance of each source output's drain to its N-well, which sits on vdd, passes the ripple straight to the output, and at 100 MHz the ripple on the sources reaches about 6 % of the current at every corner whatever the gates do. The sinks stay under 0.1 % there (tt). If vdd carries that much ripple at such frequencies, filter it locally or bias the sensitive stage from a sink output.
+With a 20 mV, 100 kHz sine on vdd, the worst output's ripple amplitude is a fraction of a percent of its DC value (`psrr` in the table, transient). The AC response from 1 kHz to 100 MHz is plotted below (`ripple_ac` bench, `make plots`, 2026-12-26, extracted). Below 10 MHz the worst case is 0.61 % near 0.8 MHz at ss_cold, where the loop's gain has run out and the gate filters are not yet steep. Above about 10 MHz the junction capacitance of each source output's drain to its N-well, which sits on vdd, passes the ripple straight to the output, and at 100 MHz the ripple on the sources reaches about 5 to 6 % of the current at every corner whatever the gates do. Each source's pass switch sits in an n-well of its own that is filtered from vdd, so the switch adds little to this. The sinks stay under 0.1 % there (tt). If vdd carries that much ripple at such frequencies, filter it locally or bias the sensitive stage from a sink output.
 
 ![Output ripple against frequency](ripple.png)
 
 ## Compliance
 
-Each source holds its current within 1 % of its mid-rail value from 0 to vdd − 0.45 V, and each sink from 0.45 V to vdd. The plot shows src0 and snk0 across the whole supply range at each corner (`compliance` bench, `make plots`, 2026-12-25, extracted). Outside the compliance range the cascode and then the mirror unit leave saturation and the current falls. The output resistance at mid-rail corresponds to about 0.09 % of the current per volt (`lambda_src` and `lambda_snk` of the model fit at tt).
+Each source holds its current within 1 % of its mid-rail value from 0 to vdd − 0.45 V, and each sink from 0.45 V to vdd. The plot shows src0 and snk0 across the whole supply range at each corner (`compliance` bench, `make plots`, 2026-12-26, extracted). Outside the compliance range the cascode and then the mirror unit leave saturation and the current falls. The output resistance at mid-rail corresponds to about 0.09 % of the current per volt (`lambda_src` and `lambda_snk` of the model fit at tt).
 
 ![Output current against output voltage](compliance.png)
 
@@ -159,12 +164,12 @@ Recovery is the last exit of any output from 1 % of its settled value, counted f
 
 | Corner | Worst recovery | Worst case | Settled shift |
 |---|---|---|---|
-| tt | 2.23 us | 1.05 V, 10 us | 0.002 % |
-| ss_cold | 9.77 us | 1.5 V, 10 us | 0.012 % |
+| tt | 2.24 us | 1.05 V, 10 us | 0.003 % |
+| ss_cold | 10.27 us | 1.5 V, 10 us | 0.015 % |
 | ff_hot | 1.85 us | 0 V, 1 us | 0.002 % |
 | ss_hot_high_rc | 8.46 us | 1.45 V, 10 us | 0.006 % |
 
-The first three rows come from the `droop` bench of the sign-off run in the results table, and the last from `python3 -m leeward.bench droop --corner ss_hot_high_rc --extracted`, 2026-12-25, all extracted. The slowest cases are shallow droops, which leave the lines inside the detector's window to settle through the filters. A droop to 0 V resets the block, which then recovers as from a power-up in 1 to 2 us. If your supply can droop below 1.62 V, allow for these times before you rely on the bias currents again.
+The first three rows come from the `droop` bench of the sign-off run in the results table, and the last from `python3 -m leeward.bench droop --corner ss_hot_high_rc --extracted`, 2026-12-25, on the bank before the output enables, all extracted. The slowest cases are shallow droops, which leave the lines inside the detector's window to settle through the filters. A droop to 0 V resets the block, which then recovers as from a power-up in 1 to 2 us. If your supply can droop below 1.62 V, allow for these times before you rely on the bias currents again.
 
 ## Quiescent current
 
@@ -172,7 +177,39 @@ The block draws about 68 uA from vdd at tt on top of the four sourced currents. 
 
 ## Output isolation
 
-A fast edge on one output disturbs the others. With 0.6 V, 1 ns edges on src0 and snk0, the other sources move by up to 0.44 % and the other sinks by up to 0.59 % of their current for about a nanosecond while the edge rises (ss_cold, `isolation` in the table). The charge couples through each cascode's gate-drain capacitance onto its shared cascode line, which is decoupled by an inverted pfet_01v8_lvt of about 7.4 pF in all on `vcp` and by an nfet_01v8 of about 4.7 pF in all on `vcn`. Each unit's inner node is shielded from the others and every riser that crosses the output channel runs under a grounded screen, so no other path remains. One microsecond after the edge every other output is within 0.063 %, where the filtered gate lines and the decoupled cascode lines govern.
+A fast edge on one output disturbs the others. With 0.6 V, 1 ns edges on src0 and snk0, the other sources move by up to 0.14 % and the other sinks by up to 0.27 % of their current for about a nanosecond while the edge rises (ff_hot, `isolation` in the table). The pass switch of each output sits between the pin and its cascode, so the edge reaches the cascode's drain slowed. The charge couples through each cascode's gate-drain capacitance onto its shared cascode line, which is decoupled by an inverted pfet_01v8_lvt of about 7.4 pF in all on `vcp` and by an nfet_01v8 of about 4.7 pF in all on `vcn`. Each unit's inner node is shielded from the others and every riser that crosses the output channel runs under a grounded screen, so no other path remains. One microsecond after the edge every other output is within 0.028 %, where the filtered gate lines and the decoupled cascode lines govern.
+
+## Output enables
+
+Each output has its own enable pin. While the pin is high the output's current flows to its pin. While it is low the current flows into a dump inside the bank, and the pin carries at most 3.7 nA wherever it sits between 0 and vdd. Every mirror unit and cascode stays on whatever the enables say, so the shared gate and cascode lines do not move when an output is switched, and the other outputs keep their current.
+
+Below each output cascode a pass switch to the pin and a dump switch take turns. A source's pass switch is a pfet_01v8_lvt (W = 8 um, L = 1.5 um) in an n-well of its own, which is fed from vdd through a long PMOS and held to vss by 0.4 pF, so supply ripple does not reach the output through the switch. A sink's pass switch is an nfet_01v8. The dump switch holds the cascode's drain near mid-rail. Two crossed NOR gates (NAND gates for a sink) drive each pair, so a switch opens only once the other one is closed, and the cascode's drain never floats. Long devices and a MOS capacitor on each gate line slow every edge to a ramp of 130 to 270 ns (10 to 90 %), which keeps the step on the cascode's drain slow and small.
+
+Disable an output before the stage that it biases powers down, and enable it only once that stage is powered. A stage that stops taking its bias lets a source pin rise to vdd or a sink pin fall to ground. If the output is still enabled, its mirror unit and cascode leave saturation, and their channel charge moves onto the filtered gate line that every output of that polarity shares, where only the filter restores it. With src0 pulled to vdd and snk0 to ground through 100 ns edges while both are enabled, the other outputs move by 14.4 % at the peak, 10.6 % 1 us later and 3.7 % 5 us later, and by 15.8 % when the pins return (tt, `enables` bench of the sign-off run, extracted). Disabled, the same pins can go anywhere from 0 to vdd without moving the others by more than 0.002 %.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit |
+|---|---|---|---|---|---|---|
+| Gate ramp of a pass or dump switch | 10 to 90 %, every enable edge | 133.5 | 172.9 | 263.7 | 100 to 300 (project) | ns |
+| Turn-on time | to within 1 % of the final value, from the enable edge | 0.26 | 0.28 | 0.28 | at most 1 (project) | us |
+| Other outputs at an enable edge, peak | pins at either end of their range | 0.065 | 0.078 | 0.097 | at most 1 (project) | % |
+| Other outputs 1 us after an enable edge | | 0.046 | 0.056 | 0.064 | at most 0.1 (project) | % |
+| Other outputs while a disabled pin goes to its far rail and back, peak | 100 ns edges | 0.0006 | 0.0009 | 0.0011 | at most 1 (project) | % |
+| The same, 1 us after the pin edge | | 0.0002 | 0.0003 | 0.0004 | at most 0.1 (project) | % |
+| Off current of a disabled output | pin from 0 to vdd | 0.002 | 0.011 | 3.73 | at most 10 (project) | nA |
+| Output with only its own enable high | against every enable high | 0 | 0 | 0 | at most 0.1 (project) | % |
+
+The figures come from the `enables` bench of the sign-off run on 2026-12-26 (extracted), min and max over tt, ss_cold and ff_hot. In it src0 and snk0 are switched with the other outputs on the next-stage diodes of the start-up bench, once with their pins at the far ends of their ranges (src0 at 0 V, snk0 at vdd) and once at the near ends (vdd − 0.45 V and 0.45 V). The enables have 1 ns edges from logic on vdd. Turn-on is the last exit of the enabled output from 1 % of its final value, counted from the enable edge. The off current is swept over the whole pin range with the neighbouring output live.
+
+![Enabling src0 and snk0](enables.png)
+
+A disabled output's current keeps flowing from vdd into the dump, so the enables save no power, and `pd` is the power switch. A disabled source dumps its current to vss inside the block, so the block's own vdd current does not change. A disabled sink draws its current from vdd inside the block instead of from its next stage through the pin, so the block's own vdd current rises by about 10 uA for each disabled sink, while the current that the block and its next stages take from vdd together stays the same. At tt (`enables` bench, extracted):
+
+| Enabled outputs | Block vdd current | Block and next stages | Unit |
+|---|---|---|---|
+| all | 107.8 | 147.7 | uA |
+| sources only | 147.7 | 147.7 | uA |
+| sinks only | 107.8 | 147.7 | uA |
+| none | 147.8 | 147.8 | uA |
 
 ## Behavioural model
 
@@ -190,13 +227,13 @@ The model bench fits the parameters from block simulations at the corner: the di
 
 | Part | Area | Source |
 |---|---|---|
-| Output bank `leeward_bank`, drawn | 321.0 um × 148.8 um = 47 772 um2 | layout (`leeward_bank.area_um2`) |
-| Divider, self-biased reference, OTA and trim ladder | about 15 300 um2 | estimate |
+| Output bank `leeward_bank`, drawn | 375.2 um × 148.8 um = 55 829 um2 | layout (`leeward_bank.area_um2`) |
+| Divider, self-biased reference, OTA and trim ladder | about 17 300 um2 | estimate |
 | OTA compensation capacitor (MIM, 70 um × 70 um) | 4 900 um2, can be placed over the blocks above | estimate |
-| Whole block | about 63 100 um2 | estimate |
+| Whole block | about 73 100 um2 | estimate |
 
-The undrawn blocks are estimated from their device footprints (gate with its source and drain strips, resistor body with its heads and spacing) multiplied by the ratio of the drawn bank's layout area to its own device footprints, which counts wells, guard rings, dummies and wiring (`python3 -m leeward.area --drawn-area 47772`). The divider and the trim ladder make up most of it.
+The undrawn blocks are estimated from their device footprints (gate with its source and drain strips, resistor body with its heads and spacing) multiplied by the ratio of the drawn bank's layout area to its own device footprints, which counts wells, guard rings, dummies and wiring (`python3 -m leeward.area --drawn-area 55829`). The divider and the trim ladder make up most of it.
 
 ## Open items
 
-Every row of the specification and every project row is met, as the results table shows. The per-output enables, the layout of the divider, self-biased reference, OTA and trim ladder, and the drawn top level with its LEF abstract are not built yet, and they are listed in `signoff/pending`.
+Every row of the specification and every project row is met, as the results table shows. The layout of the divider, self-biased reference, OTA and trim ladder, and the drawn top level with its LEF abstract are not built yet, and they are listed in `signoff/pending`. The enables bench is not part of `make crossings` yet.
