@@ -84,15 +84,15 @@ let step = v(vsupply) / 20
 set step = "$&step"
 alter vensrc dc = 0
 alter vensnk dc = 0
-save i(vsrc0) i(vsnk0) i(vsrc1) i(vsnk1)
+save i(vsrc0) i(vsnk0) i(vsrc2) i(vsnk2)
 dc vpinsrc 0 $top $step
 let src0 = i(vsrc0)
-let src1 = i(vsrc1)
-wrdata enables_off_src.dat src0 src1
+let src2 = i(vsrc2)
+wrdata enables_off_src.dat src0 src2
 dc vpinsnk 0 $top $step
 let snk0 = i(vsnk0)
-let snk1 = i(vsnk1)
-wrdata enables_off_snk.dat snk0 snk1
+let snk2 = i(vsnk2)
+wrdata enables_off_snk.dat snk0 snk2
 
 * Restore the start of the transient, since ngspice takes its operating
 * point from the DC values

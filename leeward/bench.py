@@ -228,12 +228,18 @@ def droop_figures(time, supply, outputs, nominal):
 
 
 def ramp_ns(time, value, edge):
-    """10 to 90 % time of a gate line's transition after an enable edge."""
+    """10 to 90 % time of a gate line's transition after an enable edge.
+
+    A line that does not complete a transition within the window counts the
+    whole window, so a line that never moves fails the ramp rows.
+    """
+    window_ns = RAMP_WINDOW * 1e9
     before = measure.value_at(time, value, edge - 0.1e-6)
     after = measure.value_at(time, value, edge + RAMP_WINDOW)
     swing = after - before
     if abs(swing) < 0.5:
-        raise BenchError(f"a gate line moves only {swing:.3f} V after the edge at {edge * 1e6:g} us")
+        note(f"note: a gate line moves only {swing:.3f} V after the edge at {edge * 1e6:g} us")
+        return window_ns
     window = (time >= edge) & (time <= edge + RAMP_WINDOW)
     progress = (value[window] - before) / swing
     times = time[window]
@@ -241,8 +247,9 @@ def ramp_ns(time, value, edge):
     for level in (0.1, 0.9):
         reached = np.nonzero(progress >= level)[0]
         if reached.size == 0:
-            raise BenchError(f"a gate line does not reach {level:.0%} of its swing "
-                             f"within {RAMP_WINDOW * 1e6:g} us of the edge at {edge * 1e6:g} us")
+            note(f"note: a gate line does not reach {level:.0%} of its swing within "
+                 f"{RAMP_WINDOW * 1e6:g} us of the edge at {edge * 1e6:g} us")
+            return window_ns
         crossings.append(times[reached[0]])
     return (crossings[1] - crossings[0]) * 1e9
 
@@ -441,7 +448,7 @@ def read_enables(folder, setup, ramp):
 
     # Off current of each switched output, with its neighbour live
     sweeps = {}
-    for pin, live in (("src0", "src1"), ("snk0", "snk1")):
+    for pin, live in (("src0", "src2"), ("snk0", "snk2")):
         path = folder / f"enables_off_{pin[:3]}.dat"
         sweeps[pin] = columns(read_wrdata(path), (pin, live), path)
     figures += off_figures(sweeps)

@@ -344,8 +344,9 @@ def test_enables_output_never_settles():
 def test_enables_gate_line_that_does_not_move():
     time, outputs, ramps = enable_run()
     ramps["snk_dump"] = np.full(time.size, 0.9)
-    with pytest.raises(BenchError, match="gate line"):
-        enables_figures(time, outputs, ramps)
+    figures = figures_of(enables_figures(time, outputs, ramps))
+    assert figures["ramp_max_ns"] == pytest.approx(2000)
+    assert figures["ramp_min_ns"] == pytest.approx(160, abs=1.5)
 
 
 def test_off_current_worst_pin():

@@ -134,6 +134,9 @@ With the drawn column the wiring on the gate lines stretched the slowest rising 
 ### Steering column too large
 The first drawn column placed every cell in its own rings, with the long drivers lying flat, and grew the bank from 47 772 um2 to 75 566 um2 and 27 um taller (`leeward_bank.area_um2`). It was redrawn as eight slices on shared wells and tap strips, with the long drivers upright, so the bank keeps its height of 148.8 um.
 
+### Swapped enable lines stopped the bench instead of failing its row
+With the planted fault that swaps en_src0 and en_src1 at the top level, the `enables` bench stopped with an error, because src0's gate lines never moved and src1, its live neighbour in the off-current sweep, was disabled. A fault must fail its row, not stop the bench (first `signoff run` with the fault, 2026-12-26). A gate line that does not complete its ramp within 2 us now counts as a ramp of 2 us and fails the ramp row, and the liveness of the loop during the sweep is taken from src2 and snk2. The fault now reads 100 % on the row for each output with only its own enable high.
+
 ### Enable bench started from the disabled state
 ngspice takes a transient's operating point from the DC values of its sources, not from their PWL values at time zero, so the enable bench first started with both switched outputs disabled and its first edge came before the outputs had settled. The deck now sets the DC values to the transient's starting state and restores them with `alter` after the off-current sweeps, which need the enables low.
 
