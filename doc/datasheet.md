@@ -198,7 +198,7 @@ Disable an output before the stage that it biases powers down, and enable it onl
 | Off current of a disabled output | pin from 0 to vdd | 0.002 | 0.011 | 3.73 | at most 10 (project) | nA |
 | Output with only its own enable high | against every enable high | 0 | 0 | 0 | at most 0.1 (project) | % |
 
-The figures come from the `enables` bench of the sign-off run on 2026-12-26 (extracted), min and max over tt, ss_cold and ff_hot. In it src0 and snk0 are switched with the other outputs on the next-stage diodes of the start-up bench, once with their pins at the far ends of their ranges (src0 at 0 V, snk0 at vdd) and once at the near ends (vdd − 0.45 V and 0.45 V). The enables have 1 ns edges from logic on vdd. Turn-on is the last exit of the enabled output from 1 % of its final value, counted from the enable edge. The off current is swept over the whole pin range with the neighbouring output live.
+The figures come from the `enables` bench of the sign-off run on 2026-12-26 (extracted), min and max over tt, ss_cold and ff_hot. In it src0 and snk0 are switched with the other outputs on the next-stage diodes of the start-up bench, once with their pins at the far ends of their ranges (src0 at 0 V, snk0 at vdd) and once at the near ends (vdd − 0.45 V and 0.45 V). The enables have 1 ns edges from logic on vdd. Turn-on is the last exit of the enabled output from 1 % of its final value, counted from the enable edge. The off current is swept over the whole pin range, with another output checked to be live.
 
 ![Enabling src0 and snk0](enables.png)
 
