@@ -45,7 +45,7 @@ Each output has its own enable. Below each output cascode a pass switch to the p
 
 ## Results
 
-Every figure below comes from `signoff run signoff/leeward_bias.toml` and `signoff run signoff/leeward_bank.toml` on the circuit with the output enables (commit 41dd2b6) on 2026-12-26, in which every row was met. The output bank is simulated as its extracted layout (capacitance only) and the divider, selfbias, OTA and rref as schematics with junction areas and estimated wire loads. Such figures are tagged extracted, although the sign-off table calls them schematic because four of the five leaves have no layout. The model row compares the Verilog-A model with that circuit. Accuracy is taken after trim, and matching before trim. The margin is the distance to the limit as a share of the limit. The datasheet gives minimum, typical and maximum over the corners.
+Every figure below comes from `signoff run signoff/leeward_bias.toml` and `signoff run signoff/leeward_bank.toml` on the circuit with the output enables (commit 41dd2b6) on 2026-12-26, in which every row was met. `.ci/run` on a clean clone of a63ae36, which differs from it only in the bench's handling of a switch that never moves, ended both configurations with SIGNOFF PASS and gave the same figures, in 35 minutes on 8 cores with an empty HOME and PATH reduced to the system's directories. The output bank is simulated as its extracted layout (capacitance only) and the divider, selfbias, OTA and rref as schematics with junction areas and estimated wire loads. Such figures are tagged extracted, although the sign-off table calls them schematic because four of the five leaves have no layout. The model row compares the Verilog-A model with that circuit. Accuracy is taken after trim, and matching before trim. The margin is the distance to the limit as a share of the limit. The datasheet gives minimum, typical and maximum over the corners.
 
 | Row | Limit | Worst figure | Margin | Where | Source |
 |---|---|---|---|---|---|

@@ -53,7 +53,7 @@ Drive the trim, pd and enable pins to 0 or vdd from logic on the same supply. In
 
 ## Results
 
-Every figure in this table comes from `signoff run signoff/leeward_bias.toml` and `signoff run signoff/leeward_bank.toml` on the circuit with the output enables (commit 41dd2b6) on 2026-12-26. Both ended with every row met, and `.ci/run` on a clean clone is the check of that commit. In those runs the output bank is its extracted layout (capacitance only) and the divider, self-biased reference, OTA and ladder are schematics with junction areas and estimated wire loads. Such figures are tagged extracted here, while the sign-off table calls them schematic because four of the five leaves have no layout. Typ is tt at 1.8 V and 27 C. Min and max are taken over tt, ss_cold and ff_hot, and over the supply range where the row names it. Accuracy is taken after the one-time trim, and matching before trim.
+Every figure in this table comes from `signoff run signoff/leeward_bias.toml` and `signoff run signoff/leeward_bank.toml` on the circuit with the output enables (commit 41dd2b6) on 2026-12-26. Both ended with every row met, and `.ci/run` on a clean clone of a63ae36 (the same circuit) ended both with SIGNOFF PASS and gave the same figures. In those runs the output bank is its extracted layout (capacitance only) and the divider, self-biased reference, OTA and ladder are schematics with junction areas and estimated wire loads. Such figures are tagged extracted here, while the sign-off table calls them schematic because four of the five leaves have no layout. Typ is tt at 1.8 V and 27 C. Min and max are taken over tt, ss_cold and ff_hot, and over the supply range where the row names it. Accuracy is taken after the one-time trim, and matching before trim.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Tag |
 |---|---|---|---|---|---|---|---|
