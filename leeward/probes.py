@@ -38,31 +38,30 @@ def logical_lines(text):
     return lines
 
 
-def read_mos(text, cell):
-    """MOS instances of one subcircuit, kit models only."""
-    devices = []
+def subcircuit_instances(text, cell):
+    """X lines of one subcircuit, as (name, nodes and model without parameters)."""
+    found = []
     inside = False
-    found = False
+    present = False
     for line in logical_lines(text):
         tokens = line.split()
         keyword = tokens[0].lower()
         if keyword == ".subckt":
             inside = len(tokens) > 1 and tokens[1] == cell
-            found = found or inside
-            continue
-        if keyword == ".ends":
+            present = present or inside
+        elif keyword == ".ends":
             inside = False
-            continue
-        if not inside or keyword[0] != "x":
-            continue
-
-        # name, nodes, model, then parameters
-        plain = [token for token in tokens[1:] if "=" not in token]
-        if len(plain) == 5 and MOS_MODEL.match(plain[4]):
-            devices.append(Mos(tokens[0], *plain[:4], plain[4]))
-    if not found:
+        elif inside and keyword[0] == "x":
+            found.append((tokens[0], [token for token in tokens[1:] if "=" not in token]))
+    if not present:
         raise ProbeError(f"no subcircuit {cell} in the netlist")
-    return devices
+    return found
+
+
+def read_mos(text, cell):
+    """MOS instances of one subcircuit, kit models only."""
+    return [Mos(name, *plain[:4], plain[4]) for name, plain in subcircuit_instances(text, cell)
+            if len(plain) == 5 and MOS_MODEL.match(plain[4])]
 
 
 def vector(path, device, quantity):
@@ -122,20 +121,8 @@ def subcircuit_ports(text, cell):
 
 def instances(text, cell):
     """Subcircuit instances of one subcircuit, as (name, nodes, subcircuit)."""
-    found = []
-    inside = False
-    for line in logical_lines(text):
-        tokens = line.split()
-        keyword = tokens[0].lower()
-        if keyword == ".subckt":
-            inside = len(tokens) > 1 and tokens[1] == cell
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword[0] == "x":
-            plain = [token for token in tokens[1:] if "=" not in token]
-            if plain and not MOS_MODEL.match(plain[-1]):
-                found.append((tokens[0], plain[:-1], plain[-1]))
-    return found
+    return [(name, plain[:-1], plain[-1]) for name, plain in subcircuit_instances(text, cell)
+            if plain and not MOS_MODEL.match(plain[-1])]
 
 
 def steering_caps(devices, pin, side, path, label):
@@ -197,6 +184,7 @@ def fill(text, netlist):
     """Replace each '* probes: KIND' line of a deck with its generated lines."""
     netlist_text = Path(netlist).read_text(errors="replace")
     currents = {}
+    ramps = {}
     out = []
     for line in text.splitlines():
         match = MARKER.match(line)
@@ -207,7 +195,7 @@ def fill(text, netlist):
         if kind == "margins":
             out += margin_lines(read_mos(netlist_text, "leeward_bank"), "xdut.xbank.")
         elif kind in ("ramp_save", "ramp_read"):
-            ramps = ramp_vectors(netlist_text)
+            ramps = ramps or ramp_vectors(netlist_text)
             if kind == "ramp_save":
                 out.append("save " + " ".join(ramps.values()))
             else:
