@@ -254,32 +254,32 @@ def ramp_ns(time, value, edge):
     return (crossings[1] - crossings[0]) * 1e9
 
 
+def worst_edge_deviation(time, currents, edges):
+    """Worst peak deviation over the currents and edges, and the worst at each delay."""
+    peak = 0.0
+    later = [0.0] * len(EDGE_DELAYS)
+    for edge in edges:
+        for current in currents:
+            edge_peak, values = measure.edge_deviation_pct(time, current, edge, EDGE_DELAYS)
+            peak = max(peak, edge_peak)
+            later = [max(old, new) for old, new in zip(later, values)]
+    return peak, later
+
+
 def enables_figures(time, outputs, ramps):
     """Kicks of the quiet outputs, turn-on time and gate ramps of the enable run."""
     currents = dict(zip(OUTPUTS, outputs))
-    quiet = [name for name in OUTPUTS if name not in SWITCHED_OUTPUTS]
+    quiet = [currents[name] for name in OUTPUTS if name not in SWITCHED_OUTPUTS]
     figures = []
     for label, edges in (("toggle", TOGGLES), ("rail", PIN_MOVES)):
-        peaks = []
-        later = []
-        for edge in edges:
-            for name in quiet:
-                peak, values = measure.edge_deviation_pct(time, currents[name], edge, EDGE_DELAYS)
-                peaks.append(peak)
-                later.append(values[0])
-        figures += [(f"{label}_peak_pct", max(peaks)), (f"{label}_1us_pct", max(later))]
+        peak, later = worst_edge_deviation(time, quiet, edges)
+        figures += [(f"{label}_peak_pct", peak), (f"{label}_1us_pct", later[0])]
 
     # Pins railed while still enabled, for the datasheet only
-    railed = {}
-    for edge, label in zip(RAILED, ("railed", "railed_return")):
-        for name in quiet:
-            peak, values = measure.edge_deviation_pct(time, currents[name], edge, EDGE_DELAYS)
-            worst = railed.setdefault(label, [0.0] * (1 + len(values)))
-            railed[label] = [max(old, new) for old, new in zip(worst, [peak] + values)]
-    figures += [("railed_peak_pct", railed["railed"][0])]
-    figures += [(f"railed_{delay * 1e6:g}us_pct", value)
-                for delay, value in zip(EDGE_DELAYS, railed["railed"][1:])]
-    figures.append(("railed_return_peak_pct", railed["railed_return"][0]))
+    peak, later = worst_edge_deviation(time, quiet, RAILED[:1])
+    figures.append(("railed_peak_pct", peak))
+    figures += [(f"railed_{delay * 1e6:g}us_pct", value) for delay, value in zip(EDGE_DELAYS, later)]
+    figures.append(("railed_return_peak_pct", worst_edge_deviation(time, quiet, RAILED[1:])[0]))
 
     # Turn-on: last exit from 1 % of the value settled before the next edge
     turn_on = []
