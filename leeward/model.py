@@ -309,12 +309,18 @@ def _sweep_text(setup, root, key="sweep", code=None):
                    params=params, root=root)
 
 
-def model_table(setup, parameters, folder, root=PROJECT_ROOT, osdi=None):
-    """Model outputs over every code at the setup's supply."""
-    root = Path(root)
+def _compiled_model(root, osdi):
+    """Path of the compiled model, which must exist."""
     osdi = Path(osdi) if osdi is not None else root / OSDI
     if not osdi.is_file():
         raise ModelError(f"{osdi} not found, run make first")
+    return osdi
+
+
+def model_table(setup, parameters, folder, root=PROJECT_ROOT, osdi=None):
+    """Model outputs over every code at the setup's supply."""
+    root = Path(root)
+    osdi = _compiled_model(root, osdi)
     deck, output = DECKS["sweep"]
     text = model_deck(_sweep_text(setup, root), model_card(parameters), osdi)
     run_deck(text, folder / "model", outputs=[output], name=deck)
@@ -333,9 +339,7 @@ def compare(setup, parameters, folder, root=PROJECT_ROOT, osdi=None):
 def compare_enables(setup, parameters, folder, root=PROJECT_ROOT, osdi=None):
     """Model and transistor tables over the enable patterns of the deck."""
     root = Path(root)
-    osdi = Path(osdi) if osdi is not None else root / OSDI
-    if not osdi.is_file():
-        raise ModelError(f"{osdi} not found, run make first")
+    osdi = _compiled_model(root, osdi)
     deck, output = DECKS["enables"]
     text = _sweep_text(setup, root, "enables", ENABLE_CODE)
 

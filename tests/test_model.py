@@ -199,6 +199,18 @@ def test_model_deck_needs_the_top_level_once():
 
 # Compiled model against its own equation
 
+def printed_currents(folder, deck):
+    """Run a deck and read the currents that its control block prints."""
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder,
+                            capture_output=True, text=True, check=True)
+    values = {}
+    for line in result.stdout.splitlines():
+        if line.strip().startswith("i(") and "=" in line:
+            name, value = line.split("=")
+            values[name.strip()] = float(value)
+    return values
+
+
 def test_compiled_model_gives_its_equation(tmp_path):
     osdi = tmp_path / "leeward_bias.osdi"
     subprocess.run(["openvaf", str(ROOT / "model" / "leeward_bias.va"), "-o", str(osdi)],
@@ -236,13 +248,7 @@ print i(vsrc1) i(vsnk2)
 """
     (tmp_path / "check.spice").write_text(
         model.model_deck(deck, model.model_card(parameters), osdi))
-    result = subprocess.run(["ngspice", "-b", "check.spice"], cwd=tmp_path,
-                            capture_output=True, text=True, check=True)
-    values = {}
-    for line in result.stdout.splitlines():
-        if line.strip().startswith("i(") and "=" in line:
-            name, value = line.split("=")
-            values[name.strip()] = float(value)
+    values = printed_currents(tmp_path, "check.spice")
 
     resistance = ladder_resistance([19])[0]
     iref = (0.5 * 1.2 + 1e-3) / resistance
@@ -272,13 +278,7 @@ def test_compiled_model_steers_disabled_outputs_into_the_supply(tmp_path):
     lines += [".control", "op", "print i(vddon) i(vddoff) i(vsrc1off) i(vsnk2off)", ".endc", ".end"]
     (tmp_path / "check.spice").write_text(
         model.model_deck("\n".join(lines) + "\n", model.model_card(parameters), osdi))
-    result = subprocess.run(["ngspice", "-b", "check.spice"], cwd=tmp_path,
-                            capture_output=True, text=True, check=True)
-    values = {}
-    for line in result.stdout.splitlines():
-        if line.strip().startswith("i(") and "=" in line:
-            name, value = line.split("=")
-            values[name.strip()] = float(value)
+    values = printed_currents(tmp_path, "check.spice")
 
     # The source's current stays in the supply, the sink's is added to it
     iref = 0.5 * 1.2 / LADDER["rladder"]
