@@ -64,18 +64,23 @@ test: netlist layout model
 clean:
 	rm -rf $(BUILD)
 
-# Bank layout, drawn by a Magic script from the kit's own devices
+# Layouts, each drawn by a Magic script from the kit's own devices. The top
+# cell leeward_bias reads the leaves' GDS.
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(basename $(notdir $(wildcard layout/leeward_*.tcl)))
+LEAF_LAYOUTS := $(filter-out leeward_bias,$(DRAWN))
 
 .PHONY: layout
-layout: $(BUILD)/layout/leeward_bank.gds
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/leeward_bank.gds: layout/leeward_bank.tcl
+$(BUILD)/layout/leeward_bias.gds: $(LEAF_LAYOUTS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p $(BUILD)/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/leeward_bank.tcl < /dev/null > $(BUILD)/layout/leeward_bank.log 2>&1
-	@test -f $@ || { tail -20 $(BUILD)/layout/leeward_bank.log; exit 1; }
-	@grep -E '^(placing|drawing|writing|magic drc: [0-9])' $(BUILD)/layout/leeward_bank.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > $(BUILD)/layout/$*.log 2>&1
+	@test -f $@ || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
+	@grep -E '^(placing|drawing|writing|magic drc: [0-9])' $(BUILD)/layout/$*.log
 
 # datasheet plots from standalone bench runs on the extracted bank, and the layout plot
 .PHONY: plots

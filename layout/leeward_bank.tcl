@@ -265,7 +265,6 @@ set spine_nets {vdd gp gpf vcp pd pdb st sense vcn vgn vgnf vss}
 set spine_order {vdd gpf vdd gp vcp pdb pd st sense vcn vgn vss vgnf vss}
 
 # Drawing rules
-set ring_width 1.0
 set track_pitch 0.7
 set track_width 0.3
 set output_width 0.16
@@ -276,42 +275,8 @@ set spine_pitch 1.0
 set bypass_width 58.6
 set fan_pitch 1.4
 
-set build build/layout
-file mkdir $build
-cellname create leeward_bank
-load leeward_bank
-drc off
-units microns
-snap internal
-
-proc grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
-        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 width} {
-    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-
-proc pad {layers cut x y half cut_half} {
-    foreach layer $layers {
-        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-    rect $cut [expr {$x - $cut_half}] [expr {$y - $cut_half}] [expr {$x + $cut_half}] [expr {$y + $cut_half}]
-}
-
-proc via1 {x y} {pad {m1 m2} via1 $x $y 0.16 0.13}
-proc via2 {x y} {pad {m2 m3} via2 $x $y 0.19 0.14}
-proc via3 {x y} {pad {m3 m4} via3 $x $y 0.19 0.16}
+source layout/common.tcl
+begin_cell leeward_bank
 
 # Record every m2 track so that the spines can find it
 set tracks {}
@@ -319,67 +284,6 @@ proc track {net y x1 x2 {width 0}} {
     if {$width == 0} {set width $::track_width}
     hwire m2 $y $x1 $x2 $width
     lappend ::tracks [list $net $y [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]]
-}
-
-proc label_net {net layer x y} {
-    box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
-    label $net c $layer
-}
-
-# Place a kit device with the centre of its contacts at x, y
-proc device {name type x y args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$type $name {*}$args guard 0
-    pushstack [instance list celldef $name]
-    select top cell
-    set outline [box values]
-    select area ndiffc,pdiffc,xpolycontact
-    set core [select bbox]
-    popstack
-    set cx [expr {([lindex $core 0] + [lindex $core 2]) / 2.0}]
-    set cy [expr {([lindex $core 1] + [lindex $core 3]) / 2.0}]
-    select cell $name
-    move to [grid [expr {$x - $cx + [lindex $outline 0]}]]um [grid [expr {$y - $cy + [lindex $outline 1]}]]um
-    select clear
-    return $core
-}
-
-# Source or drain strip k of a MOS device, counted from the left
-proc strip_x {xc l nf k} {
-    return [expr {$xc + ($k - $nf / 2.0) * ($l + 0.29)}]
-}
-
-# Join the gate contacts of a MOS device; side +1 is above, -1 below
-proc gate_bar {xc yc w l nf side} {
-    set half [expr {$nf / 2.0 * ($l + 0.29) - 0.165}]
-    set y1 [expr {$yc + $side * ($w / 2.0 + 0.205)}]
-    set y2 [expr {$yc + $side * ($w / 2.0 + 0.435)}]
-    rect m1 [expr {$xc - $half}] $y1 [expr {$xc + $half}] $y2
-    return [expr {($y1 + $y2) / 2.0}]
-}
-
-# Draw a tap ring from its outer corners
-proc ring {kind x1 y1 x2 y2} {
-    set w $::ring_width
-    if {$kind eq "n"} {set diff nsd; set cont nsc} else {set diff psd; set cont psc}
-    foreach {layer inset} [list $diff 0 li 0.17 $cont 0.25 mcon 0.35 m1 0.1] {
-        set b [expr {$w - $inset}]
-        rect $layer [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y1 + $b}]
-        rect $layer [expr {$x1 + $inset}] [expr {$y2 - $b}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-        rect $layer [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x1 + $b}] [expr {$y2 - $inset}]
-        rect $layer [expr {$x2 - $b}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-    }
-    if {$kind eq "n"} {
-        rect nwell [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
-    }
-}
-
-# Draw a tap strip with no metal, tied to its ring through the li
-proc tap_strip {kind x1 x2 y} {
-    if {$kind eq "n"} {set diff nsd; set cont nsc} else {set diff psd; set cont psc}
-    hwire $diff $y $x1 $x2 0.5
-    hwire li $y $x1 $x2 0.33
-    hwire $cont $y [expr {$x1 + 0.3}] [expr {$x2 - 0.3}] 0.17
 }
 
 # Draw a mirror bank as two halves mirrored about the cascode bias track.
@@ -1619,12 +1523,5 @@ label_net vbn m2 {*}$vbn_port
 label_net vdd m1 [expr {[lindex $pbox 0] + 0.5}] [expr {([lindex $pbox 1] + [lindex $pbox 3]) / 2.0}]
 label_net vss m1 [expr {[lindex $nbox 0] + 0.5}] [expr {([lindex $nbox 1] + [lindex $nbox 3]) / 2.0}]
 
-# Write the GDS and count Magic's own DRC errors
-select top cell
-puts "writing $build/leeward_bank.gds"
-gds write $build/leeward_bank.gds
-drc on
-drc check
-drc catchup
-puts "magic drc: [drc list count total] errors"
+finish_cell leeward_bank
 quit -noprompt
