@@ -8,10 +8,11 @@
 .param bit3={floor(code/8)-2*floor(code/16)}
 .param bit4={floor(code/16)-2*floor(code/32)}
 .include spice/leeward_bias.spice
+.include spice/leeward_loads.spice
 
 * every output enabled
 xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 pd
-+ vdd vdd vdd vdd vdd vdd vdd vdd src0 src1 src2 src3 snk0 snk1 snk2 snk3 leeward_bias
++ vdd vdd vdd vdd vdd vdd vdd vdd src0 src1 src2 src3 snk0 snk1 snk2 snk3 leeward_bias_loaded
 
 * droops: level in V, width at half depth, start of the fall
 * Each droop is followed by its own window, long enough for every output to settle

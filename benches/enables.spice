@@ -12,9 +12,10 @@
 .param snklow=0.45
 .param snkhigh={vdd}
 .include spice/leeward_bias.spice
+.include spice/leeward_loads.spice
 
 xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 pd
-+ en_src0 vdd vdd vdd en_snk0 vdd vdd vdd src0 src1 src2 src3 snk0 snk1 snk2 snk3 leeward_bias
++ en_src0 vdd vdd vdd en_snk0 vdd vdd vdd src0 src1 src2 src3 snk0 snk1 snk2 snk3 leeward_bias_loaded
 
 * supplies and pins
 vsupply vsupply 0 {vdd}

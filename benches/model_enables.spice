@@ -3,10 +3,11 @@
 .param vref=1.2
 .param code=16
 .include spice/leeward_bias.spice
+.include spice/leeward_loads.spice
 
 xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 pd
 + en_src0 en_src1 en_src2 en_src3 en_snk0 en_snk1 en_snk2 en_snk3
-+ src0 src1 src2 src3 snk0 snk1 snk2 snk3 leeward_bias
++ src0 src1 src2 src3 snk0 snk1 snk2 snk3 leeward_bias_loaded
 
 * supplies and pins
 vsupply vsupply 0 {vdd}

@@ -2,10 +2,11 @@
 .param vdd=1.8
 .param vref=1.2
 .include spice/leeward_bias.spice
+.include spice/leeward_loads.spice
 
 * every output enabled
 xdut vdd vss vref trim0 trim1 trim2 trim3 trim4 pd
-+ vdd vdd vdd vdd vdd vdd vdd vdd src0 src1 src2 src3 snk0 snk1 snk2 snk3 leeward_bias
++ vdd vdd vdd vdd vdd vdd vdd vdd src0 src1 src2 src3 snk0 snk1 snk2 snk3 leeward_bias_loaded
 
 * supplies and pins
 vsupply vsupply 0 {vdd}

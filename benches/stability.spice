@@ -18,18 +18,10 @@ xrref rtop vss trim0 trim1 trim2 trim3 trim4 leeward_rref
 xbank vdd vss pd vbn gp rtop src0 src1 src2 src3 snk0 snk1 snk2 snk3
 + vdd vdd vdd vdd vdd vdd vdd vdd leeward_bank
 
-* wire loads as in the top level
-cwire_vhalf vhalf vss 6f
-cwire_vbp vbp vss 12f
-cwire_vbn vbn vss 8f
-cwire_gp gp vss 10f
-cwire_rtop rtop vss 5f
-cwire_trim0 trim0 vss 10f
-cwire_trim1 trim1 vss 10f
-cwire_trim2 trim2 vss 10f
-cwire_trim3 trim3 vss 10f
-cwire_trim4 trim4 vss 10f
-cwire_pd pd vss 15f
+* wire loads of the top level
+.include spice/leeward_loads.spice
+xloads vdd vss vref trim0 trim1 trim2 trim3 trim4 pd vdd vdd vdd vdd vdd vdd vdd vdd
++ src0 src1 src2 src3 snk0 snk1 snk2 snk3 vhalf vbp vbn gp rtop leeward_loads
 
 * supplies and pins
 vsupply vsupply 0 {vdd}

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from leeward.spice import (
-    ALL_CORNERS, PROJECT_ROOT, SimulationError, compose, note, read_wrdata, run_deck,
-    signoff_setup, standalone_setup,
+    ALL_CORNERS, LOADS_INCLUDE, PROJECT_ROOT, TOP_INCLUDE, TOP_PORTS, SimulationError, compose,
+    includes, note, read_wrdata, run_deck, signoff_setup, standalone_setup, unloaded_top,
 )
 from leeward.bench import emit
 from leeward.trim import (
@@ -22,7 +22,6 @@ BITS = 5
 SOURCES = OUTPUTS[:4]
 SINKS = OUTPUTS[4:]
 OSDI = Path("build") / "leeward_bias.osdi"
-TOP_INCLUDE = "spice/leeward_bias.spice"
 DECKS = {
     "divider": ("model_divider.spice", "model_divider.dat"),
     "ladder": ("model_ladder.spice", "model_ladder.dat"),
@@ -153,23 +152,25 @@ def model_card(parameters, name="leeward_bias_fit"):
 def model_deck(text, card, osdi, name="leeward_bias_fit"):
     """Sweep deck with the top level replaced by the compiled model."""
     lines = text.splitlines()
-    found = [index for index, line in enumerate(lines)
-             if line.strip().lower().startswith(".include") and line.rstrip().endswith(TOP_INCLUDE)]
+    found = [index for index, line in enumerate(lines) if includes(line, TOP_INCLUDE)]
     if len(found) != 1:
         raise ModelError(f"the sweep deck must include {TOP_INCLUDE} exactly once")
+    loads = [index for index, line in enumerate(lines) if includes(line, LOADS_INCLUDE)]
+    if len(loads) > 1:
+        raise ModelError(f"the sweep deck includes {LOADS_INCLUDE} more than once")
 
-    # The model stands in for the top-level subcircuit under the same name
-    ports = ("vdd vss vref trim0 trim1 trim2 trim3 trim4 pd "
-             "en_src0 en_src1 en_src2 en_src3 en_snk0 en_snk1 en_snk2 en_snk3 "
-             "src0 src1 src2 src3 snk0 snk1 snk2 snk3")
+    # The model stands in for the top-level subcircuit under the same name,
+    # and carries no wire loads, which have no inner nets to sit on
     replacement = [
         "* top level replaced by the Verilog-A model",
-        f".subckt leeward_bias {ports}",
-        f"nmodel {ports} {name}",
+        f".subckt leeward_bias {TOP_PORTS}",
+        f"nmodel {TOP_PORTS} {name}",
         card.rstrip("\n"),
         ".ends leeward_bias",
     ]
-    lines[found[0]:found[0] + 1] = replacement
+    edits = [(found[0], replacement)] + [(index, unloaded_top()) for index in loads]
+    for index, text in sorted(edits, reverse=True):
+        lines[index:index + 1] = text
 
     # Load the model before the circuit is read
     control = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]

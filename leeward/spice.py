@@ -20,6 +20,14 @@ set num_threads=1
 
 VREF = 1.2
 
+# The top level and its wire loads, as the benches include them
+TOP_INCLUDE = "spice/leeward_bias.spice"
+LOADS_INCLUDE = "spice/leeward_loads.spice"
+TOP_PORTS = ("vdd vss vref trim0 trim1 trim2 trim3 trim4 pd "
+             "en_src0 en_src1 en_src2 en_src3 en_snk0 en_snk1 en_snk2 en_snk3 "
+             "src0 src1 src2 src3 snk0 snk1 snk2 snk3")
+TOP_DEFINED = re.compile(r"^\s*\.subckt\s+leeward_bias\s", re.IGNORECASE | re.MULTILINE)
+
 # Signoff variables that are not deck parameters
 NOT_PARAMS = {"HEADER", "NETLIST", "DIR", "CORNER", "PROCESS", "TEMP", "SEED"}
 
@@ -228,6 +236,32 @@ def _substitute(line, values, found):
     return line[:start] + ASSIGNMENT.sub(replace, line[start:])
 
 
+def includes(line, path):
+    """Whether a line includes the project file at path."""
+    match = INCLUDE.match(line)
+    if not match:
+        return False
+    target = match.group(3).replace("\\", "/")
+    return target == path or target.endswith("/" + path)
+
+
+def unloaded_top():
+    """Lines that define the loaded top level as a plain call of leeward_bias."""
+    return [
+        "* no wire loads, because the netlist carries its own wiring",
+        f".subckt leeward_bias_loaded {TOP_PORTS}",
+        f"xcore {TOP_PORTS} leeward_bias",
+        ".ends leeward_bias_loaded",
+    ]
+
+
+def _defines_top(netlist):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise SimulationError(f"netlist {netlist} not found")
+    return bool(TOP_DEFINED.search(netlist.read_text(errors="replace")))
+
+
 def _absolute_include(line, root):
     match = INCLUDE.match(line)
     if not match:
@@ -252,12 +286,25 @@ def compose(deck, header, netlist, code=None, params=None, root=PROJECT_ROOT):
     if code is not None:
         values["code"] = str(int(code))
 
-    # Rewrite the body
+    # Rewrite the body. A netlist that defines the top level itself, as the
+    # flat extraction of the drawn block does, carries its own wiring, so the
+    # deck's top level and wire loads are left out.
     found = set()
     body = []
     in_param = False
+    flat = None
     for line in lines[1:]:
         stripped = line.lstrip()
+        if includes(line, TOP_INCLUDE) or includes(line, LOADS_INCLUDE):
+            if flat is None:
+                flat = _defines_top(netlist)
+            if flat:
+                in_param = False
+                if includes(line, LOADS_INCLUDE):
+                    body += unloaded_top()
+                else:
+                    body.append(f"* {TOP_INCLUDE} left out, the netlist defines leeward_bias")
+                continue
         if PARAM.match(line):
             in_param = True
             line = _substitute(line, values, found)

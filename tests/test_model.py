@@ -190,6 +190,18 @@ def test_model_deck_passes_the_enables_in_port_order():
     assert f"nmodel {ports} leeward_bias_fit" in text
 
 
+def test_model_deck_drops_the_wire_loads():
+    deck = DECK.replace("xdut a b leeward_bias",
+                        ".include /somewhere/spice/leeward_loads.spice\nxdut a b leeward_bias_loaded")
+    text = model.model_deck(deck, model.model_card({"ratio": 0.5}), "/tmp/model.osdi")
+    assert "leeward_loads.spice" not in text
+    assert "xloads" not in text
+    lines = text.splitlines()
+    wrapper = lines.index(".subckt leeward_bias_loaded " + model.TOP_PORTS)
+    assert lines[wrapper + 1] == "xcore " + model.TOP_PORTS + " leeward_bias"
+    assert lines.index(".ends leeward_bias") < wrapper
+
+
 def test_model_deck_needs_the_top_level_once():
     with pytest.raises(ModelError):
         model.model_deck(DECK.replace("spice/leeward_bias.spice", "other.spice"), "", "x.osdi")

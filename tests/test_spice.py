@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from leeward.spice import (
-    SimulationError, compose, corner_header, parse_number, read_wrdata, run_deck,
+    TOP_PORTS, SimulationError, compose, corner_header, parse_number, read_wrdata, run_deck,
     signoff_setup,
 )
 
@@ -66,6 +66,47 @@ def test_compose(tmp_path):
     assert "v1 a 0 {vdd}" in lines
     assert text.count("* small bench") == 1
     assert "code=19" not in text
+
+
+LOADED_DECK = """* loaded bench
+.include spice/leeward_bias.spice
+.include spice/leeward_loads.spice
+xdut a b leeward_bias_loaded
+.end
+"""
+
+
+def test_compose_keeps_the_loads_for_leaf_netlists(tmp_path):
+    deck = tmp_path / "benches" / "loaded.spice"
+    deck.parent.mkdir()
+    deck.write_text(LOADED_DECK)
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt leeward_bank a b\n.ends\n.subckt leeward_bias_other a\n.ends\n")
+    text = compose(deck, tmp_path / "h", netlist, root=tmp_path)
+    assert f".include {(tmp_path / 'spice' / 'leeward_bias.spice').resolve()}" in text
+    assert f".include {(tmp_path / 'spice' / 'leeward_loads.spice').resolve()}" in text
+    assert "xcore" not in text
+
+
+def test_compose_drops_the_loads_for_the_flat_top_level(tmp_path):
+    deck = tmp_path / "benches" / "loaded.spice"
+    deck.parent.mkdir()
+    deck.write_text(LOADED_DECK)
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* flat\n.SUBCKT leeward_bias vdd vss\n.ends\n")
+    lines = compose(deck, tmp_path / "h", netlist, root=tmp_path).splitlines()
+    assert not [line for line in lines if line.startswith(".include") and "spice/leeward_" in line]
+    wrapper = lines.index(".subckt leeward_bias_loaded " + TOP_PORTS)
+    assert lines[wrapper + 1] == "xcore " + TOP_PORTS + " leeward_bias"
+    assert lines[wrapper + 2] == ".ends leeward_bias_loaded"
+    assert "xdut a b leeward_bias_loaded" in lines
+
+
+def test_compose_needs_the_netlist_to_place_the_loads(tmp_path):
+    deck = tmp_path / "loaded.spice"
+    deck.write_text(LOADED_DECK)
+    with pytest.raises(SimulationError, match="not found"):
+        compose(deck, tmp_path / "h", tmp_path / "missing.spice", root=tmp_path)
 
 
 def test_compose_needs_code_line(tmp_path):
