@@ -189,6 +189,7 @@ for {set k 0} {$k <= 4} {incr k} {
 }
 hwire m2 $y_m5_out [expr {[strip_x $x_m5 1 4 1] - 0.16}] [expr {[strip_x $x_m5 1 4 3] + 0.16}] 0.3
 
+# Clamp x in power-down
 set x_pd 40.5
 set y_pd [expr {$y_x + 1.1}]
 device xmpd sky130_fd_pr__nfet_01v8 $x_pd $y_pd w 1 l 0.15 nf 1 topc 1 botc 0
@@ -229,7 +230,7 @@ set x_join_tail [expr {$left + 0.5}]
 set x_join_out [expr {$left + 1.2}]
 set x_main [expr {$left + 13.14}]
 set x_dummy [list [expr {$left + 3.29}] [expr {$left + 22.99}]]
-# centre, gate side and the tail, out and vdd tracks of each row
+# Row centre, gate side, and the tail, out and vdd tracks
 array set source_row {
     a {8.0 -1 6.8 8.0 9.2}
     b {2.6 1 2.6 1.4 3.8}
@@ -238,7 +239,7 @@ foreach row {a b} parity {0 1} {
     lassign $source_row($row) v facing v_tail v_out v_vdd
     set yc [expr {$base + $v}]
     foreach net {tail out vdd} u [list $v_tail $v_out $v_vdd] {set y_net($net) [expr {$base + $u}]}
-    device xload_$row sky130_fd_pr__pfet_01v8_lvt $x_main $yc w 4 l 2 nf 7 \
+    device xsource_$row sky130_fd_pr__pfet_01v8_lvt $x_main $yc w 4 l 2 nf 7 \
         topc [expr {$facing > 0}] botc [expr {$facing < 0}]
     gate_bar $x_main $yc 4 2 7 $facing
     for {set k 0} {$k <= 7} {incr k} {
@@ -253,7 +254,7 @@ foreach row {a b} parity {0 1} {
         lappend strips($row,$net) [strip_x $x_main 2 7 $k]
     }
     foreach x_unit $x_dummy outer {-1 1} {
-        device xdummy_$row[expr {$outer > 0}] sky130_fd_pr__pfet_01v8_lvt $x_unit $yc w 4 l 2 nf 1 \
+        device xsource_$row[expr {$outer > 0 ? "_right" : "_left"}] sky130_fd_pr__pfet_01v8_lvt $x_unit $yc w 4 l 2 nf 1 \
             topc [expr {$facing > 0}] botc [expr {$facing < 0}]
         via1 [strip_x $x_unit 2 1 0] $y_net(vdd)
         via1 [strip_x $x_unit 2 1 1] $y_net(vdd)
@@ -294,14 +295,14 @@ foreach x {40.0 50.0 60.0} {
     via1 $x 58.1
     via1 $x [expr {$cell_h - $rail / 2.0}]
 }
-vwire m2 10.0 28.1 38.5 0.3
-via1 10.0 28.1
-via1 10.0 38.5
 foreach x {10.0 18.0 38.0 47.0} {
     vwire m2 $x [expr {$rail / 2.0}] 21.0 0.3
     via1 $x 21.0
     via1 $x [expr {$rail / 2.0}]
 }
+vwire m2 10.0 28.1 38.5 0.3
+via1 10.0 28.1
+via1 10.0 38.5
 
 # Place the Miller capacitor
 puts "placing the Miller capacitor"
