@@ -78,7 +78,9 @@ proc device {name type x y args} {
     return $core
 }
 
-# Source or drain strip k of a MOS device, counted from the left
+# Source or drain strip k of a MOS device, counted from the left. The pitch
+# holds from L = 0.19 um up; the kit's generator spreads the inner strips of
+# a multi-finger L = 0.15 um device to 0.48 um.
 proc strip_x {xc l nf k} {
     return [expr {$xc + ($k - $nf / 2.0) * ($l + 0.29)}]
 }
