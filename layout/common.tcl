@@ -53,7 +53,7 @@ proc pad {layers cut x y half cut_half} {
 proc via1 {x y} {pad {m1 m2} via1 $x $y 0.16 0.13}
 proc via2 {x y} {pad {m2 m3} via2 $x $y 0.19 0.14}
 proc via3 {x y} {pad {m3 m4} via3 $x $y 0.19 0.16}
-proc via4 {x y} {pad {m4 m5} via4 $x $y 0.59 0.4}
+proc via4 {x y} {pad {m4 m5} via4 $x $y 0.8 0.59}
 
 proc label_net {net layer x y} {
     box values [grid [expr {$x - 0.1}]] [grid [expr {$y - 0.1}]] [grid [expr {$x + 0.1}]] [grid [expr {$y + 0.1}]]
