@@ -75,6 +75,17 @@ layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 $(BUILD)/layout/leeward_bias.gds: $(LEAF_LAYOUTS:%=$(BUILD)/layout/%.gds)
 
+# The top-level script also writes the LEF and the extraction of its own
+# wiring, from which the wire loads of spice/leeward_loads.spice are made
+layout: $(BUILD)/layout/leeward_loads.spice
+
+$(BUILD)/layout/leeward_loads.spice: $(BUILD)/layout/leeward_bias.gds leeward/loads.py
+	$(PYTHON) -m leeward.loads $(BUILD)/layout/leeward_wiring.spice $@
+
+.PHONY: loads
+loads: $(BUILD)/layout/leeward_loads.spice
+	cp $< spice/leeward_loads.spice
+
 $(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p $(BUILD)/layout
 	@rm -f $@

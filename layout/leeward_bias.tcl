@@ -196,6 +196,19 @@ hwire m2 $y_bank_rtop $x $x_rtop 0.16
 lassign [pin leeward_rref rtop] x_ladder y_ladder
 riser $x_rtop $y_bank_rtop $y_ladder
 hwire m2 $y_ladder $x_rtop $x_ladder $track
+
+# Shield the riser from the enable lines with vss on both sides, tied to the
+# output shields that it crosses and to the plate
+set shield_ends [list [expr {$y_bank_rtop + 1.0}] [expr {$y_ladder + 0.8}]]
+foreach x [list [expr {$x_rtop - 0.8}] [expr {$x_rtop + 0.8}]] {
+    vwire m3 $x {*}$shield_ends $track
+    foreach net {snk0 snk1 snk2 snk3} {
+        lassign [pin leeward_bank $net] x_pin y_pin
+        via2 $x [expr {$y_pin - 0.5}]
+    }
+    rect m3 [expr {$x - 0.25}] [expr {$row_top + 0.15}] [expr {$x + 0.25}] [expr {$row_top + 0.65}]
+    via3 $x [expr {$row_top + 0.4}]
+}
 set y [channel_y rtop]
 via2 $x_rtop $y
 hwire m2 $y $x_rtop $x_column $track
@@ -261,14 +274,20 @@ hwire m2 $y $x_vbn $x_bank_vbn $track
 riser $x_bank_vbn $y $y_bank_vbn
 label_net vbn m2 [expr {$x_bank_vbn + 2.0}] $y
 
-# Outputs: straight out to the left edge between vss shields
+# Outputs: straight out to the left edge between vss shields, which are
+# tied to the vss ring
 puts "drawing the pins"
 set ports {}
 foreach net {src0 src1 src2 src3 snk0 snk1 snk2 snk3} {
     lassign [pin leeward_bank $net] x y
     hwire m2 $y $left $x 0.16
     foreach side {-0.5 0.5} {
-        hwire m2 [expr {$y + $side}] $left [expr {$bank_left + 0.2}] $track
+        set y_shield [expr {$y + $side}]
+        hwire m2 $y_shield $left [expr {$bank_left + 0.2}] $track
+        via2 [expr {$vss_left + 1.5}] $y_shield
+        rect m3 [expr {$vss_left + 1.25}] [expr {$y_shield - 0.25}] [expr {$vss_left + 1.75}] [expr {$y_shield + 0.25}]
+        via3 [expr {$vss_left + 1.5}] $y_shield
+        label_net vss m2 [expr {$left + 0.5}] $y_shield
     }
     lappend ports [list $net m2 [expr {$left + 0.1}] $y output]
 }
@@ -343,4 +362,18 @@ finish_cell leeward_bias
 # Write the abstract for place and route
 puts "writing $build/leeward_bias.lef"
 lef write $build/leeward_bias.lef -hide
+
+# Extract the top level's own wiring without the leaves, for the wire loads
+# that the benches put on the leaves' netlists
+puts "writing $build/leeward_wiring.spice"
+cd $build
+select top cell
+box values {*}[select bbox]
+select area m1,m2,m3,m4,m5,via1,via2,via3,via4,mcon,li,labels
+select save leeward_wiring
+load leeward_wiring
+extract all
+ext2spice cthresh 0
+ext2spice format ngspice
+ext2spice -o leeward_wiring.spice
 quit -noprompt
