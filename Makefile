@@ -93,15 +93,19 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl
 	@test -f $@ || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
 	@grep -E '^(placing|drawing|writing|magic drc: [0-9])' $(BUILD)/layout/$*.log
 
+# extracted netlists of the drawn leaves in build/extracted/, for runs outside sign-off
+.PHONY: extract
+extract: netlist layout
+	@for leaf in $(LEAF_LAYOUTS); do signoff extract signoff/$$leaf.toml || exit 1; done
+
 # datasheet plots from standalone bench runs on the extracted bank, and the layout plot
 .PHONY: plots
-plots: netlist layout model
-	signoff extract signoff/leeward_bank.toml
+plots: netlist layout model extract
 	$(PYTHON) -m leeward.plots --jobs 6
 	$(PYTHON_EXE) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/layout/leeward_bias.gds doc/leeward_bias_layout.png
 
 # each row's bench once at the crossings of the ranges, outside CI; writes doc/crossings.md
 .PHONY: crossings
-crossings: netlist layout
-	signoff extract signoff/leeward_bank.toml
+crossings: netlist layout extract
 	$(PYTHON) -m leeward.crossings --jobs 4
