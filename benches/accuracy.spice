@@ -55,7 +55,7 @@ let snk0 = i(vsnk0)
 let snk1 = i(vsnk1)
 let snk2 = i(vsnk2)
 let snk3 = i(vsnk3)
-print src0 src1 src2 src3 snk0 snk1 snk2 snk3 v(xdut.rtop) v(xdut.gp) v(xdut.xbank.vcp) v(xdut.xbank.vgn) v(xdut.xbank.vcn)
+print src0 src1 src2 src3 snk0 snk1 snk2 snk3 v(xdut.xcore.rtop) v(xdut.xcore.gp) v(xdut.xcore.xbank.vcp) v(xdut.xcore.xbank.vgn) v(xdut.xcore.xbank.vcn)
 set wr_singlescale
 set wr_vecnames
 wrdata accuracy.dat src0 src1 src2 src3 snk0 snk1 snk2 snk3

@@ -52,6 +52,10 @@ vmid mid 0 {vdd/2}
 * gear integration, trapezoidal rings on the edges
 .options method=gear
 
+* Hold currents to 10 pA. At the default 1 pA the time step of the whole
+* extracted block can collapse to under 0.1 ns while gp slews after pd falls.
+.options abstol=1e-11
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -98,7 +98,7 @@ set row_bottom [tcl::mathfunc::min {*}[lmap leaf [lrange $leaves 1 end] {edge $l
 
 # Plan the rings: vdd on m5 outside, vss on m4 inside. The left channel
 # between the vss ring and the bank holds rtop and the enable lines.
-set x_rtop [expr {$bank_left - 1.4}]
+set x_rtop [expr {$bank_left - 3.0}]
 set x_enable [expr {$x_rtop - 1.8}]
 set enables {en_src3 en_src2 en_src1 en_src0 en_snk0 en_snk1 en_snk2 en_snk3}
 set vss_inner_left [expr {$x_enable - [llength $enables] * 0.8 - 1.2}]
@@ -275,15 +275,25 @@ riser $x_bank_vbn $y $y_bank_vbn
 label_net vbn m2 [expr {$x_bank_vbn + 2.0}] $y
 
 # Outputs: straight out to the left edge between vss shields, which are
-# tied to the vss ring
+# tied to the vss ring. Where the rtop and enable lines cross the channel
+# on m3, each output drops to m1 under a vss strip on m2 that joins its
+# shields, so that an enable edge does not couple onto it.
 puts "drawing the pins"
 set ports {}
+set x_cross_right [expr {$bank_left - 1.45}]
+set x_jog [expr {$bank_left - 0.5}]
+set x_cross_left [expr {$x_enable - [llength $enables] * 0.8 - 0.4}]
 foreach net {src0 src1 src2 src3 snk0 snk1 snk2 snk3} {
     lassign [pin leeward_bank $net] x y
-    hwire m2 $y $left $x 0.16
+    hwire m2 $y $x_cross_right $x 0.16
+    via1 $x_cross_right $y
+    hwire m1 $y $x_cross_left $x_cross_right 0.16
+    via1 $x_cross_left $y
+    hwire m2 $y $left $x_cross_left 0.16
+    rect m2 [expr {$x_cross_left + 0.4}] [expr {$y - 0.75}] [expr {$x_cross_right - 0.4}] [expr {$y + 0.6}]
     foreach side {-0.5 0.5} {
         set y_shield [expr {$y + $side}]
-        hwire m2 $y_shield $left [expr {$bank_left + 0.2}] $track
+        hwire m2 $y_shield $left $x $track
         via2 [expr {$vss_left + 1.5}] $y_shield
         rect m3 [expr {$vss_left + 1.25}] [expr {$y_shield - 0.25}] [expr {$vss_left + 1.75}] [expr {$y_shield + 0.25}]
         via3 [expr {$vss_left + 1.5}] $y_shield
@@ -292,14 +302,19 @@ foreach net {src0 src1 src2 src3 snk0 snk1 snk2 snk3} {
     lappend ports [list $net m2 [expr {$left + 0.1}] $y output]
 }
 
-# Enables: each down its own line of the left channel to the bottom edge
+# Enables: each down its own line of the left channel to the bottom edge.
+# The bank puts each enable 1.2 um above an output, so the line first steps
+# up 5 um at the bank's edge, away from that output.
 set k 0
 foreach net $enables {
     lassign [pin leeward_bank $net] x y
     set x_line [expr {$x_enable - $k * 0.8}]
-    hwire m2 $y $x_line $x $track
-    via2 $x_line $y
-    vwire m3 $x_line $bottom $y $track
+    set y_run [expr {$y + 5.0}]
+    hwire m2 $y $x_jog $x $track
+    riser $x_jog $y $y_run
+    hwire m2 $y_run $x_line $x_jog $track
+    via2 $x_line $y_run
+    vwire m3 $x_line $bottom $y_run $track
     lappend ports [list $net m3 $x_line [expr {$bottom + 0.1}] input]
     incr k
 }

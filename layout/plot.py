@@ -1,4 +1,4 @@
-"""Bank layout plot"""
+"""Layout plot"""
 
 import argparse
 import sys
@@ -16,6 +16,8 @@ LAYERS = [
     (69, 20, 0xe09020, 3),   # met2
     (70, 20, 0xb040c0, 4),   # met3
     (71, 20, 0x40a0a0, 5),   # met4
+    (89, 44, 0x806040, 9),   # capm
+    (72, 20, 0x909090, 8),   # met5
 ]
 
 

@@ -7,6 +7,9 @@ from pathlib import Path
 MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.IGNORECASE)
 MARKER = re.compile(r"^\*\s*probes:\s*(\w+)\s*$")
 
+# Benches instantiate the loaded top level as xdut, whose leaves sit in xcore
+TOP = "xdut.xcore."
+
 
 class ProbeError(Exception):
     """A netlist does not hold the devices that a probe needs."""
@@ -65,7 +68,7 @@ def read_mos(text, cell):
 
 
 def vector(path, device, quantity):
-    """ngspice name of a device quantity, path like xdut.xbank."""
+    """ngspice name of a device quantity, path like xdut.xcore.xbank."""
     return f"@m.{path}{device.name.lower()}.m{device.model.lower()}[{quantity}]"
 
 
@@ -106,8 +109,8 @@ def start_currents(netlist_text):
     selfbias = one_device(read_mos(netlist_text, "leeward_selfbias"), "kick", "vbp",
                           "selfbias start-up")
     bank = one_device(read_mos(netlist_text, "leeward_bank"), "st", "vcp", "bank start-up")
-    return {"start_selfbias": vector("xdut.xselfbias.", selfbias, "id"),
-            "start_bank": vector("xdut.xbank.", bank, "id")}
+    return {"start_selfbias": vector(TOP + "xselfbias.", selfbias, "id"),
+            "start_bank": vector(TOP + "xbank.", bank, "id")}
 
 
 def subcircuit_ports(text, cell):
@@ -161,7 +164,7 @@ def ramp_vectors(netlist_text):
     found = {}
     for pin in ("src0", "snk0"):
         if any(pin in device.ends() for device in bank):
-            found[pin] = steering_caps(bank, pin, pin[:3], "xdut.xbank.", f"{pin} steering")
+            found[pin] = steering_caps(bank, pin, pin[:3], TOP + "xbank.", f"{pin} steering")
             continue
 
         # schematic: the switches sit in a steering cell
@@ -175,7 +178,7 @@ def ramp_vectors(netlist_text):
             raise ProbeError(f"{pin} steering: {name} has {len(nodes)} nodes for {len(ports)} ports")
         port = ports[nodes.index(pin)]
         found[pin] = steering_caps(read_mos(netlist_text, cell), port, pin[:3],
-                                   f"xdut.xbank.{name.lower()}.", f"{pin} steering")
+                                   f"{TOP}xbank.{name.lower()}.", f"{pin} steering")
     return {"src_pass": found["src0"][0], "src_dump": found["src0"][1],
             "snk_pass": found["snk0"][0], "snk_dump": found["snk0"][1]}
 
@@ -193,7 +196,7 @@ def fill(text, netlist):
             continue
         kind = match.group(1)
         if kind == "margins":
-            out += margin_lines(read_mos(netlist_text, "leeward_bank"), "xdut.xbank.")
+            out += margin_lines(read_mos(netlist_text, "leeward_bank"), TOP + "xbank.")
         elif kind in ("ramp_save", "ramp_read"):
             ramps = ramps or ramp_vectors(netlist_text)
             if kind == "ramp_save":

@@ -52,14 +52,14 @@ def test_read_mos_missing_cell():
 
 @pytest.mark.parametrize("extracted", [False, True])
 def test_margins_cover_every_unit(extracted):
-    lines = margin_lines(read_mos(bank_netlist(extracted), "leeward_bank"), "xdut.xbank.")
+    lines = margin_lines(read_mos(bank_netlist(extracted), "leeward_bank"), "xdut.xcore.xbank.")
     names = lines[-1].split()[2:]
     units = {name.split("_f")[0] for name in names}
     assert units == ({f"mp{index}" for index in range(6)} | {f"mpc{index}" for index in range(6)}
                      | {f"mn{index}" for index in range(5)} | {f"mnc{index}" for index in range(5)})
     assert len(names) == (34 if extracted else 22)
-    probe = "@m.xdut.xbank.x1.msky130_fd_pr__pfet_01v8_lvt[vdsat]" if extracted \
-        else "@m.xdut.xbank.xmpc0.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
+    probe = "@m.xdut.xcore.xbank.x1.msky130_fd_pr__pfet_01v8_lvt[vdsat]" if extracted \
+        else "@m.xdut.xcore.xbank.xmpc0.msky130_fd_pr__pfet_01v8_lvt[vdsat]"
     assert any(probe in line for line in lines)
 
 
@@ -67,14 +67,14 @@ def test_margins_need_every_unit():
     text = bank_netlist().replace("XMN3 n3 vgn vss vss", "XMN3 nx vgn vss vss")
     text = text.replace("XMNC3 snk2 vcn n3", "XMNC3 snk2 vcn nx")
     with pytest.raises(ProbeError, match="n3"):
-        margin_lines(read_mos(text, "leeward_bank"), "xdut.xbank.")
+        margin_lines(read_mos(text, "leeward_bank"), "xdut.xcore.xbank.")
 
 
 def test_start_currents_found_by_nets():
     currents = start_currents(bank_netlist())
-    assert currents["start_bank"] == "@m.xdut.xbank.xmsu.msky130_fd_pr__nfet_01v8[id]"
+    assert currents["start_bank"] == "@m.xdut.xcore.xbank.xmsu.msky130_fd_pr__nfet_01v8[id]"
     assert currents["start_selfbias"] == \
-        "@m.xdut.xselfbias.xmnstart.msky130_fd_pr__nfet_01v8_lvt[id]"
+        "@m.xdut.xcore.xselfbias.xmnstart.msky130_fd_pr__nfet_01v8_lvt[id]"
 
 
 def test_start_device_must_be_single():
@@ -89,8 +89,8 @@ def test_fill_replaces_markers(tmp_path):
     deck = "* title\nop\n* probes: start_save\ntran 1n 1u\n* probes: start_read\n.end\n"
     text = fill(deck, netlist)
     assert "probes:" not in text
-    assert "save @m.xdut.xselfbias.xmnstart" in text
-    assert "let start_bank = @m.xdut.xbank.xmsu" in text
+    assert "save @m.xdut.xcore.xselfbias.xmnstart" in text
+    assert "let start_bank = @m.xdut.xcore.xbank.xmsu" in text
 
 
 def test_fill_unknown_kind(tmp_path):
@@ -136,18 +136,18 @@ def steering_netlist(flat):
 
 def test_ramp_vectors_inside_steering_cells():
     ramps = ramp_vectors(steering_netlist(flat=False))
-    assert ramps["src_pass"] == "@m.xdut.xbank.xss0.xmcp.msky130_fd_pr__nfet_01v8[vgs]"
-    assert ramps["src_dump"] == "@m.xdut.xbank.xss0.xmcd.msky130_fd_pr__nfet_01v8[vgs]"
-    assert ramps["snk_pass"] == "@m.xdut.xbank.xsk0.xmcp.msky130_fd_pr__nfet_01v8[vgs]"
-    assert ramps["snk_dump"] == "@m.xdut.xbank.xsk0.xmcd.msky130_fd_pr__nfet_01v8[vgs]"
+    assert ramps["src_pass"] == "@m.xdut.xcore.xbank.xss0.xmcp.msky130_fd_pr__nfet_01v8[vgs]"
+    assert ramps["src_dump"] == "@m.xdut.xcore.xbank.xss0.xmcd.msky130_fd_pr__nfet_01v8[vgs]"
+    assert ramps["snk_pass"] == "@m.xdut.xcore.xbank.xsk0.xmcp.msky130_fd_pr__nfet_01v8[vgs]"
+    assert ramps["snk_dump"] == "@m.xdut.xcore.xbank.xsk0.xmcd.msky130_fd_pr__nfet_01v8[vgs]"
 
 
 def test_ramp_vectors_on_extracted_bank():
     ramps = ramp_vectors(steering_netlist(flat=True))
-    assert ramps == {"src_pass": "@m.xdut.xbank.x10.msky130_fd_pr__nfet_01v8[vgs]",
-                     "src_dump": "@m.xdut.xbank.x14.msky130_fd_pr__nfet_01v8[vgs]",
-                     "snk_pass": "@m.xdut.xbank.x20.msky130_fd_pr__nfet_01v8[vgs]",
-                     "snk_dump": "@m.xdut.xbank.x23.msky130_fd_pr__nfet_01v8[vgs]"}
+    assert ramps == {"src_pass": "@m.xdut.xcore.xbank.x10.msky130_fd_pr__nfet_01v8[vgs]",
+                     "src_dump": "@m.xdut.xcore.xbank.x14.msky130_fd_pr__nfet_01v8[vgs]",
+                     "snk_pass": "@m.xdut.xcore.xbank.x20.msky130_fd_pr__nfet_01v8[vgs]",
+                     "snk_dump": "@m.xdut.xcore.xbank.x23.msky130_fd_pr__nfet_01v8[vgs]"}
 
 
 def test_ramp_vectors_need_a_ramp_capacitor():

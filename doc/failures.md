@@ -150,3 +150,35 @@ An earlier selfbias, with its start-up device removed, still started on a VDD ra
 
 ### Spurious current after pd edges
 The block testbench showed about 0.1 uA decaying over tens of microseconds after each pd edge, which made the block look unsettled. It is the same trapezoidal artefact as above and disappears with `method=gear`.
+
+## Drawn leaves and top level
+
+### Divider's short units under Magic's minimum resistor body
+A trial array of 27 short units (res_high_po, W = 0.69 um, L = 0.5 um) gave 27 errors of "xhrpoly resistor width < 0.35 (P+ poly.1a)" in Magic's full rules, while KLayout's deck was clean. Magic draws the body 0.16 um shorter than the extracted length, so L = 0.5 um leaves a 0.34 um body. The units are now L = 0.51 um (about 766 Ohm each at tt, 27 C), and `xschem/divider_string.py` types them out so.
+
+### Divider's lower leg too tall for its array
+Four units of 127.7 um would have made the divider about 21 um by 151 um. The lower leg is now eight units of 63.64 um, which match the 67 um columns of 13 short units, with each length solved at tt so that the ratio is 0.499995 on the extracted divider (`signoff run signoff/leeward_divider.toml`). The lower leg carries slightly more contact head, which weakens the temperature slope of the ratio by about 2 % (0.0129 %/K against 0.0131 %/K).
+
+### Metal spacing at the divider's top dummy row
+The first build of the divider gave 2 errors of met1.3b in Magic: the vhalf via stub was 0.19 um from the dummy row's vss metal, and metal over 3 um wide needs 0.28 um. The dummy row was moved up 0.15 um.
+
+### Ladder pins short of the outline
+The first ladder passed sign-off with `rtop` and the trim lines ending 0.125 um inside the outline, because the ring's tap implant sets the outline 0.125 um beyond the diffusion. The top level could not have joined them at the edge. The pins now run out to the implant's edge.
+
+### OTA bench with too small a pass device
+The first OTA bench drove a pass device of W = 8 um in 4 fingers, L = 6 um. At ss_cold the small device needed about 1.5 V of gate drive, so the OTA's output sat at 0.1 V with M5 out of saturation, and the gain read 49.1 dB against the 60 dB row (`signoff sim signoff/leeward_ota.toml ota_gain --corner ss_cold --schematic`). The bench now uses the bank's reference unit (W = 64 um in 8 fingers, L = 6 um), and the OTA reads 70.8 dB at ss_cold with its output at 0.34 V (extracted).
+
+### Dummy gate ties at the OTA's load pair
+The first OTA build gave 8 errors of met1.2 at the four dummies of the NMOS load cross, where the two rectangles tying each dummy's gate to its strip left notches under 0.14 um. Each tie is now one filled rectangle.
+
+### Miller capacitor edges over the devices
+The kit forbids a well, diffusion, poly, li or m1 edge under a capm edge (capm.10), and neither Magic's rules nor KLayout's deck checks it. The Miller capacitor is therefore drawn as 3 by 2 units of 30 um by 27 um (9.850 pF against 9.853 pF in the schematic), and each device group of the OTA lies wholly under one unit, joined to the others on m2. The extraction adds about 448 fF between out and the nulling node, and the gain at 100 kHz fell from 5.03 (schematic) to 4.78 at tt (extracted), against the limit of 4.
+
+### Top-level vias under Magic's own minimum sizes
+The first top level gave 469 errors in Magic's own check, of two kinds: met3.6, because every via stack landed on a 0.38 um m3 pad of 0.144 um2 against 0.24 um2, and via4.1, because the shared via4 was painted as its 0.8 um cut, where Magic's via4 is the 1.18 um enclosed contact. The m3 landings are now 0.5 um squares, and `via4` paints a 1.18 um contact under 1.6 um pads of m4 and m5.
+
+### Enable line beside rtop in the left channel
+The first extraction of the top-level wiring (`make loads`) put 3.2 fF between `en_src3` and `rtop`, because the enable's line ran 1.8 um beside the rtop riser for about 70 um. A 1.8 V edge on the pin would have put about 6 fC on `rtop`, a step of some 30 mV on the loop's feedback node. The riser now has a vss track on each side, and the largest coupling from any enable onto `rtop` is 0.09 fF.
+
+### Output shields that the bank does not tie to vss
+With a vss label on every output shield that the top level carries to the left edge, LVS of the top cell reported vss open at two of them (below `src0` and above `src3`), whose tracks in the bank are not tied to vss (`signoff run signoff/leeward_top.toml --only lvs`). Every shield is now tied to the vss ring at the left edge.
