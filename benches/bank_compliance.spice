@@ -30,10 +30,13 @@ vsnk0 snk0 snkbus 0
 vsnk1 snk1 snkbus 0
 vsnk2 snk2 snkbus 0
 vsnk3 snk3 snkbus 0
-vsrcfrac srcfrac 0 {srcmid}
-vsnkfrac snkfrac 0 {snkmid}
+vsrcfrac srcfrac 0 dc {srcmid} pwl(0 0 20m 1)
+vsnkfrac snkfrac 0 dc {snkmid} pwl(0 {snkmid} 20m {snkmid})
 bsrcbus srcbus 0 v = ({vdd}-0.45)*v(srcfrac)
 bsnkbus snkbus 0 v = 0.45 + ({vdd}-0.45)*v(snkfrac)
+
+* gear integration, with currents held to 10 pA and voltages to 10 uV
+.options method=gear abstol=1e-11 vntol=1e-5
 
 .control
 set num_threads=1
@@ -48,9 +51,15 @@ set mid4 = "$&i(vsnk0)"
 set mid5 = "$&i(vsnk1)"
 set mid6 = "$&i(vsnk2)"
 set mid7 = "$&i(vsnk3)"
+set srcmid = "$&v(srcfrac)"
+
+* Sweep each side by a ramp over 20 ms, slow enough to stand for a dc
+* sweep, because a dc sweep falls back to a full operating point at
+* nearly every point
 
 * sources over their range
-dc vsrcfrac 0 1 0.01
+alter vsrcfrac dc = 0
+tran 50u 20m 0 50u
 let dev0 = vecmax(abs(i(vsrc0) - ($mid0)))/abs($mid0)*100
 set dev0 = "$&dev0"
 let dev1 = vecmax(abs(i(vsrc1) - ($mid1)))/abs($mid1)*100
@@ -61,7 +70,11 @@ let dev3 = vecmax(abs(i(vsrc3) - ($mid3)))/abs($mid3)*100
 set dev3 = "$&dev3"
 
 * sinks over their range
-dc vsnkfrac 0 1 0.01
+alter @vsrcfrac[pwl] = [ 0 $srcmid 20m $srcmid ]
+alter vsrcfrac dc = $srcmid
+alter @vsnkfrac[pwl] = [ 0 0 20m 1 ]
+alter vsnkfrac dc = 0
+tran 50u 20m 0 50u
 let dev4 = vecmax(abs(i(vsnk0) - ($mid4)))/abs($mid4)*100
 set dev4 = "$&dev4"
 let dev5 = vecmax(abs(i(vsnk1) - ($mid5)))/abs($mid5)*100

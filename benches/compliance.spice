@@ -42,11 +42,14 @@ vsnk0 snkbus snk0 0
 vsnk1 snkbus snk1 0
 vsnk2 snkbus snk2 0
 vsnk3 snkbus snk3 0
-* pin voltage as a fraction of vdd
-vsrcfrac srcfrac 0 0.5
-vsnkfrac snkfrac 0 0.5
+* pin voltage as a fraction of vdd, ramped in turn by the sweeps below
+vsrcfrac srcfrac 0 dc 0.5 pwl(0 0 20m 1)
+vsnkfrac snkfrac 0 dc 0.5 pwl(0 0.5 20m 0.5)
 bsrcbus srcbus 0 v = {vdd}*v(srcfrac)
 bsnkbus snkbus 0 v = {vdd}*v(snkfrac)
+
+* gear integration, with currents held to 10 pA and voltages to 10 uV
+.options method=gear abstol=1e-11 vntol=1e-5
 
 .control
 set num_threads=1
@@ -57,8 +60,14 @@ set wr_vecnames
 op
 * probes: margins
 
+* Sweep each side by a ramp over 20 ms, slow enough to stand for a dc
+* sweep: the currents lag their dc values by under 0.001 %. A dc sweep of
+* the whole extracted block takes many times longer, because ngspice falls
+* back to a full operating point at nearly every point.
+alter vsrcfrac dc = 0
+
 * sources from 0 to vdd
-dc vsrcfrac 0 1 0.01
+tran 50u 20m 0 50u
 let v = v(srcbus)
 let src0 = i(vsrc0)
 let src1 = i(vsrc1)
@@ -67,7 +76,11 @@ let src3 = i(vsrc3)
 wrdata compliance_src.dat v src0 src1 src2 src3
 
 * sinks from 0 to vdd
-dc vsnkfrac 0 1 0.01
+alter @vsrcfrac[pwl] = [ 0 0.5 20m 0.5 ]
+alter vsrcfrac dc = 0.5
+alter @vsnkfrac[pwl] = [ 0 0 20m 1 ]
+alter vsnkfrac dc = 0
+tran 50u 20m 0 50u
 let v = v(snkbus)
 let snk0 = i(vsnk0)
 let snk1 = i(vsnk1)

@@ -59,9 +59,11 @@ xload7 load7 load7 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 
 * gear integration, trapezoidal rings on the diode-load currents
 .options method=gear
 
-* Hold currents to 10 pA. At the default 1 pA the time step of the whole
-* extracted block can collapse to under 0.1 ns while gp slews after pd falls.
-.options abstol=1e-11
+* Hold currents to 10 pA and voltages to 10 uV. At the defaults the time
+* step of the whole extracted block can collapse to under 0.1 ns while rtop
+* is still at 0 V and gp slews, because nodes between devices that are
+* both off then carry only numerical noise.
+.options abstol=1e-11 vntol=1e-5
 
 .control
 set num_threads=1

@@ -270,21 +270,29 @@ schematic netlists unless the row says otherwise.
      - LVS of the whole drawn block would fail on the estimated wire loads,
        which the top level carries as ideal capacitors.
      - high
-     - Open until the top level is drawn. The loads will move into an
-       include file that every bench reads, so that the netlist compared
-       by LVS holds none.
-     - Not built yet. The top level is not drawn.
+     - The loads moved into ``spice/leeward_loads.spice``, which
+       ``leeward/loads.py`` writes from Magic's extraction of the top
+       level's own wiring (``make loads``). Every bench instantiates
+       ``leeward_bias_loaded`` from it, the stability deck instantiates the
+       loads subcircuit, and ``spice/leeward_bias.spice`` holds only the
+       leaves.
+     - LVS of ``signoff/leeward_top.toml`` (516 devices and 25 ports
+       match), and its ``rebuilt`` check of the committed loads against a
+       fresh build.
    * - 25
      - No bench judges the top-level output routes. 13 fF from a source
        route to VDD would use up the rest of the ripple row below 10 MHz,
        and 1 fF between two outputs is 6 % of the current at a 0.6 V/ns
        edge.
      - medium
-     - Open until the top level is drawn. The outputs will leave as inside
-       the bank, with vss shields between them and no VDD metal beside a
-       source route, and the ripple and isolation rows will run on the
-       whole block extracted.
-     - Not built yet. The top level is not drawn.
+     - The outputs leave the bank straight to the left edge on m2 between
+       vss shields that are tied to the vss ring, with no VDD metal beside
+       them (0.012 fF from each source route to VDD in the extraction of the
+       top level's wiring). Where the rtop and enable lines cross them, the
+       outputs run on m1 under a vss strip.
+     - ``ripple_band``, ``isolation_peak`` and ``isolation_1us`` of
+       ``signoff/leeward_top.toml``, on the whole block extracted flat at
+       tt, ss_cold and ff_hot.
    * - 26
      - A stage that powers down rails its output, and the other outputs move
        for microseconds: with src0 pulled to VDD and snk0 to ground through

@@ -12,7 +12,7 @@ from pathlib import Path
 from leeward.spice import CROSSINGS, PROJECT_ROOT
 
 BENCHES = ["accuracy", "psrr", "ripple_ac", "compliance", "stability", "startup", "wakeup",
-           "isolation", "power", "droop"]
+           "isolation", "power", "droop", "enables"]
 SETTLING_ONLY = {"ss_hot_high_rc": ["startup", "wakeup", "droop"]}
 
 # The accuracy row is bound at 27 C only, so its crossings keep process and supply.
@@ -88,8 +88,8 @@ def main(argv=None):
         "# Crossing runs",
         "",
         f"Written by `make crossings` (leeward/crossings.py) on {stamp}. Every run is"
-        " `python3 -m leeward.bench BENCH --corner CROSSING --extracted`: the bank is the"
-        " extracted netlist, the other leaves are schematics. Accuracy runs at 27 C, where"
+        " `python3 -m leeward.bench BENCH --corner CROSSING --extracted`: every leaf is its"
+        " extracted netlist, joined by the top level's wire loads. Accuracy runs at 27 C, where"
         " its row is bound. Rows bound at tt only, stretch rows and mismatch rows are not"
         " judged here.",
         "",

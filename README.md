@@ -107,17 +107,19 @@ You need ngspice, OpenVAF, xschem, Magic, netgen and KLayout, the SKY130 kit und
 |---|---|
 | `make` | builds the netlists and compiles the Verilog-A model to `build/leeward_bias.osdi` |
 | `make sim` | builds the netlists and prints the eight output currents at tt after trim |
-| `make layout` | runs `layout/leeward_bank.tcl` in Magic and writes `build/layout/leeward_bank.gds` |
+| `make layout` | runs each script in `layout/` in Magic and writes the GDS of every leaf and of the top cell, the top cell's LEF abstract and the wire loads in `build/layout/` |
+| `make loads` | copies the wire loads that `make layout` extracted from the top level's own wiring into `spice/leeward_loads.spice` |
+| `make extract` | writes the extracted netlist of every drawn leaf to `build/extracted/`, for runs by hand |
 | `make test` | runs pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `python3 -m leeward.model --extracted --corner tt` | fits the model from block simulations at one corner, prints its parameters, and compares it with the transistors over the 32 codes and 13 enable patterns |
-| `make plots` | runs the datasheet's benches on the extracted bank and the model's temperature record, and draws the plots in `doc/` |
-| `make crossings` | runs each row's bench once at the crossings of the ranges on the extracted bank, outside CI, and writes `doc/crossings.md` |
+| `make plots` | runs the datasheet's benches on the extracted leaves and the model's temperature record, and draws the plots in `doc/` |
+| `make crossings` | runs each row's bench once at the crossings of the ranges on the extracted leaves, outside CI, and writes `doc/crossings.md` |
 
 `.ci/run` installs the system packages that are missing, makes a virtual environment in `build/venv` with numpy and pytest (a distribution's own `python3` refuses pip installs), puts it first on PATH, builds everything from source and runs `make test`.
 
 ## Trim
 
-The trim procedure runs the 32 codes at 27 C and 1.8 V on the corner's process in one ngspice run (`benches/trim_sweep.spice`), and picks the code whose worst output lies nearest 10 uA. Each command bench runs it first and then its own deck at the chosen code. To run a bench by hand, use `python3 -m leeward.bench NAME --corner tt`, give `--code N` to skip the trim, or `--extracted` to use the extracted bank in `build/extracted/` (written by `signoff extract signoff/leeward_bank.toml`).
+The trim procedure runs the 32 codes at 27 C and 1.8 V on the corner's process in one ngspice run (`benches/trim_sweep.spice`), and picks the code whose worst output lies nearest 10 uA. Each command bench runs it first and then its own deck at the chosen code. To run a bench by hand, use `python3 -m leeward.bench NAME --corner tt`, give `--code N` to skip the trim, or `--extracted` to use the extracted leaves in `build/extracted/` (written by `make extract`).
 
 R(code) = R_fixed + (31 − code)·R_unit, with R_fixed 52 units and R_unit one res_high_po device (w = 1.41 um, l = 2.8 um, about 0.92 kOhm with its heads). Code 0 gives about 7.8 uA and code 31 about 12.4 uA at tt, so a reference resistor 20 % off in either direction can still be trimmed.
 
@@ -126,13 +128,13 @@ R(code) = R_fixed + (31 − code)·R_unit, with R_fixed 52 units and R_unit one 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics and symbols, drawn by hand, except the resistor strings of `leeward_rref` and `leeward_divider`, which `xschem/rref_string.py` and `xschem/divider_string.py` type out |
-| `spice/` | the top level `leeward_bias`, hand-written |
-| `layout/` | the Magic script of the drawn bank and the script that plots it |
-| `benches/` | ngspice testbenches, one for each row, and block testbenches in `benches/blocks/` |
+| `spice/` | the top level `leeward_bias`, hand-written, and its wire loads `leeward_loads.spice`, which `leeward/loads.py` writes from the layout |
+| `layout/` | one Magic script for each leaf and one for the top cell, the drawing procedures that they share (`common.tcl`), and the script that plots a layout |
+| `benches/` | ngspice testbenches, one for each row, the benches of each leaf alone, and block testbenches in `benches/blocks/` |
 | `model/` | the Verilog-A model `leeward_bias.va` |
-| `leeward/` | trim procedure, bench runner, model fit and bench, probes, measurements, area estimate, plots and the crossing runs |
-| `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `leeward/` | trim procedure, bench runner, model fit and bench, probes, measurements, wire loads, plots and the crossing runs |
+| `signoff/` | sign-off configurations (the whole block's rows, one for each drawn leaf, one for the top cell), the locked limits and `pending` |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet and its plots, design review, design failures and crossing runs |
 
-Edit a leaf in xschem and run `make netlist`. To change a resistor string, edit its script and run `make schematics`.
+Edit a leaf in xschem and run `make netlist`. To change a resistor string, edit its script and run `make schematics`. After a change of the top level's layout, run `make loads` and commit the new `spice/leeward_loads.spice`; `signoff run signoff/leeward_top.toml` fails while the committed loads differ from the layout's.

@@ -22,7 +22,7 @@ Leeward-Bias gives the analog domain of a SKY130 microcontroller eight trimmed b
  pd powers down every block but the divider
 ```
 
-In regulation `rtop` equals `vhalf`, so the reference branch carries 0.6 V over R(code), and every output is a 1:1 copy of that branch. The output bank (`leeward_bank`), with the steering cells of the output enables, is drawn in Magic. The divider, self-biased reference, OTA and trim ladder are schematics that are not drawn yet, and their area below is an estimate.
+In regulation `rtop` equals `vhalf`, so the reference branch carries 0.6 V over R(code), and every output is a 1:1 copy of that branch. Every leaf is drawn in Magic, and the top cell `leeward_bias` places them and wires them into one macro with a LEF abstract (see Integration).
 
 ## Ports
 
@@ -30,7 +30,7 @@ In regulation `rtop` equals `vhalf`, so the reference branch carries 0.6 V over 
 |---|---|---|---|
 | vdd | supply | 1.62 to 1.98 V | analog supply |
 | vss | supply | 0 V | ground |
-| vref | input | 1.2 V | reference, loaded by the divider with about 238 kOhm (5 uA) |
+| vref | input | 1.2 V | reference, loaded by the divider with about 239 kOhm (5 uA) |
 | trim0..trim4 | input | 0 or vdd | trim code, trim0 is the LSB, code 0 gives the lowest current, static |
 | pd | input | 0 or vdd | power-down, active high, every output current off |
 | en_src0..en_src3, en_snk0..en_snk3 | input | 0 or vdd | output enable, active high, one for each output |
@@ -116,7 +116,7 @@ Matching is taken before trim, because the trim is common to all eight outputs a
 
 ## Drift over temperature
 
-After the 27 C trim the output current falls with temperature by about 0.025 % per kelvin. The ladder unit (W = 1.41 um, L = 2.8 um) rises by about 0.038 % per kelvin, and the divider offsets a third of it. Its upper leg is made of short units (W = 0.69 um, L = 0.5 um) that rise by 0.023 % per kelvin and its lower leg of long units that rise by 0.049 % per kelvin, so `vhalf` rises by about 0.013 % per kelvin. The units differ because the kit's combined model library, which every bench loads, gives the res_high_po contact head no temperature coefficient, so the shorter a unit, the smaller its coefficient (operating points of each unit at tt, `benches/blocks/res_units.spice`). Note that the kit's other ngspice library (`libs.tech/ngspice/sky130.lib.spice`) models the head with tc1 = −4.3e-4 and tc2 = 12e-6 per kelvin. With it the divider and ladder alone move the current by −3.1 % at −40 C and −2.2 % at 85 C against 27 C (operating point at tt, code 18), so the drift figures below hold only for the combined library. The plot shows the worst output from −40 to 85 C at 1.8 V on each process corner, from the `drift` bench on the transistors with the extracted bank, and from the model at the code that it picks itself (`make plots`, 2026-12-26).
+After the 27 C trim the output current falls with temperature by about 0.025 % per kelvin. The ladder unit (W = 1.41 um, L = 2.8 um) rises by about 0.038 % per kelvin, and the divider offsets a third of it. Its upper leg is made of 156 short units (W = 0.69 um, L = 0.51 um) that rise by about 0.023 % per kelvin and its lower leg of eight long units (W = 1.41 um, L = 63.64 um) that rise by about 0.049 % per kelvin, so `vhalf` rises by about 0.013 % per kelvin (0.0129 %/K on the extracted divider at tt). The units differ because the kit's combined model library, which every bench loads, gives the res_high_po contact head no temperature coefficient, so the shorter a unit, the smaller its coefficient (operating points of each unit at tt, `benches/blocks/res_units.spice`). Note that the kit's other ngspice library (`libs.tech/ngspice/sky130.lib.spice`) models the head with tc1 = −4.3e-4 and tc2 = 12e-6 per kelvin. With it the divider and ladder alone move the current by −3.1 % at −40 C and −2.2 % at 85 C against 27 C (operating point at tt, code 18), so the drift figures below hold only for the combined library. The plot shows the worst output from −40 to 85 C at 1.8 V on each process corner, from the `drift` bench on the transistors with the extracted bank, and from the model at the code that it picks itself (`make plots`, 2026-12-26).
 
 ![Drift over temperature](drift.png)
 
@@ -225,15 +225,38 @@ The model bench fits the parameters from block simulations at the corner: the di
 
 ## Area
 
-| Part | Area | Source |
-|---|---|---|
-| Output bank `leeward_bank`, drawn | 375.2 um × 148.8 um = 55 829 um2 | layout (`leeward_bank.area_um2`) |
-| Divider, self-biased reference, OTA and trim ladder | about 17 300 um2 | estimate |
-| OTA compensation capacitor (MIM, 70 um × 70 um) | 4 900 um2, can be placed over the blocks above | estimate |
-| Whole block | about 73 100 um2 | estimate |
+| Part | Width × height | Area | Source |
+|---|---|---|---|
+| Whole block `leeward_bias` | 401.98 um × 263.81 um | AREA_TOP um2 | layout (`leeward_bias.area_um2`) |
+| Output bank `leeward_bank` | 375.18 um × 148.81 um | AREA_BANK um2 | layout (`leeward_bank.area_um2`) |
+| OTA `leeward_ota` | 101.0 um × 63.0 um | AREA_OTA um2 | layout (`leeward_ota.area_um2`) |
+| Self-biased reference `leeward_selfbias` | 75.2 um × 33.3 um | AREA_SB um2 | layout (`leeward_selfbias.area_um2`) |
+| Trim ladder `leeward_rref` | 53.1 um × 41.9 um | AREA_RREF um2 | layout (`leeward_rref.area_um2`) |
+| Divider `leeward_divider` | 35.7 um × 83.9 um | AREA_DIV um2 | layout (`leeward_divider.area_um2`) |
 
-The undrawn blocks are estimated from their device footprints (gate with its source and drain strips, resistor body with its heads and spacing) multiplied by the ratio of the drawn bank's layout area to its own device footprints, which counts wells, guard rings, dummies and wiring (`python3 -m leeward.area --drawn-area 55829`). The divider and the trim ladder make up most of it.
+The leaves sit in a row under the bank, whose width sets the block's, and the divider's height sets the row's. The OTA's Miller capacitor (3 by 2 MIM units of 30 um by 27 um) lies over the OTA's own devices. The figures come from the `signoff run` of each configuration named in the results table.
+
+![Layout of the whole block](leeward_bias_layout.png)
+
+## Integration
+
+Leeward-Bias is delivered as one drawn macro, `leeward_bias`. `make layout` writes its GDS (`build/layout/leeward_bias.gds`) and its LEF abstract (`build/layout/leeward_bias.lef`, CLASS BLOCK, origin at the lower left corner). The LEF gives every pin on its own metal with its direction, marks `vdd` USE POWER and `vss` USE GROUND, and covers the rest of met1 to met5 with obstructions, so route nothing over the block. The outputs leave on the left edge and every digital pin on the bottom edge.
+
+| Port | Edge | Layer | Position from the lower left corner | Pin width |
+|---|---|---|---|---|
+| snk3, snk2, snk1, snk0 | left | met2 | y = 124.03, 140.84, 157.66, 174.47 um | 0.16 um |
+| src0, src1, src2, src3 | left | met2 | y = 193.70, 211.94, 230.17, 248.41 um | 0.16 um |
+| en_snk3, en_snk2, en_snk1, en_snk0, en_src0, en_src1, en_src2, en_src3 | bottom | met3 | x = 9.5 to 15.1 um in that order, 0.8 um apart | 0.3 um |
+| trim0 to trim4 | bottom | met3 | x = 67.66 to 70.86 um, 0.8 um apart | 0.3 um |
+| vref | bottom | met3 | x = 81.23 um | 0.3 um |
+| pd | bottom | met3 | x = 297.28 um | 0.3 um |
+| vdd | all four | met5 | outer ring, 3 um wide | |
+| vss | all four | met4 | inner ring, 3 um wide, 1 um inside the vdd ring | |
+
+Connect vdd to the met5 ring and vss to the met4 ring from your power grid on any side. Inside, the rings feed the bank through a met5 strap and via stacks on its supply spines, the OTA and the self-biased reference through met5 straps under them, and every leaf's vss rail through a met4 plate that also covers the routes between the leaves. The block draws about 70 uA on top of the sourced currents, so any strap width will do.
+
+Each output pin leaves between two vss shield tracks, 0.5 um above and below it. Continue the shields along your route, and keep vdd metal and fast digital wires away from the source routes: 13 fF from a source route to vdd uses up the rest of the ripple row below 10 MHz, and 1 fF from an output to a wire that moves 0.6 V in 1 ns puts 6 % of the current on it while the edge lasts. Drive the digital pins from logic on vdd, and vref from the 1.2 V reference through at most 100 Ohm. Inside the block each enable line crosses the outputs below its own over a vss strip, so an enable edge moves the other outputs by at most the figure in the results table. The fourteen digital pins drive only gates and have no antenna diodes yet (open in `signoff/pending`), so give each one a diode or a jump to a higher metal near the block in your routing.
 
 ## Open items
 
-Every row of the specification and every project row is met, as the results table shows. The layout of the divider, self-biased reference, OTA and trim ladder, and the drawn top level with its LEF abstract are not built yet, and they are listed in `signoff/pending`. The enables bench is not part of `make crossings` yet.
+Every row of the specification and every project row is met, as the results table shows. Antenna diodes on the digital pins with an antenna check of the drawn cells, behavioural views for the microcontroller's digital flow, and the noise of the output currents are not built yet, and they are listed in `signoff/pending`.

@@ -182,3 +182,12 @@ The first extraction of the top-level wiring (`make loads`) put 3.2 fF between `
 
 ### Output shields that the bank does not tie to vss
 With a vss label on every output shield that the top level carries to the left edge, LVS of the top cell reported vss open at two of them (below `src0` and above `src3`), whose tracks in the bank are not tied to vss (`signoff run signoff/leeward_top.toml --only lvs`). Every shield is now tied to the vss ring at the left edge.
+
+### Wake-up transient stalled with the selfbias extracted
+With every leaf extracted the `wakeup` bench at tt took 14.6 minutes instead of about one, because the time step fell to under 0.1 ns from about 2 us after pd fell, while the OTA slewed `gp` (`python3 -m leeward.bench wakeup --corner tt --extracted --code 18`). Runs with one leaf extracted at a time showed that only the selfbias's extraction did it, and only together with its wiring capacitance. The nodes of the droop detector and of the pd inverters sat at their rails with numerical noise of microvolts that the default current tolerance of 1 pA chased. Every transient bench now sets `abstol=1e-11`, which brought the same run to 68 s with the same figures, and 10 pA is far under every current that the rows judge.
+
+### Enable lines coupled onto the outputs across the left channel
+With the top level's wiring in the loads, the `enables` bench read 0.72 % at tt on the toggle peak, against 0.078 % with the bank alone (`python3 -m leeward.bench enables --corner tt --extracted`). Each enable ran 1.2 um above an output from the bank's edge to its line in the left channel, and each line crossed the outputs below it on m3, about 0.03 fF in all for each pair, which a 1 ns edge of 1.8 V turns into 50 nA. Dropping the outputs to m1 under a vss strip on m2 where the lines cross gave 0.48 % at tt and 0.53 % at ff_hot. Stepping each enable 5 um up from its output at the bank's edge, and carrying the output shields to the bank's pins, left about 0.012 fF for each pair and gave 0.28 % at tt, 0.31 % at ff_hot and 0.20 % at ss_cold (same bench, each corner).
+
+### Probes lost with the loaded top level
+Once every bench instantiated `leeward_bias_loaded`, whose leaves sit one level down in `xcore`, the start-up device probes of the `startup` and `wakeup` benches named devices that no longer existed, and ngspice stopped on them (first `signoff run` with every leaf drawn). The probes now take their path from one constant in `leeward/probes.py`.
