@@ -184,7 +184,10 @@ The first extraction of the top-level wiring (`make loads`) put 3.2 fF between `
 With a vss label on every output shield that the top level carries to the left edge, LVS of the top cell reported vss open at two of them (below `src0` and above `src3`), whose tracks in the bank are not tied to vss (`signoff run signoff/leeward_top.toml --only lvs`). Every shield is now tied to the vss ring at the left edge.
 
 ### Wake-up transient stalled with the selfbias extracted
-With every leaf extracted the `wakeup` bench at tt took 14.6 minutes instead of about one, because the time step fell to under 0.1 ns from about 2 us after pd fell, while the OTA slewed `gp` (`python3 -m leeward.bench wakeup --corner tt --extracted --code 18`). Runs with one leaf extracted at a time showed that only the selfbias's extraction did it, and only together with its wiring capacitance. The nodes of the droop detector and of the pd inverters sat at their rails with numerical noise of microvolts that the default current tolerance of 1 pA chased. Every transient bench now sets `abstol=1e-11`, which brought the same run to 68 s with the same figures, and 10 pA is far under every current that the rows judge.
+With every leaf extracted the `wakeup` bench at tt took 14.6 minutes instead of about one, because the time step fell to under 0.1 ns from about 2 us after pd fell, while `rtop` was still at 0 V and the OTA slewed `gp` (`python3 -m leeward.bench wakeup --corner tt --extracted --code 18`). Runs with one leaf extracted at a time showed that only the selfbias's extraction did it, and only together with its wiring capacitance. Nodes between devices that are both off at that moment, such as the middle of the detector's rtop-gated stack, carried only numerical noise of microvolts. A current tolerance of 10 pA (`abstol=1e-11`) cured that run but not the same bench under `signoff run`, where the time step collapsed again. A voltage tolerance of 10 uV (`vntol=1e-5`) cures both: the sign-off deck at tt ran in 53 s, and start-up, wake-up and droop gave the same figures to four digits. The start-up, wake-up and droop benches now set both tolerances, and the other transient benches the current tolerance.
+
+### Compliance sweeps of the whole extracted block
+With every leaf extracted the `compliance` bench took 23.6 minutes at ss_cold on its own (`python3 -m leeward.bench compliance --corner ss_cold --extracted --code 25`), and the sign-off run repeats it at three corners and on ten mismatch samples. Every point of its dc sweeps took about 1700 Newton iterations, because ngspice fell back to a full operating point from scratch at each one. Neither a larger iteration limit, KLU, `rshunt` nor a looser gmin changed that, and a loop of operating points fared no better. Each side is now swept by a ramp of the pin voltage over 20 ms in a transient, which moves from one point to the next in a few iterations. At tt the ramp agrees with the dc sweep within 0.00065 % at every voltage, and the whole bench takes 22 s. The bank's own compliance bench is swept the same way.
 
 ### Enable lines coupled onto the outputs across the left channel
 With the top level's wiring in the loads, the `enables` bench read 0.72 % at tt on the toggle peak, against 0.078 % with the bank alone (`python3 -m leeward.bench enables --corner tt --extracted`). Each enable ran 1.2 um above an output from the bank's edge to its line in the left channel, and each line crossed the outputs below it on m3, about 0.03 fF in all for each pair, which a 1 ns edge of 1.8 V turns into 50 nA. Dropping the outputs to m1 under a vss strip on m2 where the lines cross gave 0.48 % at tt and 0.53 % at ff_hot. Stepping each enable 5 um up from its output at the bank's edge, and carrying the output shields to the bank's pins, left about 0.012 fF for each pair and gave 0.28 % at tt, 0.31 % at ff_hot and 0.20 % at ss_cold (same bench, each corner).
