@@ -365,3 +365,10 @@ schematic netlists unless the row says otherwise.
        ``vcp`` or ``vcn``.
      - ``enables`` bench on the extracted bank (``enable_toggle_1us``,
        0.064 %), and LVS and DRC of ``signoff/leeward_bank.toml``.
+   * - 32
+     - Datasheet ripple and enable claims outran their benches (outputs at
+       mid-rail, stiff enables).
+     - medium
+     - Narrowed, as the specification binds neither. A source near
+       vdd − 0.45 V, or held enables through 1 kOhm, exceed 1 %.
+     - ``ripple_ac``, ``enables``.

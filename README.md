@@ -45,57 +45,61 @@ Each output has its own enable. Below each output cascode a pass switch to the p
 
 ## Results
 
-Every figure below comes from `signoff run signoff/leeward_bias.toml` and `signoff run signoff/leeward_bank.toml` on the circuit with the output enables (commit 41dd2b6) on 2026-12-26, in which every row was met. `.ci/run` on a clean clone of a63ae36, which differs from it only in the bench's handling of a switch that never moves, ended both configurations with SIGNOFF PASS and gave the same figures, in 35 minutes on 8 cores with an empty HOME and PATH reduced to the system's directories. The output bank is simulated as its extracted layout (capacitance only) and the divider, selfbias, OTA and rref as schematics with junction areas and estimated wire loads. Such figures are tagged extracted, although the sign-off table calls them schematic because four of the five leaves have no layout. The model row compares the Verilog-A model with that circuit. Accuracy is taken after trim, and matching before trim. The margin is the distance to the limit as a share of the limit. The datasheet gives minimum, typical and maximum over the corners.
+Every figure below comes from the sign-off run that `.ci/run` makes through `make test`, here on a clean clone of 8c6d19d on 2026-12-26 with an empty HOME, which ended every configuration with SIGNOFF PASS in 47 minutes on 8 cores. The commits after it change documents only. `signoff/leeward_bias.toml` simulates all five leaves as their extracted layouts (capacitance only) and the wiring between them as the loads that `make loads` extracted from the drawn top cell (`spice/leeward_loads.spice`), and `signoff/leeward_top.toml` runs the ripple and isolation rows again on the whole block extracted flat. Every figure is therefore tagged extracted, and the model rows compare the Verilog-A model with that circuit. Accuracy is taken after trim, and matching before trim. The margin is the distance to the limit as a share of the limit. The datasheet gives minimum, typical and maximum over the corners.
 
 | Row | Limit | Worst figure | Margin | Where | Source |
 |---|---|---|---|---|---|
-| accuracy_typ | at most 3 % | 0.19 % | 94 % | tt, 27 C, 1.8 V | extracted |
+| accuracy_typ | at most 3 % | 0.15 % | 95 % | tt, 27 C, 1.8 V | extracted |
 | accuracy | at most 3 % | 0.47 % | 84 % | ff, 27 C, 1.98 V | extracted |
 | trim_low (code 0) | at most 8.0 uA | 7.83 uA | 2.1 % | tt | extracted |
-| trim_high (code 31) | at least 12.0 uA | 12.44 uA | 3.7 % | tt | extracted |
-| psrr, 20 mV at 100 kHz | at most 1 % | 0.41 % | 59 % | ss_cold | extracted |
-| psrr_stretch | at most 0.5 % | 0.41 % | 18 % | ss_cold | extracted |
+| trim_high (code 31) | at least 12.0 uA | 12.45 uA | 3.7 % | tt | extracted |
+| psrr, 20 mV at 100 kHz | at most 1 % | 0.44 % | 56 % | ss_cold | extracted |
+| psrr_stretch | at most 0.5 % | 0.44 % | 12 % | ss_cold | extracted |
 | compliance | at most 1 % | 0.10 % | 90 % | ff_hot | extracted |
-| stability, phase margin | at least 55 deg | 71.8 deg | 31 % | ff_hot | extracted |
-| startup, 1 us and 1 ms ramps | at most 20 us | 2.74 us | 86 % | ss_cold, 1 us ramp | extracted |
-| wakeup | at most 20 us | 8.07 us | 60 % | ss_cold | extracted |
-| matching, 30 samples | at most 0.5 % | 0.344 % | 31 % | tt | extracted |
-| power, quiescent | at most 90 uA | 67.9 uA | 25 % | tt | extracted |
-| model, 32 codes at 1.62, 1.8 and 1.98 V | at most 1 % | 0.053 % | 95 % | ff_hot, 1.62 V | model against extracted |
+| stability, phase margin | at least 55 deg | 68.3 deg | 24 % | ff_hot | extracted |
+| startup, 1 us and 1 ms ramps | at most 20 us | 3.21 us | 84 % | ss_cold, 1 us ramp | extracted |
+| wakeup | at most 20 us | 8.70 us | 57 % | ss_cold | extracted |
+| matching, 30 samples | at most 0.5 % | 0.371 % | 26 % | tt | extracted |
+| power, quiescent | at most 90 uA | 67.8 uA | 25 % | tt | extracted |
+| model, 32 codes at 1.62, 1.8 and 1.98 V | at most 1 % | 0.054 % | 95 % | ff_hot, 1.62 V | model against extracted |
 
-The loop's unity-gain frequency is 3.1 to 3.9 MHz over the three corners (`stability` bench, same run). The matching row was also run on a second draw of seeds (`signoff sim signoff/leeward_bias.toml matching --corner tt --seed 2`, 0.358 %, extracted, 2026-12-26). Before the enables, 100 draws gave 0.337 % with a per-sample standard deviation of 0.120 % (`--samples 100`, extracted).
+The loop's unity-gain frequency is 2.8 to 3.6 MHz over the three corners (`stability` bench, same run).
 
 The project's own rows in the same run:
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| ripple_band, 20 mV on VDD below 10 MHz | at most 1 % | 0.61 % | ss_cold, near 0.8 MHz | extracted |
+| ripple_band, 20 mV on VDD below 10 MHz, outputs at mid-rail | at most 1 % | 0.66 % | ss_cold, near 0.79 MHz | extracted |
 | isolation_peak, 1 ns edges of 0.6 V on src0 and snk0 | at most 1 % | 0.27 % (sources 0.14 %, sinks 0.27 %) | ff_hot | extracted |
 | isolation_1us, 1 us after the edge | at most 0.1 % | 0.028 % | ff_hot | extracted |
-| droop_recovery, VDD droops to 0 to 1.5 V for 1 to 10 us | at most 20 us | 10.27 us | ss_cold, 1.5 V for 10 us | extracted |
-| droop_shift, settled value against the value before | at most 1 % | 0.015 % | ss_cold | extracted |
-| drift, −40 to 85 C after the 27 C trim (stretch) | at most 3 % | 1.86 % | ff_hot | extracted |
+| droop_recovery, VDD droops to 0 to 1.5 V for 1 to 10 us | at most 20 us | 10.37 us | ss_cold, 1.5 V for 10 us | extracted |
+| droop_shift, settled value against the value before | at most 1 % | 0.016 % | ss_cold | extracted |
+| drift, −40 to 85 C after the 27 C trim (stretch) | at most 3 % | 1.89 % | ff_hot, −40 C | extracted |
 | bank_compliance, the bank alone with a 10 uA reference | at most 1 % | 0.10 % | ff_hot | extracted |
 | saturation_margin of every mirror unit and cascode | at least 50 mV | 92.4 mV | ff_hot | extracted |
 | start-up devices 20 us after every event | at most 25 nA | 0.005 nA | ff_hot | extracted |
-| live final state of start-up and wake-up | 9 to 11 uA | 9.88 to 10.12 uA | ff_hot, ss_cold | extracted |
+| live final state of start-up and wake-up | 9 to 11 uA | 9.87 to 10.13 uA | ff_hot, ss_cold | extracted |
 | outputs and VDD current in power-down | 10 nA, 500 nA | 0.048 nA, 108 nA | ff_hot | extracted |
-| compliance_mismatch, 10 samples | at most 1 % | 0.088 % | tt | extracted |
-| enable_toggle_peak, other outputs while src0 and snk0 are enabled and disabled | at most 1 % | 0.097 % | ff_hot | extracted |
+| compliance_mismatch, 10 samples | at most 1 % | 0.092 % | tt | extracted |
+| enable_toggle_peak, other outputs while src0 and snk0 are enabled and disabled, every enable driven with no source resistance | at most 1 % | 0.31 % | ff_hot | extracted |
 | enable_toggle_1us, 1 us after the enable edge | at most 0.1 % | 0.064 % | ff_hot | extracted |
 | enable_rail_peak, disabled pins pulled to their far rails and back | at most 1 % | 0.0011 % | ss_cold | extracted |
 | enable_rail_1us, 1 us after the pin edge | at most 0.1 % | 0.0004 % | ss_cold | extracted |
 | enable_off_current, disabled pin anywhere from 0 to VDD | at most 10 nA | 3.73 nA | ff_hot | extracted |
 | enable_turn_on, to within 1 % from the enable edge | at most 1 us | 0.28 us | tt | extracted |
-| enable_own, each output alone against all enabled | at most 0.1 % | 0 % | every corner | extracted |
-| enable_ramp_short and enable_ramp_long, gate ramps of the switches | 100 to 300 ns | 133.5 to 263.7 ns | ff_hot, ss_cold | extracted |
+| enable_own, each output alone against all enabled | at most 0.1 % | 1e-7 % | ff_hot | extracted |
+| enable_ramp_short and enable_ramp_long, gate ramps of the switches | 100 to 300 ns | 133.2 to 264.1 ns | ff_hot, ss_cold | extracted |
 | model_enables, 13 enable patterns at code 16 | at most 1 % | 0.0003 % | tt | model against extracted |
 
-The isolation peak is the current that a 1 ns edge on one output pushes into the others while the edge rises. Each output's pass switch sits between its pin and its cascode, each unit's inner node is shielded from its neighbours, every riser that crosses the output channel runs under a grounded screen, and `vcp` is decoupled by an inverted pfet_01v8_lvt of 960 um2, so what remains is the kick through each cascode's gate-drain capacitance onto its cascode line. Switching an output with its enable moves the others by under 0.1 % at the peak, and a disabled pin can be pulled to either rail without moving them. If a stage powers down while its output is still enabled, the other outputs move by 14.4 % at the peak and 10.6 % 1 us later (tt, `enables` bench, same run), so disable an output first. A droop of VDD that does not reset the block trips a detector that closes the filter bypass, so the outputs recover within about 10 us. At 100 MHz the supply ripple on the source outputs is about 5 to 6 % of the current, because each source output's cascode drain sits in the N-well on VDD, and that figure is printed but bound by no row.
+On the whole block extracted flat (`signoff/leeward_top.toml`, same run) ripple_band gives 0.66 %, isolation_peak 0.27 % and isolation_1us 0.028 %, the same as above to the digits shown.
 
-The drawn bank, with its column of eight steering cells, is 375.2 um by 148.8 um (55 829 um2, `leeward_bank.area_um2` of the same run), with 7.0 pF of extracted wiring capacitance (`leeward_bank.wiring_fF`). Its layout is plotted in `doc/leeward_bank_layout.png`. The rest of the block is estimated at about 17 300 um2 from its device footprints (see the datasheet). The crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors, sf and fs at both temperature ends, and start-up, wake-up and droops at 85 C with res high) are recorded in `doc/crossings.md`, from `make crossings` on the bank before the enables were added (2026-12-25). They were not run again on the bank with the enables, and the enables bench is not among them. Every row was met there. Apart from the window on the live final state (10.14 uA against 11 uA at ss_cold_high_vdd), the rows closest to their limits were isolation_1us (0.067 % against 0.1 %) and the isolation peak (0.64 % against 1 %), both at sf_cold, and the phase margin was at least 66.2 deg (ss_cold_low_rc). The droop bench recovered in 9.2 us at worst there (ss_cold_low_rc). The model row was run at eight of the crossings outside CI (`python3 -m leeward.model --extracted --corner CROSSING`, each at its own supply), with 0.052 % at worst (ff_hot_low_vdd).
+The isolation peak is the current that a 1 ns edge on one output pushes into the others while the edge rises. Each output's pass switch sits between its pin and its cascode, each unit's inner node is shielded from its neighbours, every riser that crosses the output channel runs under a grounded screen, and `vcp` is decoupled by an inverted pfet_01v8_lvt of 960 um2, so what remains is the kick through each cascode's gate-drain capacitance onto its cascode line. With every enable driven with no source resistance, switching an output with its enable moves the others by at most 0.31 % for about a nanosecond at the edge (ff_hot). In the top cell the routes of neighbouring enables share up to 15 fF (en_src0 and en_src1 in `spice/leeward_loads.spice`), so with the held enables driven through 1 kOhm an edge on one enable lifts its neighbour, and the neighbouring output fails the project's 1 % row for a few nanoseconds. A disabled pin can be pulled to either rail without moving the others. If a stage powers down while its output is still enabled, the other outputs move by 14.4 % at the peak and 10.6 % 1 us later (tt, `enables` bench, same run), so disable an output first. A droop of VDD that does not reset the block trips a detector that closes the filter bypass, so the outputs recover within about 10 us.
 
-The drawing of the other four leaves and the top level with its LEF abstract are not built yet, and they are listed in `signoff/pending`.
+The `ripple_ac` bench holds every output at mid-rail. A source near the top of its range sees more ripple near 10 MHz, because the junction between its drain and its N-well on VDD grows as the pin nears VDD, and a source held at vdd − 0.45 V fails the project's 1 % row there at ff_hot. At 100 MHz the supply ripple on the source outputs at mid-rail is 5.2 to 5.6 % of the current (`ripple_ac` bench, same run), more near the top of their range, through the same junction, and that figure is printed but bound by no row.
+
+The drawn block `leeward_bias` is 403.6 um by 263.8 um (106 466 um2, `leeward_bias.area_um2` of `signoff/leeward_top.toml` in the same run), with 9.0 pF of extracted wiring capacitance in all (`leeward_bias.wiring_fF`). The bank, with its column of eight steering cells, is 375.2 um by 148.8 um of it (55 829 um2, `leeward_bank.area_um2`, and 7.0 pF of wiring). The layouts are plotted in `doc/leeward_bias_layout.png` and `doc/leeward_bank_layout.png`, and the datasheet gives the area of every leaf. The crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors, sf and fs at both temperature ends, and start-up, wake-up and droops at 85 C with res high) are recorded in `doc/crossings.md`, from `make crossings` on 2026-12-25, with only the bank drawn and before the enables were added. They were not run again on the drawn block, and the enables bench is not among them. Every row was met there. Apart from the window on the live final state (10.14 uA against 11 uA at ss_cold_high_vdd), the rows closest to their limits were isolation_1us (0.067 % against 0.1 %) and the isolation peak (0.64 % against 1 %), both at sf_cold, and the phase margin was at least 66.2 deg (ss_cold_low_rc). The droop bench recovered in 9.2 us at worst there (ss_cold_low_rc). The model row was run at eight of the crossings outside CI (`python3 -m leeward.model --extracted --corner CROSSING`, each at its own supply, with only the bank drawn), with 0.052 % at worst (ff_hot_low_vdd).
+
+Antenna diodes on the digital pins with an antenna check of the drawn cells, the views for the microcontroller's digital flow and the noise of the output currents are not built yet, and the LEF marks only the left side of the vdd ring and part of the left side of the vss ring as pins. All four are listed in `signoff/pending`.
 
 Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 
