@@ -45,7 +45,7 @@ Each output has its own enable. Below each output cascode a pass switch to the p
 
 ## Results
 
-Every figure below comes from the sign-off run that `.ci/run` makes through `make test`, here on a clean clone of 8c6d19d on 2026-12-26 with an empty HOME, which ended every configuration with SIGNOFF PASS in 47 minutes on 8 cores. The commits after it change documents only. `signoff/leeward_bias.toml` simulates all five leaves as their extracted layouts (capacitance only) and the wiring between them as the loads that `make loads` extracted from the drawn top cell (`spice/leeward_loads.spice`), and `signoff/leeward_top.toml` runs the ripple and isolation rows again on the whole block extracted flat. Every figure is therefore tagged extracted, and the model rows compare the Verilog-A model with that circuit. Accuracy is taken after trim, and matching before trim. The margin is the distance to the limit as a share of the limit. The datasheet gives minimum, typical and maximum over the corners.
+Every figure below comes from the sign-off run that `.ci/run` makes through `make test`, here on a clean clone of 8c6d19d on 2026-12-26 with an empty HOME, which ended every configuration with SIGNOFF PASS in 47 minutes on 8 cores. The commits after it change only documents and the list of open items, `signoff/pending`. `signoff/leeward_bias.toml` simulates all five leaves as their extracted layouts (capacitance only) and the wiring between them as the loads that `make loads` extracted from the drawn top cell (`spice/leeward_loads.spice`), and `signoff/leeward_top.toml` runs the ripple and isolation rows again on the whole block extracted flat. Every figure is therefore tagged extracted, and the model rows compare the Verilog-A model with that circuit. Accuracy is taken after trim, and matching before trim. The margin is the distance to the limit as a share of the limit. The datasheet gives minimum, typical and maximum over the corners.
 
 | Row | Limit | Worst figure | Margin | Where | Source |
 |---|---|---|---|---|---|

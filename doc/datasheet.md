@@ -53,7 +53,7 @@ Drive the trim, pd and enable pins to 0 or vdd from logic on the same supply. In
 
 ## Results
 
-Every figure in this table comes from the sign-off run that `.ci/run` makes through `make test`, here on a clean clone of 8c6d19d on 2026-12-26, which ended every configuration with SIGNOFF PASS. The commits after it change documents only. In that run `signoff/leeward_bias.toml` simulates the divider, self-biased reference, OTA, ladder and output bank as their extracted layouts (capacitance only), and the wiring between them as the loads extracted from the drawn top cell, and `signoff/leeward_top.toml` repeats the ripple and isolation rows on the whole block extracted flat, with the same figures to the digits shown. Such figures are tagged extracted. Typ is tt at 1.8 V and 27 C. Min and max are taken over tt, ss_cold and ff_hot, and over the supply range where the row names it. Accuracy is taken after the one-time trim, and matching before trim.
+Every figure in this table comes from the sign-off run that `.ci/run` makes through `make test`, here on a clean clone of 8c6d19d on 2026-12-26, which ended every configuration with SIGNOFF PASS. The commits after it change only documents and the list of open items, `signoff/pending`. In that run `signoff/leeward_bias.toml` simulates the divider, self-biased reference, OTA, ladder and output bank as their extracted layouts (capacitance only), and the wiring between them as the loads extracted from the drawn top cell, and `signoff/leeward_top.toml` repeats the ripple and isolation rows on the whole block extracted flat, with the same figures to the digits shown. Such figures are tagged extracted. Typ is tt at 1.8 V and 27 C. Min and max are taken over tt, ss_cold and ff_hot, and over the supply range where the row names it. Accuracy is taken after the one-time trim, and matching before trim.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Tag |
 |---|---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ Every figure in this table comes from the sign-off run that `.ci/run` makes thro
 | Area, whole block | drawn | | 106 466 | | | um2 | layout |
 | Area, output bank | drawn | | 55 829 | | | um2 | layout |
 
-The same benches were run once at the crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors, sf and fs at both temperature ends, and start-up, wake-up and droops at 85 C with resistors high), outside CI (`make crossings`, 2026-12-25, `doc/crossings.md`), with only the bank drawn and before the output enables were added, and they were not run again on the drawn block. Every row was met there. The closest to its limit are the isolation rows at sf_cold (0.64 % peak and 0.067 % 1 us after the edge), and the phase margin is at least 66.2 deg. A start-up time of 0 means that the outputs were already within 1 % of their final value when the 1 ms ramp ended. The start-up devices carry under 0.005 nA 20 us after start-up or wake-up at every corner, against a 25 nA project row. Limits marked project are the project's own rows, and the others are the specification's.
+The same benches were run once at the crossings of the ranges (slow and cold at high supply, fast and hot at low supply, passives against transistors, sf and fs at both temperature ends, and start-up, wake-up and droops at 85 C with resistors high), outside CI (`make crossings`, 2026-12-25, `doc/crossings.md`), with only the bank drawn and before the output enables were added, and they were not run again on the drawn block. Every row was met there. The closest to its limit are the isolation rows at sf_cold (0.64 % peak and 0.067 % 1 us after the edge), and the phase margin is at least 66.2 deg. A start-up time of 0 means that the outputs were already within 1 % of their final value when the 1 ms ramp ended. The start-up devices carry under 0.005 nA 20 us after start-up or wake-up at every corner, against a 25 nA project row. Limits marked project are the project's own rows, and the others are the specification's. Every plot of curves in this datasheet (trim code, drift, ripple, compliance, start-up, wake-up and enables) comes from `make plots` on 2026-12-26, with only the bank drawn and extracted and the other leaves as schematics, and none was drawn again on the drawn block. The layout plot shows the drawn block.
 
 ## Trim
 
@@ -102,7 +102,7 @@ To trim, measure all eight outputs at mid-rail for each of the 32 codes and keep
 | ss, resistors high | 25 |
 | ff, resistors low | 9 |
 
-One code step moves the current by 1.2 % to 2 %, so the error that the trim leaves is under 1 %. Codes 0 and 31 give 7.83 uA and 12.45 uA at tt (`trim_range` in the CI run of the results table), so a reference resistor 20 % off in either direction can still be trimmed. The output current against code is plotted below for each corner at its own supply and temperature, from the transistors and from the model (`make plots`, 2026-12-26, with only the bank drawn and extracted and the other leaves as schematics).
+One code step moves the current by 1.2 % to 2 %, so the error that the trim leaves is under 1 %. Codes 0 and 31 give 7.83 uA and 12.45 uA at tt (`trim_range` in the CI run of the results table), so a reference resistor 20 % off in either direction can still be trimmed. The output current against code is plotted below for each corner at its own supply and temperature, from the transistors and from the model (`make plots`).
 
 ![Output current against trim code](trim_code.png)
 
@@ -116,7 +116,7 @@ Matching is taken before trim, because the trim is common to all eight outputs a
 
 ## Drift over temperature
 
-After the 27 C trim the output current falls with temperature by about 0.025 % per kelvin. The ladder unit (W = 1.41 um, L = 2.8 um) rises by about 0.038 % per kelvin, and the divider offsets a third of it. Its upper leg is made of 156 short units (W = 0.69 um, L = 0.51 um) that rise by about 0.023 % per kelvin and its lower leg of eight long units (W = 1.41 um, L = 63.64 um) that rise by about 0.049 % per kelvin, so `vhalf` rises by about 0.013 % per kelvin (0.0129 %/K on the extracted divider at tt). The units differ because the kit's combined model library, which every bench loads, gives the res_high_po contact head no temperature coefficient, so the shorter a unit, the smaller its coefficient (operating points of each unit at tt, `benches/blocks/res_units.spice`). Note that the kit's other ngspice library (`libs.tech/ngspice/sky130.lib.spice`) models the head with tc1 = −4.3e-4 and tc2 = 12e-6 per kelvin. With it the divider and ladder alone move the current by −3.1 % at −40 C and −2.2 % at 85 C against 27 C (operating point at tt, code 18), so the drift figures below hold only for the combined library. The plot shows the worst output from −40 to 85 C at 1.8 V on each process corner, from the `drift` bench on the transistors and from the model at the code that it picks itself (`make plots`, 2026-12-26, with only the bank drawn and extracted and the other leaves as schematics).
+After the 27 C trim the output current falls with temperature by about 0.025 % per kelvin. The ladder unit (W = 1.41 um, L = 2.8 um) rises by about 0.038 % per kelvin, and the divider offsets a third of it. Its upper leg is made of 156 short units (W = 0.69 um, L = 0.51 um) that rise by about 0.023 % per kelvin and its lower leg of eight long units (W = 1.41 um, L = 63.64 um) that rise by about 0.049 % per kelvin, so `vhalf` rises by about 0.013 % per kelvin (0.0129 %/K on the extracted divider at tt). The units differ because the kit's combined model library, which every bench loads, gives the res_high_po contact head no temperature coefficient, so the shorter a unit, the smaller its coefficient (operating points of each unit at tt, `benches/blocks/res_units.spice`). Note that the kit's other ngspice library (`libs.tech/ngspice/sky130.lib.spice`) models the head with tc1 = −4.3e-4 and tc2 = 12e-6 per kelvin. With it the divider and ladder alone move the current by −3.1 % at −40 C and −2.2 % at 85 C against 27 C (operating point at tt, code 18), so the drift figures below hold only for the combined library. The plot shows the worst output from −40 to 85 C at 1.8 V on each process corner, from the `drift` bench on the transistors and from the model at the code that it picks itself (`make plots`).
 
 ![Drift over temperature](drift.png)
 
@@ -132,13 +132,13 @@ Every code at every temperature is too long a record for CI, so it comes from th
 
 ## Supply rejection
 
-With a 20 mV, 100 kHz sine on vdd, the worst output's ripple amplitude is a fraction of a percent of its DC value (`psrr` in the table, transient). The AC response from 1 kHz to 100 MHz with every output at mid-rail is plotted below (`ripple_ac` bench, `make plots`, 2026-12-26, with only the bank drawn and extracted and the other leaves as schematics). With the outputs at mid-rail, below 10 MHz the worst case on the drawn block is 0.66 % near 0.79 MHz at ss_cold (CI run of the results table, extracted), where the loop's gain has run out and the gate filters are not yet steep. Above about 10 MHz the junction capacitance of each source output's drain to its N-well, which sits on vdd, passes the ripple straight to the output, and at 100 MHz the ripple on the sources at mid-rail reaches 5.2 to 5.6 % of the current at every corner (same run), more near the top of the range, whatever the gates do. That junction grows as the pin nears vdd, so a source near the top of its range also sees more ripple near 10 MHz than the table gives, and held at vdd − 0.45 V it fails the project's 1 % row at ff_hot. The specification binds ripple at 100 kHz only. Each source's pass switch sits in an n-well of its own that is filtered from vdd, so the switch adds little to this. If vdd carries that much ripple at such frequencies, filter it locally.
+With a 20 mV, 100 kHz sine on vdd, the worst output's ripple amplitude is a fraction of a percent of its DC value (`psrr` in the table, transient). The AC response from 1 kHz to 100 MHz with every output at mid-rail is plotted below (`ripple_ac` bench, `make plots`). With the outputs at mid-rail, below 10 MHz the worst case on the drawn block is 0.66 % near 0.79 MHz at ss_cold (CI run of the results table, extracted), where the loop's gain has run out and the gate filters are not yet steep. Above about 10 MHz the junction capacitance of each source output's drain to its N-well, which sits on vdd, passes the ripple straight to the output, and at 100 MHz the ripple on the sources at mid-rail reaches 5.2 to 5.6 % of the current at every corner (same run), more near the top of the range, whatever the gates do. That junction grows as the pin nears vdd, so a source near the top of its range also sees more ripple near 10 MHz than the table gives, and held at vdd − 0.45 V it fails the project's 1 % row at ff_hot. The specification binds ripple at 100 kHz only. Each source's pass switch sits in an n-well of its own that is filtered from vdd, so the switch adds little to this. If vdd carries that much ripple at such frequencies, filter it locally.
 
 ![Output ripple against frequency](ripple.png)
 
 ## Compliance
 
-Each source holds its current within 1 % of its mid-rail value from 0 to vdd − 0.45 V, and each sink from 0.45 V to vdd. The plot shows src0 and snk0 across the whole supply range at each corner (`compliance` bench, `make plots`, 2026-12-26, with only the bank drawn and extracted and the other leaves as schematics). Outside the compliance range the cascode and then the mirror unit leave saturation and the current falls. The output resistance at mid-rail corresponds to about 0.09 % of the current per volt (`lambda_src` and `lambda_snk` of the model fit at tt).
+Each source holds its current within 1 % of its mid-rail value from 0 to vdd − 0.45 V, and each sink from 0.45 V to vdd. The plot shows src0 and snk0 across the whole supply range at each corner (`compliance` bench, `make plots`). Outside the compliance range the cascode and then the mirror unit leave saturation and the current falls. The output resistance at mid-rail corresponds to about 0.09 % of the current per volt (`lambda_src` and `lambda_snk` of the model fit at tt).
 
 ![Output current against output voltage](compliance.png)
 
@@ -201,8 +201,6 @@ Disable an output before the stage that it biases powers down, and enable it onl
 The figures come from the `enables` bench of the CI run of the results table, on the drawn block (every leaf extracted, and the wiring between them from the extraction of the top cell), min and max over tt, ss_cold and ff_hot. In it src0 and snk0 are switched with the other outputs on the next-stage diodes of the start-up bench, once with their pins at the far ends of their ranges (src0 at 0 V, snk0 at vdd) and once at the near ends (vdd − 0.45 V and 0.45 V). The bench drives en_src0 and en_snk0 with 1 ns steps and no source resistance, and ties the six held enables straight to vdd. Turn-on is the last exit of the enabled output from 1 % of its final value, counted from the enable edge. The off current is swept over the whole pin range, with another output checked to be live.
 
 On the drawn block an enable edge moves the other outputs by more than on the bank alone, because the enable routes of the top cell add their coupling, and the table's figures hold for the stiff drive of the bench only. In the top cell the routes of en_src0 and en_src1 share about 15 fF (`spice/leeward_loads.spice`). With the held enables driven through 1 kOhm, an edge on en_src0 lifts en_src1, and src1 fails the project's 1 % row for a few nanoseconds. Drive the held enables as stiffly as you can, and switch an enable only where a kick of that length on the other outputs does no harm.
-
-The plot below comes from `make plots`, 2026-12-26, with only the bank drawn and extracted and the other leaves as schematics.
 
 ![Enabling src0 and snk0](enables.png)
 
