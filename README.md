@@ -125,7 +125,7 @@ You need ngspice, OpenVAF, xschem, Magic, netgen and KLayout, the SKY130 kit und
 
 The trim procedure runs the 32 codes at 27 C and 1.8 V on the corner's process in one ngspice run (`benches/trim_sweep.spice`), and picks the code whose worst output lies nearest 10 uA. Each command bench runs it first and then its own deck at the chosen code. To run a bench by hand, use `python3 -m leeward.bench NAME --corner tt`, give `--code N` to skip the trim, or `--extracted` to use the extracted leaves in `build/extracted/` (written by `make extract`).
 
-R(code) = R_fixed + (31 − code)·R_unit, with R_fixed 52 units and R_unit one res_high_po device (w = 1.41 um, l = 2.8 um, about 0.92 kOhm with its heads). Code 0 gives about 7.8 uA and code 31 about 12.4 uA at tt, so a reference resistor 20 % off in either direction can still be trimmed.
+R(code) = R_fixed + (31 − code)·R_unit, with R_fixed 52 units and R_unit one res_high_po device (w = 1.41 um, l = 2.8 um, about 0.92 kOhm with its heads). Code 0 gives about 7.8 uA and code 31 about 12.4 uA at tt (`trim_range` in the run of the results, extracted), so a reference resistor 20 % off in either direction can still be trimmed.
 
 ## Files
 

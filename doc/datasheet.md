@@ -138,7 +138,7 @@ With a 20 mV, 100 kHz sine on vdd, the worst output's ripple amplitude is a frac
 
 ## Compliance
 
-Each source holds its current within 1 % of its mid-rail value from 0 to vdd − 0.45 V, and each sink from 0.45 V to vdd. The plot shows src0 and snk0 across the whole supply range at each corner (`compliance` bench, `make plots`). Outside the compliance range the cascode and then the mirror unit leave saturation and the current falls. The output resistance at mid-rail corresponds to about 0.09 % of the current per volt (`lambda_src` and `lambda_snk` of the model fit at tt).
+Each source holds its current within 1 % of its mid-rail value from 0 to vdd − 0.45 V, and each sink from 0.45 V to vdd. The plot shows src0 and snk0 across the whole supply range at each corner (`compliance` bench, `make plots`). Outside the compliance range the cascode and then the mirror unit leave saturation and the current falls. The output resistance at mid-rail corresponds to about 0.09 % of the current per volt (`lambda_src` and `lambda_snk` of the model's default parameters, fitted at tt on 2026-12-25 with only the bank drawn, model).
 
 ![Output current against output voltage](compliance.png)
 
